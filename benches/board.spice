@@ -1,0 +1,28 @@
+* TEST BOARD
+* Supply through the package inductance (VSS is the ideal ground), reference current drawn out of IREF,
+* 50 ohm source (noiseless, so NF is referred to 290 K) and the mixer load.
+.param lsup=0.5n
+.param band=0 code=3 qen=1 vtune=0.9
+.param kref=1
+
+vsupply vddpin 0 dc {vdd}
+lsupply vddpin vdd {lsup}
+iiref iref 0 dc {kref*iref}
+
+vbandpin bandpin 0 dc {band*vdd}
+rbandpin bandpin band 1k
+vcode1pin code1pin 0 dc {floor(code/2)*vdd}
+rcode1pin code1pin code1 1k
+vcode0pin code0pin 0 dc {(code-2*floor(code/2))*vdd}
+rcode0pin code0pin code0 1k
+vqenpin qenpin 0 dc {qen*vdd}
+rqenpin qenpin qen 1k
+vtunepin vtunepin 0 dc {vtune}
+rtunepin vtunepin vtune 100
+
+rsource rfsrc rfin 50 noisy=0
+vport2 port2 0 dc 0
+rload rfout port2 50
+cload rfout 0 {cmix}
+
+xdut rfin rfout vdd 0 iref vtune band code1 code0 qen yucan
