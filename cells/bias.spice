@@ -1,0 +1,29 @@
+.subckt bias VDD VSS IREF VG1 VCAS ITAIL IBUF
+
+* REFERENCE MIRROR
+* IREF is drawn out of the pin, so the pfet diode sets one unit of 100 uA
+xp0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
+xp1 VG1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
+xp2 ITAIL IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
+xp3 IBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
+
+* M1 REPLICA
+* 1/25 of M1 (480 um), so M1 runs at 2.5 mA
+xrep VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 nf=2 ad=1.6 as=1.6 pd=7 ps=7
+xcrep VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* CASCODE GATE
+* filtered VDD, so M2 sits at Vds of about 0.8 V with no ripple from the coil returns
+xrc VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* SUPPLY DECOUPLING
+* Ld and L2 return through VDD, so the RF part has no series resistor: 60 pF is 1 ohm at 2.5 GHz
+xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdec3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 40 pF behind 2.4 ohm damps the resonance with the package inductance near 0.7 GHz
+xdmp1 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdmp2 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrdmp dmp VSS sky130_fd_pr__res_generic_po w=20 l=1
+.ends bias

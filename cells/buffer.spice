@@ -1,0 +1,13 @@
+.subckt buffer TANK RFOUT VDD VSS IBUF
+
+* SOURCE FOLLOWER
+xsf VDD TANK follow VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23 as=23 pd=85 ps=85
+* 10 pF: 6 ohm at 2.5 GHz in series with the 50 ohm load
+xcout follow RFOUT sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* SINK
+* 45 units of 100 uA
+xbref IBUF IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xcbuf IBUF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xsink follow IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26 as=26 pd=95 ps=95
+.ends buffer

@@ -1,0 +1,20 @@
+.subckt lna RFIN LGA GATE SOURCE TANK VDD VSS VG1 VCAS BANDB
+
+* INPUT
+* 5 pF blocks DC at RFIN and adds -j12 ohm to the series match
+xcin RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 25 kohm keeps the bias network out of the match and its noise
+xrg VG1 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
+
+* INPUT PAIR
+* 480 um gives Cgs near 0.34 pF, an input Q of about 1.8 with Lg and Ls
+xm1 drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=27 ad=39 as=39 pd=140 ps=140
+xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 pd=125 ps=125
+
+* LOAD TANK
+* fixed part of the tank capacitance; WLAN adds 12.6% through the band switch
+xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcdw TANK tankstep sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xsdw tankstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3 as=3 pd=12 ps=12
+xrdw tankstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
+.ends lna

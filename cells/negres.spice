@@ -1,0 +1,30 @@
+.subckt negres NOTCH VDD VSS ITAIL BANDB CODE1T CODE0T QENT QENB
+
+* COLPITTS DEVICE
+* body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak
+xnr VDD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=58 pd=210 ps=210
+* Ca and Cb set the largest negative conductance, not the tail current
+xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcb src VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches
+xcbw src cbstep sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xsbw cbstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15 as=15 pd=55 ps=55
+xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
+
+* TAIL REFERENCE
+* one unit of 100 uA from the bias mirror
+xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* QEN low opens the gate line and grounds it, so the tail is fully off
+xqon ITAIL QENT gatepass VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xrgt gatepass tailgate VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xqoff tailgate QENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xctg tailgate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* TAIL LEGS
+* base 25 units, CODE0 10 units, CODE1 20 units: 2.5, 3.5, 4.5 and 5.5 mA
+xtb src tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=15 as=15 pd=55 ps=55
+xt0 src tailgate leg0 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6 as=6 pd=24 ps=24
+xs0 leg0 CODE0T VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=24 ps=24
+xt1 src tailgate leg1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=12 as=12 pd=45 ps=45
+xs1 leg1 CODE1T VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=12 as=12 pd=45 ps=45
+.ends negres

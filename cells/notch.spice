@@ -1,0 +1,32 @@
+.subckt notch TANK NOTCH L1A L1B VTUNE VDD VSS BANDT BANDB
+
+* WIMAX BRANCH
+* C1 split in two so that one switch in the middle lifts the whole branch
+xc1a TANK wa sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
+xc1b wb NOTCH sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
+xsw wa BANDT wb VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
+xrwa wa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrwb wb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+
+* WLAN BRANCH
+* L1 is switched at both ends, so the idle coil floats instead of ringing on its switch node
+xcba TANK la sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xsla la BANDB L1A VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23 as=23 pd=90 ps=90
+xslb L1B BANDB lb VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23 as=23 pd=90 ps=90
+xcbb lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrla la VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrl1 L1A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+
+* NOTCH NODE CAPACITANCE
+xc2 NOTCH VSS sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2
+xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
+xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
+
+* VARACTORS
+* gate on the notch node at VDD, channel at VTUNE: 0 V gives the most capacitance
+xvar vtf NOTCH vtf VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26 as=26 pd=100 ps=100
+xcvt vtf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xrvt VTUNE vtf VSS sky130_fd_pr__res_high_po w=0.35 l=20
+.ends notch
