@@ -1,0 +1,1 @@
+* the DUT line stands in board.spice for now

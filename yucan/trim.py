@@ -1,0 +1,144 @@
+import itertools
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from yucan import board, rf, search, spice
+from yucan.bands import BANDS, CENTRE_HZ, CODES, PASSBAND_HZ, other
+from yucan.errors import YucanError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Upper levels of the circuit, in the order that the decks include them after the leaf blocks
+UPPER_LEVELS = ("cells/wires.spice", "cells/yucan_core.spice", "cells/yucan.spice", "benches/board.spice")
+
+
+@dataclass(frozen=True)
+class Setting:
+    folder: Path
+    includes: tuple
+    vdd: float
+    corner: str
+
+
+# SETTING
+
+def setting_from(environment):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not environment.get(name)]
+    if missing:
+        raise YucanError("not set: " + ", ".join(missing))
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise YucanError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
+
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [Path(environment["SIGNOFF_HEADER"]).resolve(), Path(environment["SIGNOFF_NETLIST"]).resolve()]
+    includes += upper_levels(environment.get("YUCAN_DUT"))
+    absent = [str(path) for path in includes if not path.is_file()]
+    if absent:
+        raise YucanError("missing: " + ", ".join(absent))
+    return Setting(folder, tuple(includes), vdd, environment.get("SIGNOFF_CORNER", "unnamed"))
+
+
+def upper_levels(stand_in):
+    files = [ROOT / name for name in UPPER_LEVELS]
+    if not stand_in:
+        return files
+    return [Path(stand_in).resolve()] + [path for path in files if not path.is_relative_to(ROOT / "cells")]
+
+
+# SESSIONS
+
+def run_session(setting, name, lines, commands, outputs):
+    for output in outputs:
+        (setting.folder / output).unlink(missing_ok=True)
+    deck = setting.folder / f"{name}.sp"
+    deck.write_text(spice.deck_text(f"yucan trim, {name}, corner {setting.corner}", setting.includes, lines, commands))
+    spice.run_ngspice(deck)
+
+
+def centre_sweep(setting):
+    count = itertools.count(1)
+
+    def measure(points):
+        name = f"sweep{next(count)}"
+        output = f"{name}.txt"
+        commands = ["save rfin rfout", "set appendwrite"]
+        for band, code, vtune in points:
+            commands += board.pin_commands(band, code, vtune, setting.vdd) + board.centre_commands(output)
+        run_session(setting, name, [board.PORT1_SOURCE], commands, [output])
+        return board.read_centres(setting.folder / output, len(points))
+
+    return measure
+
+
+def final_runs(setting, choices):
+    commands, outputs = ["save rfin rfout"], []
+    for band in BANDS:
+        choice = choices[band]
+        for code in CODES:
+            stem = f"final_{band}_code{code}"
+            commands += board.pin_commands(band, code, choice.vtune, setting.vdd) + board.sparameter_commands(stem)
+            outputs += [f"{stem}_port1.txt", f"{stem}_port2.txt"]
+        commands += board.pin_commands(band, choice.code, choice.vtune, setting.vdd)
+        commands += board.noise_commands(CENTRE_HZ[band], f"noise_{band}.txt")
+        outputs.append(f"noise_{band}.txt")
+    run_session(setting, "final", [board.PORT1_SOURCE, board.NOISE_SOLVER], commands, outputs)
+
+
+# FIGURES
+
+def figures(setting, choices):
+    s21, rejection, s11, nf, kmin = {}, {}, {}, {}, {}
+    for band in BANDS:
+        choice = choices[band]
+        kmin[band] = []
+        for code in CODES:
+            frequency, parameters = board.read_s_parameters(setting.folder / f"final_{band}_code{code}")
+            kmin[band].append(rf.least_k(*parameters))
+            if code == choice.code:
+                band_s11, band_s21 = parameters[0], parameters[1]
+                passed = float(rf.db(rf.at_frequency(frequency, band_s21, CENTRE_HZ[band])))
+                rejected = float(rf.db(rf.at_frequency(frequency, band_s21, CENTRE_HZ[other(band)])))
+                s21[band] = passed
+                rejection[band] = rf.rejection_db(passed, rejected)
+                s11[band] = rf.worst_s11_db(frequency, band_s11, PASSBAND_HZ[band])
+        nf[band] = rf.noise_figure_db(board.read_input_noise(setting.folder / f"noise_{band}.txt", CENTRE_HZ[band]))
+
+    named = [(f"s21_{band}_db", s21[band]) for band in BANDS]
+    named += [(f"rejection_{band}_db", rejection[band]) for band in BANDS]
+    named += [(f"nf_{band}_db", nf[band]) for band in BANDS]
+    named += [(f"s11_{band}_db", s11[band]) for band in BANDS]
+    named += [(f"kmin_{band}", k) for band in BANDS for k in kmin[band]]
+    named += [(f"vtune_{band}_v", choices[band].vtune) for band in BANDS]
+    named += [(f"code_{band}", choices[band].code) for band in BANDS]
+    return named
+
+
+def main():
+    try:
+        setting = setting_from(os.environ)
+        choices = search.trim(centre_sweep(setting), setting.vdd)
+        final_runs(setting, choices)
+        named = figures(setting, choices)
+        garbled = [name for name, value in named if not math.isfinite(value)]
+        if garbled:
+            raise YucanError("not a finite number: " + ", ".join(garbled))
+    except YucanError as error:
+        print(f"yucan.trim failed: {error}", file=sys.stderr)
+        return 1
+
+    for band in BANDS:
+        if not choices[band].gain_met:
+            print(f"note: in {band} mode no point reaches {search.MIN_S21_DB:g} dB of S21; the trim took the highest rejection", file=sys.stderr)
+    for name, value in named:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
