@@ -1,6 +1,6 @@
 * TEST BOARD
 * Supply through the package inductance (VSS is the ideal ground), reference current drawn out of IREF,
-* 50 ohm source (noiseless, so NF is referred to 290 K) and the mixer load.
+* 50 ohm source and load, both noiseless, so that NF is the amplifier's own referred to 290 K.
 .param lsup=0.5n
 .param band=0 code=3 qen=1 vtune=0.9
 .param kref=1
@@ -22,7 +22,5 @@ rtunepin vtunepin vtune 100
 
 rsource rfsrc rfin 50 noisy=0
 vport2 port2 0 dc 0
-rload rfout port2 50
+rload rfout port2 50 noisy=0
 cload rfout 0 {cmix}
-
-xdut rfin rfout vdd 0 iref vtune band code1 code0 qen yucan

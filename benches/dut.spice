@@ -1,1 +1,1 @@
-* the DUT line stands in board.spice for now
+xdut rfin rfout vdd 0 iref vtune band code1 code0 qen yucan

@@ -7,7 +7,7 @@ xnr VDD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=58
 xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcb src VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches
-xcbw src cbstep sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcbw src cbstep sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xsbw cbstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15 as=15 pd=55 ps=55
 xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 

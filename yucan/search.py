@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass
 
 from yucan.bands import BANDS, CODES, other
-from yucan.rf import rejection_db
 from yucan.errors import YucanError
+from yucan.rf import rejection_db
 
 MIN_S21_DB = 10.0
 COARSE_STEP_MV = 100

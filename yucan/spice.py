@@ -7,7 +7,7 @@ import numpy as np
 from yucan.errors import YucanError
 
 ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|singular matrix|no such (command|vector|plot)"
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|singular matrix|no such "
     r"|is not a valid|undefined parameter|unable to open|could not find|too (few|many) parameters for subcircuit",
     re.IGNORECASE,
 )
@@ -43,9 +43,9 @@ def run_ngspice(deck, minutes=10):
         except OSError as error:
             raise YucanError(f"ngspice did not start: {error}") from None
 
+    check_log(log)
     if done.returncode != 0:
         raise YucanError(f"ngspice exited with code {done.returncode} on {deck}; see {log}")
-    check_log(log)
     return log
 
 

@@ -12,8 +12,11 @@ from yucan.errors import YucanError
 ROOT = Path(__file__).resolve().parent.parent
 
 # Upper levels of the circuit, in the order that the decks include them after the leaf blocks
-UPPER_LEVELS = ("cells/wires.spice", "cells/yucan_core.spice", "cells/yucan.spice", "benches/board.spice")
+UPPER_LEVELS = ("cells/wires.spice", "cells/yucan_core.spice", "cells/yucan.spice", "benches/board.spice",
+                "benches/dut.spice")
 
+
+# SETTING
 
 @dataclass(frozen=True)
 class Setting:
@@ -22,8 +25,6 @@ class Setting:
     vdd: float
     corner: str
 
-
-# SETTING
 
 def setting_from(environment):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not environment.get(name)]
@@ -48,6 +49,8 @@ def upper_levels(stand_in):
     files = [ROOT / name for name in UPPER_LEVELS]
     if not stand_in:
         return files
+
+    # A stand-in takes the place of the circuit files in cells/, and the test board stays.
     return [Path(stand_in).resolve()] + [path for path in files if not path.is_relative_to(ROOT / "cells")]
 
 
@@ -67,7 +70,7 @@ def centre_sweep(setting):
     def measure(points):
         name = f"sweep{next(count)}"
         output = f"{name}.txt"
-        commands = ["save rfin rfout", "set appendwrite"]
+        commands = ["save rfout", "set appendwrite"]
         for band, code, vtune in points:
             commands += board.pin_commands(band, code, vtune, setting.vdd) + board.centre_commands(output)
         run_session(setting, name, [board.PORT1_SOURCE], commands, [output])
@@ -77,7 +80,8 @@ def centre_sweep(setting):
 
 
 def final_runs(setting, choices):
-    commands, outputs = ["save rfin rfout"], []
+    # No save list here: with one, ngspice keeps no noise data and skips .noise.
+    commands, outputs = [], []
     for band in BANDS:
         choice = choices[band]
         for code in CODES:

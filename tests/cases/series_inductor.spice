@@ -1,0 +1,1 @@
+lseries rfin rfout 3n

@@ -1,0 +1,2 @@
+vline rfin rfout dc 0
+cshunt rfin 0 1p
