@@ -8,8 +8,8 @@ xp2 ITAIL IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14
 xp3 IBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
 
 * M1 REPLICA
-* 1/25 of M1 (480 um), so M1 runs at 2.5 mA
-xrep VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 nf=2 ad=1.6 as=1.6 pd=7 ps=7
+* 1/25 of M1, so M1 runs near 2.5 mA
+xrep VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=2 ad=1.74 as=1.74 pd=8.2 ps=8.2
 xcrep VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CASCODE GATE

@@ -7,8 +7,8 @@ xcin RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrg VG1 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
 
 * INPUT PAIR
-* 480 um gives Cgs near 0.34 pF, an input Q of about 1.8 with Lg and Ls
-xm1 drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=27 ad=39 as=39 pd=140 ps=140
+* 290 um: about 0.40 pF seen at the gate with Miller and wiring, an input Q of 1.5 with Lg and Ls
+xm1 drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=290 l=0.15 nf=29 ad=42 as=42 pd=151 ps=151
 xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 pd=125 ps=125
 
 * LOAD TANK

@@ -7,10 +7,10 @@ xcoils lga gate source tank notch l1a l1b VDD VSS coils
 * outside the drawn core: an ideal L in series with R = 2*pi*2.5 GHz*L/8, so Q is 8 at 2.5 GHz
 .subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VDD VSS
 .param qcoil=8 fcoil=2.5e9
-lg LGA lgr 11n
-rg lgr GATE {6.283*fcoil*11n/qcoil}
-ls SOURCE lsr 0.2n
-rs lsr VSS {6.283*fcoil*0.2n/qcoil}
+lg LGA lgr 9.5n
+rg lgr GATE {6.283*fcoil*9.5n/qcoil}
+ls SOURCE lsr 0.5n
+rs lsr VSS {6.283*fcoil*0.5n/qcoil}
 ld TANK ldr 2.5n
 rd ldr VDD {6.283*fcoil*2.5n/qcoil}
 l1 L1A l1r 9n
