@@ -1,13 +1,15 @@
 .subckt negres NOTCH VDD VSS ITAIL BANDB CODE1T CODE0T QENT QENB
 
 * COLPITTS DEVICE
-* body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak
-xnr VDD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=58 pd=210 ps=210
+* body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak;
+* 720 um puts the peak of G_neg below code 1 at tt, and its Cgs is a corner-steady part of Ca
+xnr VDD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
-xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xcb src VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Cb is gate oxide in inversion, which holds within 1% over the corners where MIM moves 12%
+xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=73 as=73 pd=260 ps=260
 * WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches
-xcbw src cbstep sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=78 ps=78
 xsbw cbstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15 as=15 pd=55 ps=55
 xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 

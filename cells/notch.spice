@@ -19,14 +19,16 @@ xrl1 L1A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * NOTCH NODE CAPACITANCE
-xc2 NOTCH VSS sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2
+* C2 is gate oxide in inversion, not MIM: it holds within 1% over the corners, so VTUNE trims only
+* what the other parts move
+xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=120 ad=87 as=87 pd=312 ps=312
 xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
 xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * VARACTORS
 * gate on the notch node at VDD, channel at VTUNE: 0 V gives the most capacitance
-xvar vtf NOTCH vtf VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26 as=26 pd=100 ps=100
+xvar vtf NOTCH vtf VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
 xcvt vtf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrvt VTUNE vtf VSS sky130_fd_pr__res_high_po w=0.35 l=20
 .ends notch

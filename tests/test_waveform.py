@@ -91,7 +91,7 @@ def test_kick_cases_cross_the_peak_and_keep_the_trimmed_point():
 
     chosen = kick.cases({"wlan": Choice(1, 1.2), "wimax": Choice(3, 0.9)}, 1.8)
     wlan = [case for case in chosen if case[0] == "wlan"]
-    assert {(3, 0.0), (3, 0.9), (3, 1.8)} <= {(code, vtune) for _, code, vtune, scale in wlan if scale == kick.HIGH_TAIL}
-    assert {code for _, code, vtune, scale in wlan if vtune == 1.2 and scale == kick.HIGH_TAIL} == {0, 1, 2, 3}
+    for vtune in (0.0, 0.9, 1.8, 1.2):
+        assert {code for _, code, at, scale in wlan if at == vtune and scale == kick.HIGH_TAIL} == {0, 1, 2, 3}
     assert ("wlan", 1, 1.2, 1.0) in chosen and ("wimax", 3, 0.9, 1.0) in chosen
     assert len(chosen) == len(set(chosen))

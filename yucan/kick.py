@@ -19,14 +19,14 @@ HIGH_TAIL = 1.2
 def cases(choices, vdd):
     """(band, code, vtune, reference scale) for every kick.
 
-    Code 3 at 20% more tail current at both ends and the middle of VTUNE, every code at 20% more tail current at the
-    trimmed VTUNE, so that the peak of the negative conductance is passed, and the trimmed point itself.
+    Every code at 20% more tail current, at both ends and the middle of VTUNE and at the trimmed VTUNE, so that the
+    peak of the negative conductance is crossed wherever the notch node can resonate, and the trimmed point itself.
     """
     found = []
     for band in BANDS:
         choice = choices[band]
-        found += [(band, 3, vtune, HIGH_TAIL) for vtune in (0.0, vdd / 2, vdd)]
-        found += [(band, code, choice.vtune, HIGH_TAIL) for code in CODES]
+        for vtune in (0.0, vdd / 2, vdd, choice.vtune):
+            found += [(band, code, vtune, HIGH_TAIL) for code in CODES]
         found.append((band, choice.code, choice.vtune, 1.0))
     return list(dict.fromkeys(found))
 
