@@ -3,7 +3,9 @@
 * SOURCE FOLLOWER
 xsf VDD TANK follow VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23 as=23 pd=85 ps=85
 * 10 pF: 6 ohm at 2.5 GHz in series with the 50 ohm load
-xcout follow RFOUT sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcout follow outr sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 14 ohm of series loss keeps Rollett K above 1 where the Q-enhanced tank drives the follower's gate
+xrout outr RFOUT sky130_fd_pr__res_generic_po w=10 l=3
 
 * SINK
 * 45 units of 100 uA

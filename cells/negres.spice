@@ -2,7 +2,7 @@
 
 * COLPITTS DEVICE
 * body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak;
-* 720 um puts the peak of G_neg below code 1 at tt, and its Cgs is a corner-steady part of Ca
+* 720 um puts the peak of G_neg between codes 1 and 2 at tt, and its Cgs is a corner-steady part of Ca
 xnr VDD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
 xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=28 l=28

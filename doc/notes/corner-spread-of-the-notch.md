@@ -1,0 +1,17 @@
+# Rejection lost at the corners
+
+## What failed
+
+The first whole run met every row at tt, but rejection fell to 0.5 dB (WLAN, ss_cold) and 5.8 dB (WiMAX, ss_hot), and the trim ran VTUNE into its ends: the top at ss corners, the bottom at ff_cold. A wider varactor (260 um) with less C2 centred the trim, but the kick then rang on at the top of VTUNE in WLAN mode at tt, ss_cold and ff_cold (up to 65 mV after 200 ns).
+
+## Cause
+
+Two things moved with the MIM corner (+12% at ss, -12% at ff). C2, the largest capacitor at the notch node, moved the notch by 6%, which is more than the 180 um varactor could trim back. Ca and Cb moved the peak negative conductance by the same 12%, against a coil loss that does not move. A varactor wide enough for the first problem let the notch node resonate well above 2.6 GHz, where the peak grows with frequency and the coil loss falls, so the WLAN node oscillated there.
+
+## Fix
+
+C2 and Cb are now gate oxide (nfet_01v8 with its channel inverted), which moves by less than 1% over the locked corners. The NR device was widened to 720 um so that its Cgs carries more of Ca, and the WLAN Cb step was cut back. With C2 fixed the trim sits between 0.9 V and 1.3 V at every corner, so the varactor could shrink to 150 um, which keeps the notch node from reaching the frequencies where the bound fails. The kick now runs every code at 20% more tail current at both ends and the middle of VTUNE.
+
+## Still open
+
+WLAN rejection at ff_cold is about 7 dB. The peak negative conductance still spreads by about 17% from ss_cold to ff_cold, mostly through Ca and the conductance at the source, and the WLAN zero is steep in the cancellation because of the series loss of L1.
