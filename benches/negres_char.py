@@ -262,7 +262,7 @@ def table_rows(result):
 def write_table(path, corner, rows):
     staged = path.with_suffix(".partial")
     with open(staged, "w", newline="") as stream:
-        stream.write(f"# negres, corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
+        stream.write(f"# written by benches/negres_char.py (make negres); negres, corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
                      f"res and cap {corner.get('res', 'nominal')}), gneg_ms = -Re(Yin) of the cell, ceff_pf = Im(Yin)/w, "
                      f"loss_ms = Re(Y) of the notch node with QEN = 0\n")
         writer = csv.DictWriter(stream, COLUMNS, restval="", lineterminator="\n")

@@ -26,9 +26,10 @@ test that covers it. Every figure quoted here comes from the schematic with esti
      - One pair of Ca and Cb cannot hold the stability bound at cap-high corners and still cancel enough at
        the others, because the peak over the loss moves as C times w cubed.
      - serious
-     - Cb steps with BAND. The step is switched in for WLAN, whose zero carries the series loss of L1. The
-       bound is checked by the kick at the ends and middle of VTUNE and at every code. Rejection at the
-       cap-low corner is still short; see signoff/pending.
+     - Cb steps with BAND. The step is switched in for WLAN, whose zero carries the series loss of L1. Cb
+       and C2 are gate oxide rather than MIM (see A1), which narrows the spread of the peak over the corners
+       from about 27% to about 17%. The bound is checked by the kick at every code across VTUNE. WLAN
+       rejection at the cap-low corner is still short; see signoff/pending.
      - rejection rows at ff_cold; kmin and ring rows at ss_hot and ss_cold.
    * - R3
      - In the WLAN form the series coil L1 is in the path of the zero, and the NR cell cannot cancel its loss.
@@ -39,8 +40,8 @@ test that covers it. Every figure quoted here comes from the schematic with esti
    * - R4
      - An input Q near 3 does not fit the NF and S11 budgets with coils of Q = 8.
      - serious
-     - M1 is 270 um, which gives an input Q near 1.8 with Lg = 11 nH and Ls = 0.2 nH. The gate is biased
-       through 25 kohm of poly.
+     - M1 is 290 um. With Lg = 9.5 nH and Ls = 0.5 nH the input resonates at 2.6 GHz with 52 ohm and an
+       input Q of 1.5 (0.40 pF seen at the gate). The gate is biased through 25 kohm of poly.
      - s11 and nf rows at every corner.
    * - R5
      - A branch switched at one end leaves L1 hanging on its switch node, which resonates between 3 and
@@ -70,9 +71,10 @@ test that covers it. Every figure quoted here comes from the schematic with esti
      - The kick ran only at code 3 with 20% more tail current, past the peak of the negative conductance,
        so a lower code that oscillates could pass.
      - serious
-     - The kick also runs every code at 20% more tail current at the trimmed VTUNE, which crosses the peak,
-       and the trimmed point itself. The worst ringing of all runs is reported.
-     - ring rows (16 cases a corner).
+     - The kick runs every code at 20% more tail current at VTUNE = 0, VDD/2, VDD and at the trimmed VTUNE,
+       which crosses the peak wherever the notch node can resonate, and the trimmed point itself. Every run
+       is printed, so the row holds the worst. At tt the peak lies between codes 1 and 2.
+     - ring rows (34 cases a corner); ``make negres`` for the peak current.
    * - C2
      - The load tank has no tuning, so at ff_cold it drifts toward the rejected band.
      - serious
@@ -86,3 +88,18 @@ test that covers it. Every figure quoted here comes from the schematic with esti
        40 pF behind 2.4 ohm to damp the package resonance. Every bench feeds VDD through 0.5 nH, the
        largest supply inductance that the block is specified for.
      - every bench (benches/board.spice).
+   * - A1
+     - (change after review) With C2, Ca and Cb all MIM, the notch moved 6% and the peak negative
+       conductance 12% with the MIM corner. No varactor range both centred the trim at every corner and kept
+       the WLAN node stable at the top of VTUNE.
+     - serious
+     - C2 and Cb are nfet_01v8 gate oxide in inversion, which moves less than 1% over the locked corners.
+       The varactor shrank to 150 um and the trim now sits between 0.9 V and 1.3 V at every corner.
+     - rejection and ring rows at every corner; doc/notes/corner-spread-of-the-notch.md.
+   * - A2
+     - (found in the first whole run) Rollett K fell to 0.24 at 2.66 GHz at ss_cold in WiMAX mode,
+       where the Q-enhanced tank drives the gate of the source follower and S22 reached 0.97.
+     - serious
+     - 14 ohm of poly in series with the output capacitor. K is now at least 5.9 at ss_cold, for about
+       2 dB of gain.
+     - kmin rows at every corner.

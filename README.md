@@ -15,8 +15,8 @@ RFIN ──────────||────UUU──┬── M1 ── M2
                           Ls             ├── WiMAX: C1 ─ switch ─ C1 ──┐
                                          └── WLAN:  Cblk ─ sw ─ L1 ─ sw ─ Cblk ─┤
                                                                         notch node ── L2 (to VDD)
-                                                                            │  C2, C2 step (WLAN), varactors (VTUNE)
-                                                                            └─ NR cell: lvt device, Ca, Cb + step (WLAN),
+                                                                            │  C2 (gate oxide), C2 step (WLAN), varactors (VTUNE)
+                                                                            └─ NR cell: lvt device, Ca, Cb (gate oxide) + step (WLAN),
                                                                                tail of 25 + 10 CODE0 + 20 CODE1 units, QEN
 ```
 
@@ -34,26 +34,40 @@ is 8 at 2.5 GHz at every corner.
 | IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode |
 | VTUNE | input | notch varactors, 0 to VDD, filtered on chip |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
-| CODE1, CODE0 | input | NR tail, 2.5 + 1.0 * CODE mA at 100 uA of IREF |
+| CODE1, CODE0 | input | NR tail of 25 + 10 CODE0 + 20 CODE1 units of IREF (2.8 to 5.6 mA at tt) |
 | QEN | input | 1 turns the NR tail on, 0 turns it fully off |
 
 ## Results at the typical corner
 
 From `make tt` (signoff sim at tt, 1.8 V, 27 C), run on the schematic with estimated wire loads; no layout has
-been extracted yet. The trim chose code 3 at VTUNE = 1.175 V (WLAN) and code 1 at 1.2 V (WiMAX).
+been extracted yet. The trim chose code 1 at VTUNE = 1.15 V (WLAN) and code 1 at 1.125 V (WiMAX).
 
 | Figure | Specification | WLAN | WiMAX |
 |---|---|---|---|
-| S21 at the passed centre | at least 10 dB | 21.9 dB | 21.4 dB |
-| Rejection | at least 10 dB (15 dB stretch) | 13.8 dB | 14.3 dB |
-| NF at the passed centre | at most 5.5 dB | 2.37 dB | 2.88 dB |
-| Worst S11 over the passed band | at most -8 dB | -14.7 dB | -8.8 dB |
-| Least Rollett K, 1 to 6 GHz, every code | above 1 | 11.1 | 5.9 |
-| Ringing 200 ns after the kick | below 1 mV | 1.7e-10 mV | 1.5e-10 mV |
-| Two-tone selectivity (function_typical) | at least 10 dB | 13.7 dB | 14.0 dB |
-| Supply power at code 3 | at most 28 mW | 24.6 mW | 24.6 mW |
+| S21 at the passed centre | at least 10 dB | 18.1 dB | 18.9 dB |
+| Rejection | at least 10 dB (15 dB stretch) | 12.7 dB | 16.8 dB |
+| NF at the passed centre | at most 5.5 dB | 2.43 dB | 3.09 dB |
+| Worst S11 over the passed band | at most -8 dB | -15.6 dB | -14.8 dB |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 32 | 15 |
+| Ringing 200 ns after the kick (17 cases) | below 1 mV | 1.5e-10 mV | 1.4e-10 mV |
+| Two-tone selectivity (function_typical) | at least 10 dB | 11.4 dB | 16.5 dB |
+| Supply power at code 3 | at most 28 mW | 24.2 mW | 24.2 mW |
 
-At the other corners several rows are still missed; signoff/pending lists each with its worst figure.
+## Results over the corners
+
+From the whole `signoff run signoff/yucan.toml` (four locked corners, five mismatch samples at tt), on the
+schematic. Every row holds at every corner except WLAN rejection and selectivity at ff_cold.
+
+| Figure | Worst | Where |
+|---|---|---|
+| S21 at the passed centre | 16.6 dB | ss_hot, WLAN |
+| Rejection, WLAN | 7.1 dB (missed) | ff_cold |
+| Rejection, WiMAX | 12.2 dB | ff_cold |
+| NF | 4.01 dB | ss_hot, WiMAX |
+| Worst S11 | -11.3 dB | ff_cold, WiMAX |
+| Least Rollett K | 5.96 | ss_cold, WLAN |
+| Ringing after the kick | 0.012 mV | ss_cold, WLAN |
+| Two-tone selectivity | 6.6 dB (missed) | ff_cold, WLAN |
 
 ## Commands
 

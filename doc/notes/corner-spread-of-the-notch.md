@@ -14,4 +14,12 @@ C2 and Cb are now gate oxide (nfet_01v8 with its channel inverted), which moves 
 
 ## Still open
 
-WLAN rejection at ff_cold is about 7 dB. The peak negative conductance still spreads by about 17% from ss_cold to ff_cold, mostly through Ca and the conductance at the source, and the WLAN zero is steep in the cancellation because of the series loss of L1.
+WLAN rejection at ff_cold is still short. The peak negative conductance (make negres) is 9.84 mS at ss_cold and 8.44 mS at ff_cold, about 14% apart, mostly through Ca and the conductance at the source, and the WLAN zero, which carries the series loss of L1, needs close to full cancellation of the node loss. The attempts so far, each from a whole or single-corner run on the schematic:
+
+| Attempt | Change | WLAN rejection at ff_cold | Run |
+|---|---|---|---|
+| 1 | all MIM, varactor 180 um | 5.7 dB (trim sweep) | first whole sign-off run |
+| 2 | all MIM, varactor 260 um, C2 reduced | 4.9 dB, and the kick rang on at the top of VTUNE | trim sweeps at the four corners |
+| 3 | C2 and Cb in gate oxide, NR device 720 um, varactor 150 um | 7.1 dB | whole sign-off run |
+
+A fourth step, a 1000 um NR device with a smaller MIM Ca, narrowed the peak spread only from 17% to 14% in make negres and was not kept.
