@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF VG1 VCAS ITAIL IBUF
+.subckt bias VDD VSS IREF VG1 VCAS ITAIL IBUF VRF
 
 * REFERENCE MIRROR
 * IREF is drawn out of the pin, so the pfet diode sets one unit of 100 uA
@@ -17,12 +17,16 @@ xcrep VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrc VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* COIL RETURN
+* Ld and L2 return to VRF, an RF ground of its own: 60 pF is 1 ohm at 2.5 GHz, and 30 ohm from VDD
+* (90 mV at the 3 mA of Ld) keeps the supply and its package inductance out of the notch
+xrrf VDD VRF sky130_fd_pr__res_generic_po w=4 l=2.5
+xrf1 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrf2 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrf3 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
 * SUPPLY DECOUPLING
-* Ld and L2 return through VDD, so the RF part has no series resistor: 60 pF is 1 ohm at 2.5 GHz
-xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdec3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* 40 pF behind 2.4 ohm damps the resonance with the package inductance near 0.7 GHz
+* 40 pF behind 2.4 ohm damps the resonance with the package inductance
 xdmp1 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xdmp2 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrdmp dmp VSS sky130_fd_pr__res_generic_po w=20 l=1

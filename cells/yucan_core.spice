@@ -1,5 +1,5 @@
-.subckt yucan_core RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN LGA GATE SOURCE TANK NOTCH L1A L1B
-xbias VDD VSS IREF vg1 vcas itail ibuf bias
+.subckt yucan_core RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN LGA GATE SOURCE TANK NOTCH L1A L1B VRF
+xbias VDD VSS IREF vg1 vcas itail ibuf VRF bias
 xdrivers VDD VSS BAND CODE1 CODE0 QEN bandt bandb code1t code0t qent qenb drivers
 xlna RFIN LGA GATE SOURCE TANK VDD VSS vg1 vcas bandb lna
 xnotch TANK NOTCH L1A L1B VTUNE VDD VSS bandt bandb notch

@@ -84,10 +84,11 @@ test that covers it. Every figure quoted here comes from the schematic with esti
    * - C3
      - The coil returns use VDD as RF ground, with no decoupling and no stated supply impedance.
      - serious
-     - The bias block holds 60 pF of undamped decoupling at the coil returns (about 1 ohm at 2.5 GHz) and
-       40 pF behind 2.4 ohm to damp the package resonance. Every bench feeds VDD through 0.5 nH, the
-       largest supply inductance that the block is specified for.
-     - every bench (benches/board.spice).
+     - Ld and L2 return to VRF, a node of the bias block with 60 pF of MIM to VSS and 30 ohm of poly from
+       VDD, so the supply impedance is kept out of the notch. VDD has 40 pF behind 2.4 ohm to damp the
+       package resonance. Every bench feeds VDD through 0.5 nH, and trim runs at tt with 0, 0.5 and 1 nH
+       gave VTUNE within 75 mV of each other.
+     - every bench (benches/board.spice); doc/notes/coil-return-node.md.
    * - A1
      - (change after review) With C2, Ca and Cb all MIM, the notch moved 6% and the peak negative
        conductance 12% with the MIM corner. No varactor range both centred the trim at every corner and kept

@@ -8,19 +8,21 @@ negative conductance of that cell is set by its capacitors, not by its tail curr
 cannot make the block oscillate. A source follower drives the mixer.
 
 ```
-                 Cin      Lg                                 Ld (to VDD)
+                 Cin      Lg                                 Ld (to VRF)
 RFIN ──────────||────UUU──┬── M1 ── M2 ──┬─── tank ──────────────── source follower ──||── RFOUT
                           │  (cascode)   │   (BAND step)                             Cout    50 ohm || cmix
                    bias ──┘ 25 kohm      │
                           Ls             ├── WiMAX: C1 ─ switch ─ C1 ──┐
                                          └── WLAN:  Cblk ─ sw ─ L1 ─ sw ─ Cblk ─┤
-                                                                        notch node ── L2 (to VDD)
+                                                                        notch node ── L2 (to VRF)
                                                                             │  C2 (gate oxide), C2 step (WLAN), varactors (VTUNE)
                                                                             └─ NR cell: lvt device, Ca, Cb (gate oxide) + step (WLAN),
                                                                                tail of 25 + 10 CODE0 + 20 CODE1 units, QEN
 ```
 
-The core (cells/yucan_core.spice) holds every transistor, varactor, resistor and MIM capacitor. The five coils
+The core (cells/yucan_core.spice) holds every transistor, varactor, resistor and MIM capacitor. Ld and L2
+return to VRF, an on-chip RF ground (60 pF to VSS, 30 ohm from VDD), so the supply impedance of the tile does not
+move the notch. The five coils
 are lumped models outside the core (cells/yucan.spice), an ideal L in series with 2*pi*2.5 GHz*L/8, so their Q
 is 8 at 2.5 GHz at every corner.
 
@@ -30,7 +32,7 @@ is 8 at 2.5 GHz at every corner.
 |---|---|---|
 | RFIN | input | 50 ohm antenna port, AC-coupled |
 | RFOUT | output | drives 50 ohm in parallel with the mixer's 0.5 pF, AC-coupled |
-| VDD, VSS | supply | 1.8 V (1.7 to 1.9 V); up to 0.5 nH of supply inductance |
+| VDD, VSS | supply | 1.8 V (1.7 to 1.9 V); the benches feed it through 0.5 nH, and 0 to 1 nH was run at tt |
 | IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode |
 | VTUNE | input | notch varactors, 0 to VDD, filtered on chip |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
@@ -40,18 +42,18 @@ is 8 at 2.5 GHz at every corner.
 ## Results at the typical corner
 
 From `make tt` (signoff sim at tt, 1.8 V, 27 C), run on the schematic with estimated wire loads; no layout has
-been extracted yet. The trim chose code 1 at VTUNE = 1.15 V (WLAN) and code 1 at 1.125 V (WiMAX).
+been extracted yet. The trim chose code 2 at VTUNE = 1.0 V (WLAN) and code 1 at 1.05 V (WiMAX).
 
 | Figure | Specification | WLAN | WiMAX |
 |---|---|---|---|
-| S21 at the passed centre | at least 10 dB | 18.1 dB | 18.9 dB |
-| Rejection | at least 10 dB (15 dB stretch) | 12.7 dB | 16.8 dB |
-| NF at the passed centre | at most 5.5 dB | 2.43 dB | 3.09 dB |
-| Worst S11 over the passed band | at most -8 dB | -15.6 dB | -14.8 dB |
-| Least Rollett K, 1 to 6 GHz, every code | above 1 | 32 | 15 |
-| Ringing 200 ns after the kick (17 cases) | below 1 mV | 1.5e-10 mV | 1.4e-10 mV |
-| Two-tone selectivity (function_typical) | at least 10 dB | 11.4 dB | 16.5 dB |
-| Supply power at code 3 | at most 28 mW | 24.2 mW | 24.2 mW |
+| S21 at the passed centre | at least 10 dB | 18.0 dB | 19.0 dB |
+| Rejection | at least 10 dB (15 dB stretch) | 14.7 dB | 17.9 dB |
+| NF at the passed centre | at most 5.5 dB | 2.41 dB | 2.98 dB |
+| Worst S11 over the passed band | at most -8 dB | -15.7 dB | -15.0 dB |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 41 | 20 |
+| Ringing 200 ns after the kick (17 cases) | below 1 mV | 1.0e-8 mV | 5.5e-9 mV |
+| Two-tone selectivity (function_typical) | at least 10 dB | 14.2 dB | 17.5 dB |
+| Supply power at code 3 | at most 28 mW | 24.0 mW | 24.0 mW |
 
 ## Results over the corners
 
@@ -60,13 +62,13 @@ schematic. Every row holds at every corner except WLAN rejection and selectivity
 
 | Figure | Worst | Where |
 |---|---|---|
-| S21 at the passed centre | 16.6 dB | ss_hot, WLAN |
-| Rejection, WLAN | 7.1 dB (missed) | ff_cold |
-| Rejection, WiMAX | 12.2 dB | ff_cold |
-| NF | 4.01 dB | ss_hot, WiMAX |
-| Worst S11 | -11.3 dB | ff_cold, WiMAX |
-| Least Rollett K | 5.96 | ss_cold, WLAN |
-| Ringing after the kick | 0.012 mV | ss_cold, WLAN |
+| S21 at the passed centre | 16.4 dB | ss_hot, WLAN |
+| Rejection, WLAN | 7.0 dB (missed) | ff_cold |
+| Rejection, WiMAX | 12.7 dB | ff_cold |
+| NF | 3.89 dB | ss_hot, WiMAX |
+| Worst S11 | -11.5 dB | ff_cold, WiMAX |
+| Least Rollett K | 17.6 | ss_cold, WiMAX |
+| Ringing after the kick | 0.0037 mV | ss_cold, WLAN |
 | Two-tone selectivity | 6.6 dB (missed) | ff_cold, WLAN |
 
 ## Commands

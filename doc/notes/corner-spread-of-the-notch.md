@@ -22,4 +22,4 @@ WLAN rejection at ff_cold is still short. The peak negative conductance (make ne
 | 2 | all MIM, varactor 260 um, C2 reduced | 4.9 dB, and the kick rang on at the top of VTUNE | trim sweeps at the four corners |
 | 3 | C2 and Cb in gate oxide, NR device 720 um, varactor 150 um | 7.1 dB | whole sign-off run |
 
-A fourth step, a 1000 um NR device with a smaller MIM Ca, narrowed the peak spread only from 17% to 14% in make negres and was not kept.
+A fourth step, a 1000 um NR device with a smaller MIM Ca, narrowed the peak spread only from 17% to 14% in make negres and was not kept. Returning the coils to their own RF ground (doc/notes/coil-return-node.md) left ff_cold at 7.0 dB.
