@@ -7,7 +7,8 @@ BENCHES := trim kick power function
 # typical-corner benches and their table
 tt:
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
-	cp build/signoff/yucan.sim.$(subst $(space),+,$(BENCHES))/spec/table.md runs/tt_table.md
+	( echo 'Written by make tt (signoff sim at tt, schematic with estimated wire loads).'; echo; \
+	  cat build/signoff/yucan.sim.$(subst $(space),+,$(BENCHES))/spec/table.md ) > runs/tt_table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,3 +1,5 @@
+Written by make tt (signoff sim at tt, schematic with estimated wire loads).
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | S21 at 2.45 GHz, WLAN mode, after the Vtune and code trim | at least 10 | 18.032 | dB | tt | 18.032 | 18.032 | met on the schematic |
