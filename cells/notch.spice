@@ -27,7 +27,7 @@ xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd
 xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * VARACTORS
-* gate on the notch node at VDD, channel at VTUNE: 0 V gives the most capacitance
+* gate on the notch node (DC at VRF), channel at VTUNE: 0 V gives the most capacitance
 xvar vtf NOTCH vtf VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
 xcvt vtf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrvt VTUNE vtf VSS sky130_fd_pr__res_high_po w=0.35 l=20
