@@ -21,7 +21,7 @@ def tone_commands(band, choice, vdd, output):
     stop = SETTLE_S + WINDOW_S
     return board.pin_commands(band, choice.code, choice.vtune, vdd) + [
         f"tran {STEP_S:.6g} {stop:.6g} {SETTLE_S:.6g} {STEP_S:.6g}",
-        f"linearize v(rfout)",
+        "linearize v(rfout)",
         f"wrdata {output} v(rfout)",
         "destroy all",
     ]
