@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF VG1 VCAS ITAIL IBUF VRF
+.subckt bias VDD VSS IREF VG1 VCAS ITAIL IBUF VRF VRN VRD
 
 * REFERENCE MIRROR
 * IREF is drawn out of the pin, so the pfet diode sets one unit of 100 uA
@@ -17,13 +17,24 @@ xcrep VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrc VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* COIL RETURN
-* Ld and L2 return to VRF, an RF ground of its own: 60 pF is 1 ohm at 2.5 GHz, and 30 ohm from VDD
-* (90 mV at the 3 mA of Ld) keeps the supply and its package inductance out of the notch
+* RF GROUNDS
+* Ld, L2 and the NR drain each return to a node of their own: 60 pF is 1 ohm at 2.5 GHz, and the poly
+* from VDD keeps the supply and its package inductance out of the notch. A shared return let the tank's
+* current load the notch node.
 xrrf VDD VRF sky130_fd_pr__res_generic_po w=4 l=2.5
 xrf1 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrf2 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xrf3 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* L2 carries no DC
+xrrn VDD VRN sky130_fd_pr__res_generic_po w=4 l=2.5
+xrn1 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrn2 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrn3 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* about 0.1 V at the top code, so the NR drain's RF current never reaches the supply
+xrrd VDD VRD sky130_fd_pr__res_generic_po w=8 l=2.5
+xrd1 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrd2 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrd3 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * SUPPLY DECOUPLING
 * 40 pF behind 2.4 ohm damps the resonance with the package inductance

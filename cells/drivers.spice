@@ -1,4 +1,4 @@
-.subckt drivers VDD VSS BAND CODE1 CODE0 QEN BANDT BANDB CODE1T CODE0T QENT QENB
+.subckt drivers VDD VSS BAND CODE1 CODE0 QEN BANDT BANDB CODE1T CODE0T QENB
 
 * BAND
 xbn1 BANDB BAND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,6 +19,4 @@ xc0p2 CODE0T code0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 * QEN
 xqn1 QENB QEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqp1 QENB QEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqn2 QENT QENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqp2 QENT QENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends drivers

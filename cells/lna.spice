@@ -1,4 +1,4 @@
-.subckt lna RFIN LGA GATE SOURCE TANK VDD VSS VG1 VCAS BANDB
+.subckt lna RFIN LGA GATE SOURCE TANK VDD VSS VG1 VCAS BANDB VTF
 
 * INPUT
 * 5 pF blocks DC at RFIN and adds -j12 ohm to the series match
@@ -12,8 +12,12 @@ xm1 drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=290 l=0.15 nf=29 ad=42 as=4
 xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 pd=125 ps=125
 
 * LOAD TANK
-* fixed part of the tank capacitance; WLAN adds 12.6% through the band switch
-xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* Mostly gate oxide, with the varactor in the same share as at the notch node, so the tank drifts with the
+* notch over the corners and one VTUNE centres both. A MIM tank drifted 3% from the notch at ff_cold.
+xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcdg VSS TANK VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
+xvtk VTF TANK VTF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=9 as=9 pd=33 ps=33
+* WLAN adds 12.6%
 xcdw TANK tankstep sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 xsdw tankstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3 as=3 pd=12 ps=12
 xrdw tankstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30

@@ -1,9 +1,9 @@
-.subckt negres NOTCH VDD VSS ITAIL BANDB CODE1T CODE0T QENT QENB
+.subckt negres NOTCH VRD VSS ITAIL BANDB CODE1T CODE0T QENB
 
 * COLPITTS DEVICE
 * body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak;
 * 720 um puts the peak of G_neg between codes 1 and 2 at tt, and its Cgs is a corner-steady part of Ca
-xnr VDD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=104 as=104 pd=370 ps=370
+xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
 xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * Cb is gate oxide in inversion, which holds within 1% over the corners where MIM moves 12%
@@ -16,17 +16,18 @@ xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * TAIL REFERENCE
 * one unit of 100 uA from the bias mirror
 xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* QEN low opens the gate line and grounds it, so the tail is fully off
-xqon ITAIL QENT gatepass VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xrgt gatepass tailgate VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* QEN low shorts the tail gate, so the legs carry no current. No device passes the gate voltage: a pass
+* nfet had too little gate drive at ss_cold and took microseconds to bring the tail back.
+xrgt ITAIL tailgate VSS sky130_fd_pr__res_high_po w=1 l=2
 xqoff tailgate QENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xctg tailgate VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xctg tailgate VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * TAIL LEGS
-* base 25 units, CODE0 10 units, CODE1 20 units: 2.5, 3.5, 4.5 and 5.5 mA
-xtb src tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=15 as=15 pd=55 ps=55
-xt0 src tailgate leg0 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6 as=6 pd=24 ps=24
+* 14 + 14 CODE0 + 27 CODE1 units of 4 um fingers: code 0 sits low on the rising side of G_neg at ff_cold,
+* and code 3 at its peak at ss_hot
+xtb src tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1 pd=64 ps=64
+xt0 src tailgate leg0 VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1 pd=64 ps=64
 xs0 leg0 CODE0T VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=24 ps=24
-xt1 src tailgate leg1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=12 as=12 pd=45 ps=45
+xt1 src tailgate leg1 VSS sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=27 ad=16 as=16 pd=124 ps=124
 xs1 leg1 CODE1T VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=12 as=12 pd=45 ps=45
 .ends negres

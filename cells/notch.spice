@@ -1,4 +1,4 @@
-.subckt notch TANK NOTCH L1A L1B VTUNE VDD VSS BANDT BANDB
+.subckt notch TANK NOTCH L1A L1B VTUNE VTF VDD VSS BANDT BANDB
 
 * WIMAX BRANCH
 * C1 split in two so that one switch in the middle lifts the whole branch
@@ -28,7 +28,7 @@ xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * VARACTORS
 * gate on the notch node (DC at VRF), channel at VTUNE: 0 V gives the most capacitance
-xvar vtf NOTCH vtf VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
-xcvt vtf VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xrvt VTUNE vtf VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
+xcvt VTF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=20
 .ends notch

@@ -1,11 +1,11 @@
 .subckt yucan RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN
-xcore RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN lga gate source tank notch l1a l1b vrf yucan_core
-xcoils lga gate source tank notch l1a l1b vrf VSS coils
+xcore RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN lga gate source tank notch l1a l1b vrf vrn yucan_core
+xcoils lga gate source tank notch l1a l1b vrf vrn VSS coils
 .ends yucan
 
 * LUMPED COILS
 * outside the drawn core: an ideal L in series with R = 2*pi*2.5 GHz*L/8, so Q is 8 at 2.5 GHz
-.subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VSS
+.subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VRN VSS
 .param qcoil=8 fcoil=2.5e9
 lg LGA lgr 9.5n
 rg lgr GATE {6.283*fcoil*9.5n/qcoil}
@@ -16,5 +16,5 @@ rd ldr VRF {6.283*fcoil*2.5n/qcoil}
 l1 L1A l1r 9n
 r1 l1r L1B {6.283*fcoil*9n/qcoil}
 l2 NOTCH l2r 1.0n
-r2 l2r VRF {6.283*fcoil*1.0n/qcoil}
+r2 l2r VRN {6.283*fcoil*1.0n/qcoil}
 .ends coils

@@ -8,8 +8,8 @@ from yucan.errors import YucanError
 # The core and its coils are placed here by hand, so that the kick can reach the notch node.
 RIG = [
     "vport1 rfsrc 0 dc 0",
-    "xcore rfin rfout vdd 0 iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf yucan_core",
-    "xcoils lga gate source tank notch l1a l1b vrf 0 coils",
+    "xcore rfin rfout vdd 0 iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
+    "xcoils lga gate source tank notch l1a l1b vrf vrn 0 coils",
     "ikick 0 notch dc 0 pulse(0 1m 2n 10p 10p 100p 1)",
 ]
 TRANSIENT = "tran 10p 220n 200n 10p"
