@@ -18,27 +18,110 @@ xrc VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * RF GROUNDS
-* Ld, L2 and the NR drain each return to a node of their own: 60 pF is 1 ohm at 2.5 GHz, and the poly
-* from VDD keeps the supply and its package inductance out of the notch. A shared return let the tank's
-* current load the notch node.
+* Ld, L2 and the NR drain each return to a node of their own, and the poly from VDD keeps the supply and
+* its package inductance out of the notch. A shared return let the tank's current load the notch node.
+* 60 pF is 1 ohm at 2.5 GHz: a smaller bank in series with L2 moves the notch with the MIM corner.
 xrrf VDD VRF sky130_fd_pr__res_generic_po w=4 l=2.5
-xrf1 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrf2 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrf3 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrf1 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf2 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf3 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf4 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf5 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf6 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf7 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf8 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf9 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf10 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf11 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf12 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf13 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf14 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf15 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf16 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf17 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf18 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf19 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf20 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf21 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf22 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf23 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf24 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf25 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf26 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf27 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf28 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf29 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf30 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf31 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf32 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrf33 VRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * L2 carries no DC
 xrrn VDD VRN sky130_fd_pr__res_generic_po w=4 l=2.5
-xrn1 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrn2 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrn3 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* about 0.1 V at the top code, so the NR drain's RF current never reaches the supply
+xrn1 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn2 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn3 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn4 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn5 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn6 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn7 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn8 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn9 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn10 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn11 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn12 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn13 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn14 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn15 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn16 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn17 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn18 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn19 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn20 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn21 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn22 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn23 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn24 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn25 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn26 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn27 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn28 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn29 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn30 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn31 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn32 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn33 VRN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 29 pF, and about 0.1 V at the top code, so the NR drain's RF current never reaches the supply
 xrrd VDD VRD sky130_fd_pr__res_generic_po w=8 l=2.5
-xrd1 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrd2 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xrd3 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrd1 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd2 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd3 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd4 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd5 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd6 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd7 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd8 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd9 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd10 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd11 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd12 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd13 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd14 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd15 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrd16 VRD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * SUPPLY DECOUPLING
-* 40 pF behind 2.4 ohm damps the resonance with the package inductance
-xdmp1 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdmp2 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 22 pF behind 2.4 ohm damps the resonance with the package inductance
+xdmp1 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp2 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp3 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp4 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp5 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp6 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp7 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp8 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp9 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp10 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp11 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdmp12 VDD dmp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrdmp dmp VSS sky130_fd_pr__res_generic_po w=20 l=1
 .ends bias

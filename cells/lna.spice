@@ -2,7 +2,9 @@
 
 * INPUT
 * 5 pF blocks DC at RFIN and adds -j12 ohm to the series match
-xcin RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin1 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin2 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin3 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * 25 kohm keeps the bias network out of the match and its noise
 xrg VG1 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
 

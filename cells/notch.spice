@@ -10,10 +10,16 @@ xrwb wb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * WLAN BRANCH
 * L1 is switched at both ends, so the idle coil floats instead of ringing on its switch node
-xcba TANK la sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcba1 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcba2 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcba3 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcba4 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsla la BANDB L1A VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23 as=23 pd=90 ps=90
 xslb L1B BANDB lb VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23 as=23 pd=90 ps=90
-xcbb lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcbb1 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbb2 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbb3 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbb4 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrla la VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrl1 L1A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
@@ -29,6 +35,10 @@ xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * VARACTORS
 * gate on the notch node (DC at VRF), channel at VTUNE: 0 V gives the most capacitance
 xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
-xcvt VTF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcvt1 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvt2 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvt3 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvt4 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvt5 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=20
 .ends notch

@@ -1,6 +1,7 @@
 .subckt yucan RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN
 xcore RFIN RFOUT VDD VSS IREF VTUNE BAND CODE1 CODE0 QEN lga gate source tank notch l1a l1b vrf vrn yucan_core
 xcoils lga gate source tank notch l1a l1b vrf vrn VSS coils
+xwires tank notch gate source RFOUT VSS wires
 .ends yucan
 
 * LUMPED COILS

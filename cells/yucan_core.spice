@@ -5,5 +5,4 @@ xlna RFIN LGA GATE SOURCE TANK VDD VSS vg1 vcas bandb vtf lna
 xnotch TANK NOTCH L1A L1B VTUNE vtf VDD VSS bandt bandb notch
 xnegres NOTCH vrd VSS itail bandb code1t code0t qenb negres
 xbuffer TANK RFOUT VDD VSS ibuf buffer
-xwires TANK NOTCH GATE SOURCE RFOUT VSS wires
 .ends yucan_core
