@@ -1,11 +1,19 @@
 .subckt notch TANK NOTCH L1A L1B VTUNE VTF VDD VSS BANDT BANDB
 
+* SWITCH CHANNEL BIAS
+* Each branch is held at 0.1 V at one end and at VSS at the other, so a few uA set the sign of the on
+* switches' drain-source voltage. At exactly zero, the round-off sign chose the source end and moved WLAN
+* rejection by 0.3 dB.
+xrsw1 VDD vsw VSS sky130_fd_pr__res_high_po w=0.35 l=170
+xrsw2 vsw VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xcsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * WIMAX BRANCH
 * C1 split in two so that one switch in the middle lifts the whole branch
 xc1a TANK wa sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
 xc1b wb NOTCH sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
 xsw wa BANDT wb VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
-xrwa wa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrwa wa vsw VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrwb wb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * WLAN BRANCH
@@ -20,14 +28,14 @@ xcbb1 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbb2 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbb3 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbb4 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrla la VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-xrl1 L1A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrla la vsw VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xrl1 L1A vsw VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * NOTCH NODE CAPACITANCE
 * C2 is gate oxide in inversion, not MIM: it holds within 1% over the corners, so VTUNE trims only
 * what the other parts move
-xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=120 ad=87 as=87 pd=312 ps=312
+xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=560 l=0.5 nf=112 ad=81 as=81 pd=291 ps=291
 xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
 xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30

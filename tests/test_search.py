@@ -47,16 +47,18 @@ def test_coarse_then_fine_around_each_code():
     assert choices["wlan"].gain_met and choices["wlan"].s21_db == 15.0
 
     coarse, fine = batches
-    assert len(coarse) == 2 * 4 * 19
+    assert len(coarse) == 2 * 4 * 15
+    assert min(vtune for *_, vtune in coarse) == pytest.approx(0.2) and max(vtune for *_, vtune in coarse) == pytest.approx(1.6)
     assert all(round(vtune * 1000) % 100 == 0 for _, _, vtune in coarse)
     assert all(round(vtune * 1000) % 25 == 0 for _, _, vtune in fine)
     assert not set(coarse) & set(fine)
     assert sorted(vtune for band, code, vtune in fine if (band, code) == ("wlan", 0)) == pytest.approx([1.125, 1.15, 1.175, 1.225, 1.25, 1.275])
 
 
-def test_fine_grid_stays_inside_the_supply():
+def test_fine_grid_stays_inside_the_window():
+    # 10% and 90% of 1.7 V are 0.17 V and 1.53 V
     choices = search.trim(batch(peaked(0, {"wlan": 1.8, "wimax": 0.0})), 1.7)
-    assert choices["wlan"].vtune == pytest.approx(1.7) and choices["wimax"].vtune == 0.0
+    assert choices["wlan"].vtune == pytest.approx(1.525) and choices["wimax"].vtune == pytest.approx(0.175)
 
 
 def test_gain_rules_over_rejection():
@@ -85,7 +87,7 @@ def test_ties_go_to_the_lower_code_then_the_lower_vtune():
     flat = batch(lambda band, code, vtune: (12.0, 15.0))
     first, second = search.trim(flat, VDD), search.trim(flat, VDD)
     assert first == second
-    assert (first["wlan"].code, first["wlan"].vtune) == (0, 0.0)
+    assert (first["wlan"].code, first["wlan"].vtune) == (0, 0.2)
 
     upper_tie = batch(lambda band, code, vtune: (12.0, 15.0 if code in (1, 3) and vtune == 0.7 else 5.0))
     choice = search.trim(upper_tie, VDD)["wlan"]

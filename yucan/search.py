@@ -10,6 +10,9 @@ COARSE_STEP_MV = 100
 FINE_STEP_MV = 25
 FINE_SPAN_MV = 100
 
+# The trim keeps VTUNE inside 10% to 90% of the supply, so that the notch keeps tuning range for drift.
+WINDOW = (0.1, 0.9)
+
 
 @dataclass(frozen=True)
 class Score:
@@ -36,10 +39,11 @@ def trim(measure, vdd):
     measure takes a list of points (band, code, vtune in volts) and returns, for each, the pair
     (S21 at 2.45 GHz, S21 at 2.6 GHz) in dB.
     """
-    vdd_mv = round(vdd * 1000)
+    low_mv, high_mv = (round(share * vdd * 1000) for share in WINDOW)
+    first_mv = -(-low_mv // COARSE_STEP_MV) * COARSE_STEP_MV
 
     # Coarse grid
-    coarse = [(band, code, mv) for band in BANDS for code in CODES for mv in range(0, vdd_mv + 1, COARSE_STEP_MV)]
+    coarse = [(band, code, mv) for band in BANDS for code in CODES for mv in range(first_mv, high_mv + 1, COARSE_STEP_MV)]
     scores = score(measure, coarse)
 
     # Fine grid around each code's best
@@ -48,7 +52,7 @@ def trim(measure, vdd):
         for code in CODES:
             _, _, centre = best(scores, band, code)
             for mv in range(centre - FINE_SPAN_MV, centre + FINE_SPAN_MV + 1, FINE_STEP_MV):
-                if 0 <= mv <= vdd_mv and (band, code, mv) not in scores:
+                if low_mv <= mv <= high_mv and (band, code, mv) not in scores:
                     fine.append((band, code, mv))
     scores |= score(measure, fine)
 
