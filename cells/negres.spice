@@ -3,9 +3,9 @@
 * COLPITTS DEVICE
 * body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak;
 * 720 um puts the peak of G_neg between codes 1 and 2 at tt, and its Cgs is a corner-steady part of Ca
-xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=104 as=104 pd=370 ps=370
+xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
-xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * Cb is gate oxide in inversion, which holds within 1% over the corners where MIM moves 12%
 xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=73 as=73 pd=260 ps=260
 * WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches

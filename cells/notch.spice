@@ -9,10 +9,11 @@ xrsw2 vsw VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xcsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * WIMAX BRANCH
-* C1 split in two so that one switch in the middle lifts the whole branch
+* C1 split in two so that one switch in the middle lifts the whole branch; 200 um switches stay under
+* 5 ohm at ss_hot, so the series loss of each zero stays in its budget
 xc1a TANK wa sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
 xc1b wb NOTCH sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
-xsw wa BANDT wb VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
+xsw wa BANDT wb VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=110 ps=110
 xrwa wa vsw VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrwb wb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -22,8 +23,8 @@ xcba1 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcba2 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcba3 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcba4 TANK la sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xsla la BANDB L1A VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23 as=23 pd=90 ps=90
-xslb L1B BANDB lb VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23 as=23 pd=90 ps=90
+xsla la BANDB L1A VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=110 ps=110
+xslb L1B BANDB lb VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=110 ps=110
 xcbb1 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbb2 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbb3 lb NOTCH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -35,18 +36,25 @@ xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * NOTCH NODE CAPACITANCE
 * C2 is gate oxide in inversion, not MIM: it holds within 1% over the corners, so VTUNE trims only
 * what the other parts move
-xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=560 l=0.5 nf=112 ad=81 as=81 pd=291 ps=291
+xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=550 l=0.5 nf=110 ad=80 as=80 pd=286 ps=286
 xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
 xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * VARACTORS
-* gate on the notch node (DC at VRF), channel at VTUNE: 0 V gives the most capacitance
+* gate on the notch node (DC at VRN), channel at VTF: the lowest VTF gives the most capacitance
 xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
+
+* VTUNE DIVIDER
+* VTF = 0.38 VDD + 0.36 VTUNE, 0.69 V to 1.34 V at 1.8 V. The varactor turns from inversion to depletion
+* between about 0.8 V and 1.3 V, so the divider spreads that step over the pin's range and keeps the notch
+* node from reaching the frequencies above the band where the negative conductance outruns the coil loss.
+xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=52
+xrvh VDD VTF VSS sky130_fd_pr__res_high_po w=0.35 l=49
+xrvl VTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xcvt1 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt2 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt3 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt4 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt5 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=20
 .ends notch
