@@ -104,3 +104,131 @@ test that covers it. Every figure quoted here comes from the schematic with esti
      - 14 ohm of poly in series with the output capacitor. K is now at least 5.9 at ss_cold, for about
        2 dB of gain.
      - kmin rows at every corner.
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first whole circuit was run outside CI (D1 to D7), the revised plan was read again by hand (E1 to E5,
+M1 to M3), and its levers were tried on a scratch copy of the circuit (F1 to F4). Figures in the fix column
+come from trim and kick runs on the schematic with estimated wire loads, at the locked corners and at ff,
+1.7 V, 85 C (named ffx below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - WLAN rejection was 7.0 dB at ff_cold and 5.6 dB at ffx. The codes sat at the flat top of G_neg, the
+       peak moved with the MIM Ca and the FET corner, and L2 shared its return with Ld.
+     - serious
+     - Ld, L2 and the NR drain return to VRF, VRN and VRD. The tail is 14 + 14 CODE0 + 27 CODE1 units. The
+       NR device is 0.25 um long, which steadies the peak over the corners. WLAN rejection is now 15.8 dB
+       at ff_cold and 12.0 dB at ffx.
+     - rejection rows at every corner; ``make crossings``; doc/notes/corner-spread-of-the-notch.md.
+   * - D2
+     - QEN took 3.8 us to bring the tail back at ss_cold, because the nfet that passed the tail gate voltage
+       had almost no gate drive.
+     - serious
+     - No device passes the gate voltage any more. QEN low shorts the tail gate behind a 1.4 kohm poly
+       resistor (0.14 V on the reference diode), and QEN high releases it.
+     - ``make qen`` (runs/qen_settling.csv).
+   * - D3
+     - WLAN rejection at tt moved by 0.27 dB with the sign of a 1 pA probe into the L1 branch.
+     - serious
+     - The on switches sat at exactly zero drain-source voltage, where the sign picks the source end and
+       xpart = 0 splits the channel charge 40/60. Each series branch is now held at 0.1 V at one end and at
+       VSS at the other, and the two polarities agree to 1e-6 dB.
+     - ``make roundoff`` (runs/roundoff.csv); doc/notes/switch-zero-bias-roundoff.md.
+   * - D4
+     - The measurement tests used only symmetric, reciprocal networks, so swapped S-parameters, a relabelled
+       port, a noise run on the wrong port and a centre sweep of RFIN all passed.
+     - serious
+     - An asymmetric two-port (a controlled source with unequal port resistors) with known S-parameters and
+       noise.
+     - tests/test_asymmetric_two_port.py.
+   * - D5
+     - At ss, 1.9 V, -40 C the kick decayed by only 16.7 dB per 100 ns.
+     - minor
+     - The case is run again after the redesign.
+     - ``make crossings`` (runs/crossings.csv).
+   * - D6
+     - The NR characterisation built its own corner models by parsing the PDK library.
+     - minor
+     - ``make negres`` is a command bench run through ``signoff sim``.
+     - ``make negres`` (runs/negres_*.csv, doc/negres.png).
+   * - D7
+     - The README quoted the designed tail range, not a measured one.
+     - minor
+     - The pin table quotes the tail current measured by the QEN bench.
+     - ``make qen``.
+   * - E1
+     - The old bound (peak under the node's loss) and the new need could not both hold.
+     - serious
+     - The bound is the whole network's oscillation threshold, shown by the stability margin that the kick
+       bench prints at every code and VTUNE with the tail 20% high.
+     - kick bench (margin_*_ms); ring rows.
+   * - E2
+     - Ca at three times Cb loses the peak once the source conductance counts.
+     - serious
+     - Ca (24 um MIM plus the NR device's Cgs) stays near Cb (gate oxide), with the body tied to the source.
+     - ``make negres``.
+   * - E3
+     - A MIM tank drifts from a gate-oxide notch over the corners, and one VTUNE cannot centre both.
+     - serious
+     - The tank is 10 um of MIM, 150 um of gate oxide and a 60 um varactor on the same VTUNE node as the
+       notch, with its 12.6% BAND step.
+     - rejection rows at ff_cold and ss_hot; ``make crossings``.
+   * - E4
+     - Extraction of capacitance alone drops the strap resistance that the notch is balanced on.
+     - serious
+     - The layout script computes each RF strap's resistance and it is added in series with the coil or
+       return that it feeds.
+     - the layout script and signoff/yucan_core.toml.
+   * - E5
+     - The NR drain returned to VDD, where its RF current fed back through Cgd and the supply inductance.
+     - serious
+     - The drain returns to VRD, 29 pF fed from VDD through 15 ohm of poly.
+     - kick and K rows with the board's 0.5 nH supply; the VSS inductance case of ``make crossings``.
+   * - M1
+     - A switch budget of 10 to 15 ohm gives too much WLAN series loss.
+     - minor
+     - The L1 and C1 switches are 200 um, 3.3 ohm at tt and 4.7 ohm at ss_hot.
+     - rejection rows.
+   * - M2
+     - The power budget counted 4 mA of tail at code 3.
+     - minor
+     - Code 3 is 55 units of 100 uA. The tail measures 1.49, 2.74, 3.91 and 5.15 mA at tt (operating point), and power at tt is 23.0 mW.
+     - power row.
+   * - M3
+     - The CPU tally missed the QEN step, the band-flip run and the model fault.
+     - minor
+     - The tally is kept with each landing's CI time.
+     - runs/ci_wall_time.txt.
+   * - F1
+     - At the cap-high cold corner the network oscillated at the top of VTUNE while the band centre was
+       still under-cancelled.
+     - serious
+     - VTUNE drives the varactors through a divider that maps the pin onto the varactor's inversion step,
+       so the notch node never reaches its least capacitance. The least margin is 1.5 mS at ss_cold.
+     - kick bench (margin_*_ms); doc/notes/stability-window.md.
+   * - F2
+     - The kick alone cannot rank stable designs.
+     - serious
+     - The kick bench prints the stability margin beside the ringing.
+     - kick bench; tests/test_margin.py.
+   * - F3
+     - Separate returns improved rejection, yet the node's QEN = 0 loss rose in WLAN, so the mechanism is
+       not understood.
+     - minor
+     - Not investigated further. The gain is kept and the rows cover it.
+     - rejection rows.
+   * - F4
+     - With a thin margin, S11 and K move before rejection does.
+     - minor
+     - The margin is printed directly, so S11 and K are no longer the first warning.
+     - kick bench; s11 and kmin rows at ss_cold.

@@ -12,14 +12,16 @@ Two things moved with the MIM corner (+12% at ss, -12% at ff). C2, the largest c
 
 C2 and Cb are now gate oxide (nfet_01v8 with its channel inverted), which moves by less than 1% over the locked corners. The NR device was widened to 720 um so that its Cgs carries more of Ca, and the WLAN Cb step was cut back. With C2 fixed the trim sits between 0.9 V and 1.3 V at every corner, so the varactor could shrink to 150 um, which keeps the notch node from reaching the frequencies where the bound fails. The kick now runs every code at 20% more tail current at both ends and the middle of VTUNE.
 
-## Still open
+## Redesign
 
-WLAN rejection at ff_cold is still short. The peak negative conductance (make negres) is 9.84 mS at ss_cold and 8.44 mS at ff_cold, about 14% apart, mostly through Ca and the conductance at the source, and the WLAN zero, which carries the series loss of L1, needs close to full cancellation of the node loss. The attempts so far, each from a whole or single-corner run on the schematic:
+WLAN rejection at ff_cold stayed short after three attempts, so the notch was redesigned at its causes. Each step below was a trim run (`signoff sim` of the trim bench) at the four locked corners and at ff, 1.7 V, 85 C (ffx), on the schematic with estimated wire loads. The stability margin is the net notch-node conductance at its resonance with the tail 20% high, the least over codes and VTUNE, from an AC probe of the notch node.
 
-| Attempt | Change | WLAN rejection at ff_cold | Run |
-|---|---|---|---|
-| 1 | all MIM, varactor 180 um | 5.7 dB (trim sweep) | first whole sign-off run |
-| 2 | all MIM, varactor 260 um, C2 reduced | 4.9 dB, and the kick rang on at the top of VTUNE | trim sweeps at the four corners |
-| 3 | C2 and Cb in gate oxide, NR device 720 um, varactor 150 um | 7.1 dB | whole sign-off run |
+| Step | Change | Rejection at ff_cold, WLAN / WiMAX | At ffx | Least margin (ss_cold) |
+|---|---|---|---|---|
+| 4 | Ld, L2 and the NR drain on their own RF grounds, tank in gate oxide with a VTUNE varactor, tail 14 + 14 + 27 units | 10.9 / 10.7 dB | 9.3 / 9.9 dB | 3.1 mS |
+| 5 | Ca 28 to 32 um, C2 600 to 560 um | 13.5 / 12.1 dB | 11.1 / 11.1 dB | 1.7 mS |
+| 6 | series-branch switches 200 um (5 ohm at ss_hot), C2 530 um | 11.5 / 11.5 dB | 9.8 / 10.8 dB | 1.1 mS |
+| 7 | NR device at l = 0.25 um, Ca 25 um | 17.7 / 14.1 dB | 12.9 / 13.6 dB | 1.0 mS |
+| 8 | VTUNE divider, Ca 24 um, C2 550 um | 15.8 / 13.9 dB | 12.0 / 13.2 dB | 1.6 mS |
 
-A fourth step, a 1000 um NR device with a smaller MIM Ca, narrowed the peak spread only from 17% to 14% in make negres and was not kept. Returning the coils to their own RF ground (doc/notes/coil-return-node.md) left ff_cold at 7.0 dB.
+The longer NR device did most of the work. At 0.15 um its output conductance was a large part of the conductance at its source, and that part grew at the fast corner, so the peak of G_neg fell 14% from ss_cold to ff_cold. At 0.25 um the peak moves much less, and its larger Cgs is a corner-steady share of Ca. The divider on VTUNE (doc/notes/stability-window.md) gave back the margin that the larger peak took.
