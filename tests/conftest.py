@@ -1,9 +1,13 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from yucan import board, spice
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
@@ -16,5 +20,28 @@ def run_network(tmp_path):
         deck.write_text(spice.deck_text("network", [CASES / name for name in files], list(lines), commands))
         spice.run_ngspice(deck)
         return tmp_path
+
+    return run
+
+
+@pytest.fixture
+def run_bench(tmp_path):
+    """Run a command bench at tt on a stand-in for the circuit files in cells/, as signoff would run it."""
+
+    def run(module, stand_in, seconds=300):
+        environment = os.environ | {
+            "SIGNOFF_HEADER": str(CASES / "standin_header.spice"),
+            "SIGNOFF_NETLIST": str(CASES / "standin_leaves.spice"),
+            "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_VDD": "1.8",
+            "SIGNOFF_TEMP": "27",
+            "SIGNOFF_CORNER": "tt",
+            "SIGNOFF_CMIX": "5e-13",
+            "SIGNOFF_IREF": "1e-4",
+            "YUCAN_DUT": str(CASES / stand_in),
+            "OPENBLAS_NUM_THREADS": "1",
+        }
+        return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True,
+                              timeout=seconds)
 
     return run

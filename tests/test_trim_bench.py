@@ -1,14 +1,8 @@
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 SINGLE = ["s21_wlan_db", "s21_wimax_db", "rejection_wlan_db", "rejection_wimax_db", "nf_wlan_db", "nf_wimax_db",
@@ -22,22 +16,6 @@ def notch_vtune(hz):
     return (52e-15 - farad) / 12e-15
 
 
-def run_bench(folder, stand_in):
-    environment = os.environ | {
-        "SIGNOFF_HEADER": str(CASES / "standin_header.spice"),
-        "SIGNOFF_NETLIST": str(CASES / "standin_leaves.spice"),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_TEMP": "27",
-        "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_CMIX": "5e-13",
-        "SIGNOFF_IREF": "1e-4",
-        "YUCAN_DUT": str(CASES / stand_in),
-        "OPENBLAS_NUM_THREADS": "1",
-    }
-    return subprocess.run([sys.executable, "-m", "yucan.trim"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
 def figures(stdout):
     found = {}
     for line in stdout.splitlines():
@@ -47,8 +25,8 @@ def figures(stdout):
     return found
 
 
-def test_trim_bench_on_a_stand_in(tmp_path):
-    done = run_bench(tmp_path, "standin_yucan.spice")
+def test_trim_bench_on_a_stand_in(tmp_path, run_bench):
+    done = run_bench("yucan.trim", "standin_yucan.spice")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
 
@@ -74,8 +52,8 @@ def test_trim_bench_on_a_stand_in(tmp_path):
         assert 2 * (pins["vcode1pin"] > 0.9) + (pins["vcode0pin"] > 0.9) == found[f"code_{band}"][0]
 
 
-def test_trim_bench_fails_on_a_broken_circuit(tmp_path):
-    done = run_bench(tmp_path, "broken_yucan.spice")
+def test_trim_bench_fails_on_a_broken_circuit(run_bench):
+    done = run_bench("yucan.trim", "broken_yucan.spice")
     assert done.returncode != 0
     assert "yucan.trim failed" in done.stderr
     assert not figures(done.stdout)

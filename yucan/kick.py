@@ -1,19 +1,21 @@
 import os
 import sys
 
-from yucan import board, search, spice, trim, waveform
+from yucan import board, margin, search, spice, trim, waveform
 from yucan.bands import BANDS, CODES
 from yucan.errors import YucanError
 
 # The core and its coils are placed here by hand, so that the kick can reach the notch node.
 RIG = [
     "vport1 rfsrc 0 dc 0",
-    "xcore rfin rfout vdd 0 iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
-    "xcoils lga gate source tank notch l1a l1b vrf vrn 0 coils",
+    "xcore rfin rfout vdd vss iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
+    "xcoils lga gate source tank notch l1a l1b vrf vrn vss coils",
+    "xwires tank notch gate source rfout vss wires",
     "ikick 0 notch dc 0 pulse(0 1m 2n 10p 10p 100p 1)",
 ]
 TRANSIENT = "tran 10p 220n 200n 10p"
 HIGH_TAIL = 1.2
+MARGIN_STEP_MV = 100
 
 
 def cases(choices, vdd):
@@ -37,6 +39,59 @@ def kick_commands(case, iref, vdd, output):
                                                          f"wrdata {output} v(rfout)", "destroy all"]
 
 
+# STABILITY MARGIN
+
+def margin_cases(choices, vdd):
+    """(band, code, vtune, reference scale) for every probe of the notch node.
+
+    Every code at 20% more tail current on a 100 mV grid of VTUNE that ends at VDD, and the trimmed point itself.
+    """
+    vdd_mv = round(vdd * 1000)
+    grid = [mv / 1000 for mv in range(0, vdd_mv + 1, MARGIN_STEP_MV)]
+    if vdd_mv % MARGIN_STEP_MV:
+        grid.append(vdd_mv / 1000)
+
+    found = []
+    for band in BANDS:
+        found += [(band, code, vtune, HIGH_TAIL) for code in CODES for vtune in grid]
+        found.append((band, choices[band].code, choices[band].vtune, 1.0))
+    return list(dict.fromkeys(found))
+
+
+def margin_commands(case, iref, vdd, output):
+    band, code, vtune, scale = case
+    return board.pin_commands(band, code, vtune, vdd) + [f"alter iiref dc={scale * iref:.6g}"] + margin.probe_commands(output)
+
+
+def read_margins(folder, chosen, outputs):
+    """(case, resonances) for every probe, with the resonances in rising frequency."""
+    return [(case, margin.resonances(*margin.read_probe(folder / output))) for case, output in zip(chosen, outputs)]
+
+
+def margin_lines(margins):
+    """One line for each case, then the worst case and the figure of each band."""
+    lines = []
+    for (band, code, vtune, scale), found in margins:
+        where = f"margin {band} code {code} vtune {vtune:.3f} V tail x{scale:g}"
+        least = margin.least(found)
+        if least is None:
+            lines.append(f"{where}: no resonance from {margin.LOW_HZ / 1e9:g} to {margin.HIGH_HZ / 1e9:g} GHz")
+            continue
+        more = f" (least of {len(found)} resonances)" if len(found) > 1 else ""
+        lines.append(f"{where}: {least.hz / 1e9:.4f} GHz, {1000 * least.siemens:.4f} mS{more}")
+
+    figures = []
+    for band in BANDS:
+        try:
+            (_, code, vtune, scale), least = margin.worst([(case, margin.least(found)) for case, found in margins
+                                                            if case[0] == band])
+        except YucanError as error:
+            raise YucanError(f"{band}: {error}") from None
+        lines.append(f"margin {band} worst: code {code} vtune {vtune:.3f} V tail x{scale:g}, {least.hz / 1e9:.4f} GHz")
+        figures.append(f"margin_{band}_ms = {1000 * least.siemens:.6g}")
+    return lines + figures
+
+
 def main():
     try:
         setting = trim.setting_from(os.environ)
@@ -50,12 +105,20 @@ def main():
         for number, case in enumerate(chosen):
             outputs.append(f"kick{number}.txt")
             commands += kick_commands(case, iref, setting.vdd, outputs[-1])
-        trim.run_session(rig, "kick", RIG, commands, outputs)
+
+        # Margin probes after the kicks, in the same session
+        probed, probes = margin_cases(choices, setting.vdd), []
+        commands.append(f"save {margin.NODE}")
+        for number, case in enumerate(probed):
+            probes.append(f"margin{number}.txt")
+            commands += margin_commands(case, iref, setting.vdd, probes[-1])
+        trim.run_session(rig, "kick", RIG, commands, outputs + probes)
 
         rings = []
         for case, output in zip(chosen, outputs):
             time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
             rings.append((case, 1000 * waveform.ringing(time, rfout)))
+        margins = margin_lines(read_margins(setting.folder, probed, probes))
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.kick failed: {error}", file=sys.stderr)
         return 1
@@ -64,6 +127,8 @@ def main():
         print(f"kick {band} code {code} vtune {vtune:.3f} V tail x{scale:g}: {ring:.3g} mV")
     for (band, *_), ring in rings:
         print(f"ring_{band}_mv = {ring:.6g}")
+    for line in margins:
+        print(line)
     return 0
 
 
