@@ -1,12 +1,13 @@
 * TEST BOARD
-* Supply through the package inductance (VSS is the ideal ground), reference current drawn out of IREF,
+* Supply through the package inductance (VSS returns through lvss, 0 by default), reference current drawn out of IREF,
 * 50 ohm source and load, both noiseless, so that NF is the amplifier's own referred to 290 K.
-.param lsup=0.5n
+.param lsup=0.5n lvss=0
 .param band=0 code=3 qen=1 vtune=0.9
 .param kref=1
 
 vsupply vddpin 0 dc {vdd}
 lsupply vddpin vdd {lsup}
+lvss vss 0 {lvss}
 iiref iref 0 dc {kref*iref}
 
 vbandpin bandpin 0 dc {band*vdd}

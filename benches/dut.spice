@@ -1,1 +1,1 @@
-xdut rfin rfout vdd 0 iref vtune band code1 code0 qen yucan
+xdut rfin rfout vdd vss iref vtune band code1 code0 qen yucan

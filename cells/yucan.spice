@@ -6,16 +6,18 @@ xwires tank notch gate source RFOUT VSS wires
 
 * LUMPED COILS
 * outside the drawn core: an ideal L in series with R = 2*pi*2.5 GHz*L/8, so Q is 8 at 2.5 GHz
+* coiltc is the metal's temperature coefficient from 27 C; 0 keeps that R at every temperature
+.param coiltc=0
 .subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VRN VSS
 .param qcoil=8 fcoil=2.5e9
 lg LGA lgr 9.5n
-rg lgr GATE {6.283*fcoil*9.5n/qcoil}
+rg lgr GATE {6.283*fcoil*9.5n/qcoil} tc1={coiltc}
 ls SOURCE lsr 0.5n
-rs lsr VSS {6.283*fcoil*0.5n/qcoil}
+rs lsr VSS {6.283*fcoil*0.5n/qcoil} tc1={coiltc}
 ld TANK ldr 2.5n
-rd ldr VRF {6.283*fcoil*2.5n/qcoil}
+rd ldr VRF {6.283*fcoil*2.5n/qcoil} tc1={coiltc}
 l1 L1A l1r 9n
-r1 l1r L1B {6.283*fcoil*9n/qcoil}
+r1 l1r L1B {6.283*fcoil*9n/qcoil} tc1={coiltc}
 l2 NOTCH l2r 1.0n
-r2 l2r VRN {6.283*fcoil*1.0n/qcoil}
+r2 l2r VRN {6.283*fcoil*1.0n/qcoil} tc1={coiltc}
 .ends coils
