@@ -18,7 +18,7 @@ xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xref ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * QEN low shorts the tail gate behind 1.4 kohm, so the legs carry no current. No device passes the gate voltage: a pass
 * nfet had too little gate drive at ss_cold and took microseconds to bring the tail back.
-xrgt ITAIL tailgate VSS sky130_fd_pr__res_high_po w=1 l=2
+xrgt ITAIL tailgate VSS sky130_fd_pr__res_high_po w=0.69 l=1.07
 xqoff tailgate QENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xctg tailgate VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
