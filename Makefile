@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff negres
+.PHONY: tt test pytest signoff negres crossings mismatch qen roundoff layout layout-png
 
 # typical-corner benches and their table
 tt:
@@ -19,9 +19,73 @@ signoff:
 
 test: pytest signoff
 
-# NR cell characterisation at tt, and at CORNER when given
+# NR cell characterisation at the locked corners (runs/negres_*.csv, doc/negres.png)
 negres:
-	PYTHONPATH=. $(PYTHON) benches/negres_char.py $(CORNER)
+	@$(call record_sim,$(RECORD_RUNS)/negres,negres --corner $(LOCKED) -j 2)
+	$(PYTHON) -m yucan.records negres $(RECORD_RUNS)/negres --records runs --figure doc/negres.png
 
 empty :=
 space := $(empty) $(empty)
+
+# RECORDS
+# Benches that CI does not run, from their own configuration. Each target writes its record in runs/, failures too.
+RECORDS := records/yucan_records.toml
+RECORD_RUNS := build/records
+LOCKED := tt,ss_hot,ss_cold,ff_cold
+
+# $(call record_sim,FOLDER,ARGUMENTS): one signoff sim run, with its command and its output in FOLDER.log
+record_sim = mkdir -p $(dir $(1)) && echo 'signoff sim $(RECORDS) $(2) --out $(1)' | tee $(1).log && \
+	{ signoff sim $(RECORDS) $(2) --out $(1) >> $(1).log 2>&1 || echo "signoff sim exited with $$?" >> $(1).log; }
+
+# crossings of supply, temperature, passives, coil metal, VSS inductance and reference current
+CROSSINGS := ff_1v7_85c ss_1v9_m40c ff_cap_high ss_cap_low coil_ss_cold coil_ff_cold coil_ss_hot coil_ff_1v7_85c \
+	lvss_tt lvss_ss_cold iref_low_tt iref_low_ff_cold
+crossing.ff_1v7_85c := --corner ff_cold --at vdd=1.7 --at temp=85
+crossing.ss_1v9_m40c := --corner ss_cold --at vdd=1.9 --at temp=-40
+crossing.ff_cap_high := --corner ff_cold_cap_high
+crossing.ss_cap_low := --corner ss_hot_cap_low
+crossing.coil_ss_cold := --corner ss_cold --at coiltc=0.0039
+crossing.coil_ff_cold := --corner ff_cold --at coiltc=0.0039
+crossing.coil_ss_hot := --corner ss_hot --at coiltc=0.0039
+crossing.coil_ff_1v7_85c := --corner ff_cold --at vdd=1.7 --at temp=85 --at coiltc=0.0039
+crossing.lvss_tt := --corner tt --at lvss=2e-10
+crossing.lvss_ss_cold := --corner ss_cold --at lvss=2e-10
+crossing.iref_low_tt := --corner tt --at iref=80e-6
+crossing.iref_low_ff_cold := --corner ff_cold --at iref=80e-6
+
+crossings:
+	@$(foreach case,$(CROSSINGS),$(call record_sim,$(RECORD_RUNS)/crossings/$(case),trim kick power $(crossing.$(case)) --samples 0 -j 2) &&) true
+	$(PYTHON) -m yucan.records crossings $(RECORD_RUNS)/crossings $(CROSSINGS) --record runs/crossings.csv
+
+# 30 fixed-seed mismatch samples of the trim and the kick at tt
+mismatch:
+	@$(call record_sim,$(RECORD_RUNS)/mismatch,trim kick --corner tt --samples 30 -j 2)
+	$(PYTHON) -m yucan.records mismatch $(RECORD_RUNS)/mismatch --samples 30 --record runs/mismatch.csv
+
+# NR tail settling after QEN rises; one run a case, so that a failed case leaves the others in spec/values.csv
+QEN_CASES := tt ss_hot ss_cold ff_cold ss_1v9_m40c
+qen.tt := --corner tt
+qen.ss_hot := --corner ss_hot
+qen.ss_cold := --corner ss_cold
+qen.ff_cold := --corner ff_cold
+qen.ss_1v9_m40c := --corner ss_cold --at vdd=1.9 --at temp=-40
+
+qen:
+	@$(foreach case,$(QEN_CASES),$(call record_sim,$(RECORD_RUNS)/qen/$(case),qen $(qen.$(case)) -j 1) &&) true
+	$(PYTHON) -m yucan.records qen $(RECORD_RUNS)/qen $(QEN_CASES) --record runs/qen_settling.csv
+
+# WLAN figures with +1 pA and -1 pA into the L1 branch at the trimmed point
+ROUNDOFF_CORNERS := tt,ff_cold
+
+roundoff:
+	@$(call record_sim,$(RECORD_RUNS)/roundoff,roundoff --corner $(ROUNDOFF_CORNERS) -j 2)
+	$(PYTHON) -m yucan.records roundoff $(RECORD_RUNS)/roundoff --record runs/roundoff.csv
+
+# drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in cells/straps.spice
+layout:
+	$(PYTHON) layout/yucan_core.py
+
+# picture of the drawn core (doc/layout.png), through KLayout's Python module
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/yucan_core.gds doc/layout.png

@@ -1,0 +1,24 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from yucan import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+FIGURE = re.compile(r"^(qen_settle_ns|qen_off_ua) = (\S+)$", re.M)
+
+
+def test_qen_deck_measures_a_known_settling(tmp_path):
+    # The deck's own control section, on a stand-in whose tail settles at a known time
+    text = (ROOT / "benches/qen.sp").read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    deck = tmp_path / "qen.sp"
+    deck.write_text(f"* qen stand-in\n.include \"{CASES / 'qen_standin.spice'}\"\n{control}\n.end\n")
+    figures = {name: float(value) for name, value in FIGURE.findall(spice.run_ngspice(deck).read_text())}
+
+    settle_ns = 10 * math.log(1.8 / (1.9 * (1 - math.sqrt(0.99))))
+    assert figures["qen_settle_ns"] == pytest.approx(settle_ns, rel=0.01)
+    assert figures["qen_off_ua"] == pytest.approx(5.0, rel=0.01)
