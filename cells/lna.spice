@@ -17,7 +17,7 @@ xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 
 * Mostly gate oxide, with the varactor in the same share as at the notch node, so the tank drifts with the
 * notch over the corners and one VTUNE centres both. A MIM tank drifted 3% from the notch at ff_cold.
 xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcdg VSS TANK VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
+xcdg VSS TANK VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.3 as=7.3 pd=27 ps=27
 xvtk VTF TANK VTF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=9 as=9 pd=33 ps=33
 * WLAN adds 12.6%
 xcdw TANK tankstep sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5

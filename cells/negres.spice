@@ -5,11 +5,11 @@
 * 720 um puts the peak of G_neg between codes 1 and 2 at tt, and its Cgs is a corner-steady part of Ca
 xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
-xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * Cb is gate oxide in inversion, which holds within 1% over the corners where MIM moves 12%
-xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=73 as=73 pd=260 ps=260
+xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=460 l=0.5 nf=92 ad=67 as=67 pd=239 ps=239
 * WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches
-xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=78 ps=78
+xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=25 ad=18 as=18 pd=65 ps=65
 xsbw cbstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15 as=15 pd=55 ps=55
 xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
@@ -28,6 +28,6 @@ xctg tailgate VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xtb src tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1 pd=64 ps=64
 xt0 src tailgate leg0 VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1 pd=64 ps=64
 xs0 leg0 CODE0T VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=24 ps=24
-xt1 src tailgate leg1 VSS sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=27 ad=16 as=16 pd=124 ps=124
+xt1 src tailgate leg1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=12 as=12 pd=92 ps=92
 xs1 leg1 CODE1T VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=12 as=12 pd=45 ps=45
 .ends negres

@@ -11,8 +11,8 @@ xcsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * WIMAX BRANCH
 * C1 split in two so that one switch in the middle lifts the whole branch; 200 um switches stay under
 * 5 ohm at ss_hot, so the series loss of each zero stays in its budget
-xc1a TANK wa sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
-xc1b wb NOTCH sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
+xc1a TANK wa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xc1b wb NOTCH sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xsw wa BANDT wb VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=110 ps=110
 xrwa wa vsw VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xrwb wb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
@@ -36,22 +36,22 @@ xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * NOTCH NODE CAPACITANCE
 * C2 is gate oxide in inversion, not MIM: it holds within 1% over the corners, so VTUNE trims only
 * what the other parts move
-xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=550 l=0.5 nf=110 ad=80 as=80 pd=286 ps=286
-xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=395 l=0.5 nf=79 ad=57 as=57 pd=206 ps=206
+xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
 xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * VARACTORS
 * gate on the notch node (DC at VRN), channel at VTF: the lowest VTF gives the most capacitance
-xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22 as=22 pd=81 ps=81
+xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=25 ad=18 as=18 pd=68 ps=68
 
 * VTUNE DIVIDER
 * VTF = 0.38 VDD + 0.36 VTUNE, 0.69 V to 1.34 V at 1.8 V. The varactor turns from inversion to depletion
 * between about 0.8 V and 1.3 V, so the divider spreads that step over the pin's range and keeps the notch
 * node from reaching the frequencies above the band where the negative conductance outruns the coil loss.
-xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=52
-xrvh VDD VTF VSS sky130_fd_pr__res_high_po w=0.35 l=49
-xrvl VTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrvh VDD VTF VSS sky130_fd_pr__res_high_po w=0.35 l=47
+xrvl VTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53
 xcvt1 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt2 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt3 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -79,7 +79,8 @@ def flatten(subcircuits, top):
 
 # KIT DATA
 # Sheet and via resistance come from the extraction section of Magic's sky130A technology file
-# (style ngspice, typical variant), in milliohms per square and milliohms per cut.
+# (style ngspice, typical variant), in milliohms per square and milliohms per cut. So does the
+# sideways reach of its fringe capacitance, which sets how far the planes keep from the quiet nets.
 
 SHEET, CUT = {}, {}
 
@@ -106,6 +107,18 @@ def kit_resistances():
     if missing:
         sys.exit(f'{TECH}: no resistance found for {missing}')
     return sheet, {via: cut[key] for via, key in names.items()}
+
+
+def kit_halo():
+    """How far the extraction looks sideways for fringe capacitance, in um."""
+    style = None
+    for line in open(TECH):
+        words = line.split()
+        if len(words) >= 2 and words[0] == 'style':
+            style = words[1]
+        elif style == 'ngspice' and words[:1] == ['sidehalo'] and len(words) == 2:
+            return float(words[1])
+    sys.exit(f'{TECH}: no sidehalo in the ngspice extraction style')
 
 
 # MAGIC
@@ -463,6 +476,10 @@ class Item:
         """The nets and sides of the pins, known before anything is drawn."""
         raise NotImplementedError
 
+    def keepout(self, quiet):
+        """Where the planes must not reach: the whole item if it carries a quiet net."""
+        return [self.box] if {net for net, side in self.terminals()} & set(quiet) else []
+
 
 class MosItem(Item):
     """A transistor, or several parts of one side by side.
@@ -747,6 +764,9 @@ class MimItem(Item):
         result += [(self.bottom_net, sides.get(side, 'strap')) for side in self.bottom]
         return result + [(self.bottom_net, side[6:]) for side in self.bottom if side.startswith('skirt-')]
 
+    def keepout(self, quiet):
+        return [self.box] if {self.top_net, self.bottom_net} & set(quiet) else []
+
     def draw(self, layout, x, y):
         px, py = self.pitch()
         w, h = self.size()
@@ -940,6 +960,11 @@ class LnaItem(Item):
                 (self.replica.nets[2], 'down'), (self.m2.nets[0], 'plane'), (self.m2.nets[1], 'up'),
                 (self.m2.nets[3], 'up')]
 
+    def keepout(self, quiet):
+        """M1 and the replica with their gate sheets and exits; M2 above them carries no quiet net."""
+        nets = set(self.m1.nets[1:3]) | set(self.replica.nets)
+        return [self.tier] if nets & set(quiet) else []
+
     def draw(self, layout, x, y):
         w, h = self.size()
         _, gate, source, body = self.m1.nets
@@ -960,10 +985,12 @@ class LnaItem(Item):
         self.geometry = parts + [top]
 
         # M1 HALVES
+        tier = [g.outline for g in parts]
         for g in (parts[0], parts[2]):
             upper, upper_teeth = comb(layout, g.gate_top, 'up', g.outline, depth=2.0)
             lower, _ = comb(layout, g.gate_bottom, 'down', g.outline, depth=2.0)
             joint = layout.paint('m1', (g.joint[0] - 2.0, lower[1] - 1.4, g.joint[2], upper[3]))
+            tier += [upper, lower, joint]
             area = (joint[0] + 0.05, joint[1] + 0.05, joint[2] - 0.05, lower[1] - 0.25)
             layout.via('via1', area)
             # m2 doubles the joint up to the far sheet
@@ -988,6 +1015,9 @@ class LnaItem(Item):
         pins.append(Pin(self.replica.nets[1], 'm2', column_exit(layout, g.joint, 'down', g.outline), 'down'))
         pins.append(Pin(self.replica.nets[2], 'm2', g.bars['odd'], 'down'))
         pins.append(Pin(self.replica.nets[3], 'm2', column_exit(layout, g.ring, 'down', g.outline), 'down'))
+        tier += [pin.rect for pin in pins]
+        self.tier = (min(r[0] for r in tier), min(r[1] for r in tier), max(r[2] for r in tier),
+                     max(r[3] for r in tier))
 
         # SHARED DRAIN
         a, b = parts[0].bars['even'], parts[2].bars['even']
@@ -1011,19 +1041,25 @@ class LnaItem(Item):
 # for MIM plates) into the channel on its side and lands on its net's m3 track there. Nets found in
 # more than one channel also get an m4 riser in the spine left of the rows, which every one of
 # their tracks reaches. TANK and NOTCH instead meet on m5 planes over their devices.
+# The planes stay the extraction's fringe halo away from the metal of the quiet nets (the input
+# side of the cascode), so that no capacitance bypasses M2. Where a bridge between two rows of a
+# plane has to cross a quiet track, a VSS sheet on m4 shields the track from it.
 
 POWER = ('VDD', 'VSS')
 TRACK_SPACE, RISER_SPACE, CHANNEL_MARGIN = 0.8, 1.2, 1.5
+SHIELD_MARGIN, M4_SPACE, PLANE_LEAST = 1.0, 0.5, 2.0
 
 
 class Floorplan:
-    def __init__(self, rows, wide, broad, planes, links, single, row_gap=4.0):
+    def __init__(self, rows, wide, broad, planes, links, single, quiet, halo, row_gap=4.0):
         self.rows = rows            # (name, items, align) from the bottom up
         self.wide = wide            # nets given wide tracks and risers
         self.broad = broad          # nets whose drops are as wide as their pins
         self.planes = planes
         self.links = links          # (item, item, net) joined by a strap
         self.single = single        # straps left on m4 alone, under a plane
+        self.quiet = quiet          # nets that the planes keep clear of
+        self.halo = halo            # how far they keep clear
         self.row_gap = row_gap
 
     def track_width(self, net):
@@ -1100,6 +1136,7 @@ class Floorplan:
                 x = placed[item][0]
                 where = getattr(item, 'align', align)
                 y = self.row_y[index] + {'centre': (row_height - h) / 2, 'top': row_height - h, 'bottom': 0}[where]
+                item.box = (x, y, x + w, y + h)
                 item.pins = item.draw(layout, x, y)
                 for pin in item.pins:
                     pin.owner = item
@@ -1227,10 +1264,13 @@ class Floorplan:
         sys.exit(f'no room for the drop of {pin} between {[(n, o) for l, n, o in placed if l == layer]}')
 
     def draw_planes(self, layout):
-        """Each plane covers the pads of one row, or of two rows joined by a strap across the channel
-        between them, with its pin in the middle of that strap. Its strap resistance is the worst
-        from the pin to a pad: runs across the plane's rectangles and the pad's own vias."""
+        """Each plane covers the pads of one row, or of two rows joined by a bridge across the channel
+        between them, with its pin in the middle of the bridge. The quiet nets' metal, grown by the
+        fringe halo, is cut out of it, and a shield goes under the bridge where a quiet track crosses.
+        Its strap resistance is the worst from the pin to a pad: runs across the plane's rectangles
+        and the pad's own vias."""
         self.plane_rects, self.plane_ohms, self.plane_pins = {}, {}, {}
+        quiet = [(grow(rect, self.halo), channel) for rect, channel in self.quiet_rects()]
         for net in self.planes:
             by_row = {}
             for row, pin in self.pins:
@@ -1245,14 +1285,9 @@ class Floorplan:
             for row, pads in by_row.items():
                 x0, x1 = min(p.rect[0] for p in pads) - 1, max(p.rect[2] for p in pads) + 1
                 y0, y1 = min(p.rect[1] for p in pads) - 1, max(p.rect[3] for p in pads) + 1
-                # grown over the whole row, and across the channel to the plane's other row, where
-                # no other m5 is in the way
+                # grown over the whole row where no other m5 is in the way
                 bottom = self.row_y[row]
                 top = bottom + max(item.size()[1] for item in self.rows[row][1])
-                if row + 1 in by_row:
-                    top = self.row_y[row + 1]
-                if row - 1 in by_row:
-                    bottom = self.row_y[row - 1] + max(item.size()[1] for item in self.rows[row - 1][1])
                 for r in others:
                     if r[0] < x1 + 1.6 and r[2] > x0 - 1.6:
                         if r[3] <= y0:
@@ -1260,27 +1295,37 @@ class Floorplan:
                         elif r[1] >= y1:
                             top = min(top, r[1] - 1.6)
                 boxes[row] = (x0, min(y0, bottom), x1, max(y1, top))
-            rows = sorted(boxes)
-            rects = [boxes[r] for r in rows]
-            if len(rows) == 2:
-                low, high = rects
+            pieces = [piece for row in sorted(boxes) for piece in carve(boxes[row], [r for r, c in quiet])]
+            if len(boxes) == 2:
+                low, high = (boxes[row] for row in sorted(boxes))
                 x0, x1 = max(low[0], high[0]), min(low[2], high[2])
                 if x1 - x0 < 10.0:
                     sys.exit(f'the {net} pads of two rows do not face each other')
-                bridge = (x0, min(low[3], high[1]) - 1, x1, max(low[3], high[1]) + 1)
+                # the widest crossing clear of everything quiet but the channel's tracks, which are shielded
+                channel = max(boxes)
+                crossings = carve((x0, low[3] - 1, x1, high[1] + 1), [r for r, c in quiet if c != channel])
+                bridge = max(crossings, key=width, default=None)
+                if bridge is None or width(bridge) < 10.0:
+                    sys.exit(f'no crossing of channel {channel} for the {net} plane keeps clear of the quiet nets')
+                self.shield(layout, channel, bridge)
+                pieces.append(bridge)
                 pin = centre(bridge)
+                start = bridge
             else:
-                bridge = None
-                pin = centre(rects[0])
-            for rect in rects + ([bridge] if bridge else []):
+                start = max(pieces, key=lambda r: width(r) * height(r))
+                pin = centre(start)
+            shapes = connected(pieces, start)
+            for rect in shapes:
                 layout.paint('m5', rect)
-            self.plane_rects[net] = rects + ([bridge] if bridge else [])
+            self.plane_rects[net] = shapes
             self.plane_pins[net] = pin
             worst = 0.0
-            shapes = self.plane_rects[net]
             for row, pads in by_row.items():
                 for pad in pads:
-                    worst = max(worst, plane_path(shapes, pin, centre(pad.rect), boxes[row]) + pad.ohms)
+                    holder = next((r for r in shapes if overlaps(r, pad.rect)), None)
+                    if holder is None:
+                        sys.exit(f'{pad} is cut off its plane by the quiet nets around it')
+                    worst = max(worst, plane_path(shapes, pin, centre(pad.rect), holder) + pad.ohms)
             self.plane_ohms[net] = worst
         plates = [(net, r) for net, rects in self.plane_rects.items() for r in rects] + self.m5_shapes()
         for i, (net, a) in enumerate(plates):
@@ -1288,6 +1333,44 @@ class Floorplan:
                 if net != other and overlaps(grow(a, 1.6), b):
                     sys.exit(f'm5 of {net} {a} meets m5 of {other} {b}')
 
+    def quiet_rects(self):
+        """The metal of the quiet nets, each rectangle with the channel it runs along if it is a track."""
+        rects = [(r, None) for name, items, align in self.rows for item in items for r in item.keepout(self.quiet)]
+        for net in self.quiet:
+            rects += [(rect, None) for channel, layer, rect, t0, t1, pin in self.drops.get(net, [])]
+            rects += [(rect, channel) for channel, rect in self.track_rects.get(net, [])]
+            rects += [(rect, None) for layer, other, rect in self.link_rects if other == net]
+            if net in self.riser_rects:
+                rects.append((self.riser_rects[net], None))
+        return rects
+
+    def shield(self, layout, channel, bridge):
+        """A VSS strip on m4 between a bridge and the quiet tracks that it crosses, reaching a halo past
+        the bridge on either side. Only its two ends, outside the bridge, widen over the channel's VSS
+        track and take vias down to it, so that the bridge overlaps no more VSS than the strip."""
+        x0, x1 = bridge[0] - self.halo, bridge[2] + self.halo
+        tracks = [r for net in self.quiet for c, r in self.track_rects.get(net, [])
+                  if c == channel and r[0] < x1 and r[2] > x0]
+        if not tracks:
+            return
+        ground = [r for c, r in self.track_rects.get('VSS', []) if c == channel and r[0] <= x0 and r[2] >= x1]
+        if not ground:
+            sys.exit(f'no VSS track runs under the whole shield of the bridge {bridge} in channel {channel}')
+        track = ground[0]
+        bottom, top = self.channel_y[channel], self.channel_y[channel] + self.channel_height[channel]
+        strip = (x0, max(bottom, min(r[1] for r in tracks) - SHIELD_MARGIN),
+                 x1, min(top, max(r[3] for r in tracks) + SHIELD_MARGIN))
+        ends = [(x, min(strip[1], track[1]), x + self.halo / 2, max(strip[3], track[3]))
+                for x in (x0, x1 - self.halo / 2)]
+        m4 = [rect for drops in self.drops.values() for c, layer, rect, t0, t1, pin in drops if layer == 'm4']
+        m4 += list(self.riser_rects.values()) + [rect for layer, net, rect in self.link_rects if layer == 'm4']
+        blocked = [r for r in m4 for sheet in [strip] + ends if overlaps(grow(sheet, M4_SPACE), r)]
+        if blocked:
+            sys.exit(f'the shield under the bridge {bridge} meets m4 at {blocked}')
+        layout.paint('m4', strip)
+        for end in ends:
+            layout.paint('m4', end)
+            layout.via('via3', (end[0] + 0.1, track[1] + 0.05, end[2] - 0.1, track[3] - 0.05))
 
     def m5_shapes(self):
         shapes = [(item.top_net, item.plate) for name, items, align in self.rows for item in all_items(items)
@@ -1297,16 +1380,55 @@ class Floorplan:
 
 
 def plane_path(shapes, start, end, rect):
-    """Resistance of an L-shaped run on m5: across, through the full height that the plane's
-    rectangles give at each step, then along the rectangle that holds the end."""
+    """Resistance of an L-shaped run on m5: across, through the height that the plane's rectangles
+    cover at each step, then along the rectangle that holds the end."""
     steps = max(1, int(abs(end[0] - start[0]) / 0.5))
     ohms = 0.0
     for k in range(steps):
         x = start[0] + (end[0] - start[0]) * (k + 0.5) / steps
-        spans = [(r[1], r[3]) for r in shapes if r[0] <= x <= r[2]]
-        tall = max(b for a, b in spans) - min(a for a, b in spans) if spans else height(rect)
-        ohms += sheet_ohms('m5', abs(end[0] - start[0]) / steps, tall)
+        tall, top = 0.0, -math.inf
+        for a, b in sorted((r[1], r[3]) for r in shapes if r[0] <= x <= r[2]):
+            tall += max(0.0, b - max(a, top))
+            top = max(top, b)
+        ohms += sheet_ohms('m5', abs(end[0] - start[0]) / steps, tall or height(rect))
     return ohms + sheet_ohms('m5', end[1] - start[1], width(rect))
+
+
+def carve(rect, keepouts):
+    """rect less the keep-outs: slabs between the keep-outs' edges, each split where keep-outs cross
+    it, with neighbours of the same span joined. Pieces narrower than PLANE_LEAST are left out."""
+    cuts = [k for k in keepouts if overlaps(k, rect)]
+    xs = sorted({rect[0], rect[2]} | {min(max(v, rect[0]), rect[2]) for k in cuts for v in (k[0], k[2])})
+    pieces = []
+    for x0, x1 in zip(xs, xs[1:]):
+        y = rect[1]
+        for b0, b1 in sorted((k[1], k[3]) for k in cuts if k[0] < x1 and k[2] > x0) + [(rect[3], rect[3])]:
+            if b0 - y >= PLANE_LEAST:
+                joined = next((i for i, p in enumerate(pieces) if p[2] == x0 and (p[1], p[3]) == (y, b0)), None)
+                if joined is None:
+                    pieces.append((x0, y, x1, b0))
+                else:
+                    pieces[joined] = (pieces[joined][0], y, x1, b0)
+            y = max(y, b1)
+    return [p for p in pieces if width(p) >= PLANE_LEAST]
+
+
+def connected(rects, start):
+    """The rectangles reached from start through overlaps or shared edges at least PLANE_LEAST long."""
+    def joined(a, b):
+        across = min(a[2], b[2]) - max(a[0], b[0])
+        along = min(a[3], b[3]) - max(a[1], b[1])
+        return min(across, along) > -1e-9 and max(across, along) >= PLANE_LEAST
+
+    group, todo = [start], [start]
+    rest = [r for r in rects if r != start]
+    while todo:
+        a = todo.pop()
+        for b in [r for r in rest if joined(a, r)]:
+            rest.remove(b)
+            group.append(b)
+            todo.append(b)
+    return group
 
 
 def all_items(items):
@@ -1435,9 +1557,10 @@ def floorplan(devices):
     output.at = after(upper_l1)
     pair = LnaItem(take('xlna.xm1'), take('xbias.xrep'), take('xlna.xm2'))
     pair.align = 'bottom'
+    # the gate resistor stands left of the pair, off the tank plane that runs from M2 to the tank devices
     row_amplifier = [
-        pair,
         ResistorItem(take('xlna.xrg')),
+        pair,
         mos('xlna.xcdg', d=up, g='plane', b=up),
         mos('xlna.xvtk', d=up, g='plane', b=up),
         mos('xbuffer.xsf', d='down3', s=down, g='plane', b=down),
@@ -1472,7 +1595,7 @@ def floorplan(devices):
     wide = {'xnegres.src', 'vrd', 'xbuffer.follow', 'xbuffer.outr', 'GATE', 'SOURCE', 'LGA', 'RFOUT', 'xlna.tankstep',
             'xnotch.c2step', 'xnegres.cbstep', 'VRF', 'VRN'}
     floor = Floorplan(rows, wide, broad=('GATE', 'SOURCE', 'LGA'), planes=('TANK', 'NOTCH'), links=links,
-                      single=('vrd',))
+                      single=('vrd',), quiet=('GATE', 'SOURCE', 'LGA', 'RFIN', 'vg1'), halo=kit_halo())
     floor.banks = {'VRF': row_field[0], 'VRN': row_field[1], 'vrd': drain_bank}
     return floor
 

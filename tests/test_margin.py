@@ -250,7 +250,9 @@ def test_kick_bench_prints_the_margin_beside_the_rings(tmp_path, run_bench):
     lines = done.stdout.splitlines()
 
     rings = [line.split(" = ")[0] for line in lines if line.startswith("ring_")]
-    assert rings == ["ring_wlan_mv"] * 17 + ["ring_wimax_mv"] * 17
+    assert 2 <= rings.count("ring_wlan_mv") <= 3 and 2 <= rings.count("ring_wimax_mv") <= 3
+    assert any(line.startswith("kick wlan code 3 vtune 1.800 V tail x1.2: ") for line in lines)
+    assert any(line.startswith("kick wimax code 3 vtune 1.800 V tail x1.2: ") for line in lines)
     assert sum(line.startswith("margin wlan code ") for line in lines) == 4 * 19 + 1
     assert sum(line.startswith("margin wimax code ") for line in lines) == 4 * 19 + 1
 
@@ -260,6 +262,7 @@ def test_kick_bench_prints_the_margin_beside_the_rings(tmp_path, run_bench):
     assert f"margin wlan worst: code 3 vtune 1.800 V tail x1.2, {resonant_hz(1e-9, 3e-12) / 1e9:.4f} GHz" in lines
     assert f"margin wimax worst: code 3 vtune 1.800 V tail x1.2, {resonant_hz(1e-9, 3.5e-12) / 1e9:.4f} GHz" in lines
 
-    # The probes run in the kick's own session.
-    assert sorted(path.name for path in tmp_path.glob("kick*.sp")) == ["kick.sp"]
-    assert (tmp_path / "kick.sp").read_text().count("\nac lin ") == 2 * (4 * 19 + 1)
+    # The probes run in a session of their own ahead of the kicks.
+    assert sorted(path.name for path in tmp_path.glob("*.sp") if path.stem in ("probe", "kick")) == ["kick.sp", "probe.sp"]
+    assert (tmp_path / "probe.sp").read_text().count("\nac lin ") == 2 * (4 * 19 + 1)
+    assert (tmp_path / "kick.sp").read_text().count("\ntran ") == len(rings)

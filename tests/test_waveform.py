@@ -84,14 +84,13 @@ def test_an_uneven_grid_raises():
 
 # KICK CASES
 
-def test_kick_cases_cross_the_peak_and_keep_the_trimmed_point():
+def test_kick_cases_hold_the_weakest_the_top_code_and_the_trimmed_point():
     class Choice:
         def __init__(self, code, vtune):
             self.code, self.vtune = code, vtune
 
-    chosen = kick.cases({"wlan": Choice(1, 1.2), "wimax": Choice(3, 0.9)}, 1.8)
-    wlan = [case for case in chosen if case[0] == "wlan"]
-    for vtune in (0.0, 0.9, 1.8, 1.2):
-        assert {code for _, code, at, scale in wlan if at == vtune and scale == kick.HIGH_TAIL} == {0, 1, 2, 3}
-    assert ("wlan", 1, 1.2, 1.0) in chosen and ("wimax", 3, 0.9, 1.0) in chosen
-    assert len(chosen) == len(set(chosen))
+    weakest = {"wlan": ("wlan", 2, 1.8, kick.HIGH_TAIL), "wimax": ("wimax", 3, 0.9, kick.HIGH_TAIL)}
+    chosen = kick.cases({"wlan": Choice(1, 1.2), "wimax": Choice(3, 0.9)}, weakest)
+
+    assert chosen == [("wlan", 3, 1.2, kick.HIGH_TAIL), ("wlan", 2, 1.8, kick.HIGH_TAIL), ("wlan", 1, 1.2, 1.0),
+                      ("wimax", 3, 0.9, kick.HIGH_TAIL), ("wimax", 3, 0.9, 1.0)]

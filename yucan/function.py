@@ -46,7 +46,7 @@ def main():
         for band in BANDS:
             outputs.append(f"tones_{band}.txt")
             commands += tone_commands(band, choices[band], setting.vdd, outputs[-1])
-        trim.run_session(setting, "tones", TONES, commands, outputs)
+        trim.run_session(setting, "tones", TONES + [board.FAST_SOLVER], commands, outputs)
 
         figures = []
         for band, output in zip(BANDS, outputs):

@@ -10,7 +10,6 @@ RIG = [
     "vport1 rfsrc 0 dc 0",
     "xcore rfin rfout vdd vss iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
     "xcoils lga gate source tank notch l1a l1b vrf vrn vss coils",
-    "xwires tank notch gate source rfout vss wires",
     "ikick 0 notch dc 0 pulse(0 1m 2n 10p 10p 100p 1)",
 ]
 TRANSIENT = "tran 10p 220n 200n 10p"
@@ -18,18 +17,16 @@ HIGH_TAIL = 1.2
 MARGIN_STEP_MV = 100
 
 
-def cases(choices, vdd):
+def cases(choices, weakest):
     """(band, code, vtune, reference scale) for every kick.
 
-    Every code at 20% more tail current, at both ends and the middle of VTUNE and at the trimmed VTUNE, so that the
-    peak of the negative conductance is crossed wherever the notch node can resonate, and the trimmed point itself.
+    In each band: the top code at 20% more tail current at the trimmed VTUNE, the case of least stability margin
+    (from the probes, every code at 20% more tail and VTUNE across its range), and the trimmed point itself.
     """
     found = []
     for band in BANDS:
         choice = choices[band]
-        for vtune in (0.0, vdd / 2, vdd, choice.vtune):
-            found += [(band, code, vtune, HIGH_TAIL) for code in CODES]
-        found.append((band, choice.code, choice.vtune, 1.0))
+        found += [(band, CODES[-1], choice.vtune, HIGH_TAIL), weakest[band], (band, choice.code, choice.vtune, 1.0)]
     return list(dict.fromkeys(found))
 
 
@@ -68,6 +65,18 @@ def read_margins(folder, chosen, outputs):
     return [(case, margin.resonances(*margin.read_probe(folder / output))) for case, output in zip(chosen, outputs)]
 
 
+def weakest_cases(margins):
+    """The case of least margin in each band, with its resonance."""
+    found = {}
+    for band in BANDS:
+        try:
+            found[band] = margin.worst([(case, margin.least(resonances)) for case, resonances in margins
+                                        if case[0] == band])
+        except YucanError as error:
+            raise YucanError(f"{band}: {error}") from None
+    return found
+
+
 def margin_lines(margins):
     """One line for each case, then the worst case and the figure of each band."""
     lines = []
@@ -81,12 +90,7 @@ def margin_lines(margins):
         lines.append(f"{where}: {least.hz / 1e9:.4f} GHz, {1000 * least.siemens:.4f} mS{more}")
 
     figures = []
-    for band in BANDS:
-        try:
-            (_, code, vtune, scale), least = margin.worst([(case, margin.least(found)) for case, found in margins
-                                                            if case[0] == band])
-        except YucanError as error:
-            raise YucanError(f"{band}: {error}") from None
+    for band, ((_, code, vtune, scale), least) in weakest_cases(margins).items():
         lines.append(f"margin {band} worst: code {code} vtune {vtune:.3f} V tail x{scale:g}, {least.hz / 1e9:.4f} GHz")
         figures.append(f"margin_{band}_ms = {1000 * least.siemens:.6g}")
     return lines + figures
@@ -100,25 +104,29 @@ def main():
 
         rig = trim.Setting(setting.folder, tuple(path for path in setting.includes if path.name != "dut.spice"),
                            setting.vdd, setting.corner)
-        chosen = cases(choices, setting.vdd)
+
+        # Margin probes first, so that the kicks can go where the margin is least
+        probed, probes = margin_cases(choices, setting.vdd), []
+        commands = [f"save {margin.NODE}"]
+        for number, case in enumerate(probed):
+            probes.append(f"margin{number}.txt")
+            commands += margin_commands(case, iref, setting.vdd, probes[-1])
+        trim.run_session(rig, "probe", RIG + [board.FAST_SOLVER], commands, probes)
+        margins = read_margins(setting.folder, probed, probes)
+        weakest = {band: case for band, (case, _) in weakest_cases(margins).items()}
+
+        chosen = cases(choices, weakest)
         commands, outputs = ["save rfout"], []
         for number, case in enumerate(chosen):
             outputs.append(f"kick{number}.txt")
             commands += kick_commands(case, iref, setting.vdd, outputs[-1])
-
-        # Margin probes after the kicks, in the same session
-        probed, probes = margin_cases(choices, setting.vdd), []
-        commands.append(f"save {margin.NODE}")
-        for number, case in enumerate(probed):
-            probes.append(f"margin{number}.txt")
-            commands += margin_commands(case, iref, setting.vdd, probes[-1])
-        trim.run_session(rig, "kick", RIG, commands, outputs + probes)
+        trim.run_session(rig, "kick", RIG + [board.FAST_SOLVER], commands, outputs)
 
         rings = []
         for case, output in zip(chosen, outputs):
             time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
             rings.append((case, 1000 * waveform.ringing(time, rfout)))
-        margins = margin_lines(read_margins(setting.folder, probed, probes))
+        lines = margin_lines(margins)
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.kick failed: {error}", file=sys.stderr)
         return 1
@@ -127,7 +135,7 @@ def main():
         print(f"kick {band} code {code} vtune {vtune:.3f} V tail x{scale:g}: {ring:.3g} mV")
     for (band, *_), ring in rings:
         print(f"ring_{band}_mv = {ring:.6g}")
-    for line in margins:
+    for line in lines:
         print(line)
     return 0
 

@@ -11,9 +11,8 @@ from yucan.errors import YucanError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Upper levels of the circuit, in the order that the decks include them after the leaf blocks
-UPPER_LEVELS = ("cells/wires.spice", "cells/yucan_core.spice", "cells/yucan.spice", "benches/board.spice",
-                "benches/dut.spice")
+# Levels above the drawn core, in the order that the decks include them after its netlist
+UPPER_LEVELS = ("cells/straps.spice", "cells/yucan.spice", "benches/board.spice", "benches/dut.spice")
 
 
 # SETTING
@@ -73,7 +72,7 @@ def centre_sweep(setting):
         commands = ["save rfout", "set appendwrite"]
         for band, code, vtune in points:
             commands += board.pin_commands(band, code, vtune, setting.vdd) + board.centre_commands(output)
-        run_session(setting, name, [board.PORT1_SOURCE], commands, [output])
+        run_session(setting, name, [board.PORT1_SOURCE, board.FAST_SOLVER], commands, [output])
         return board.read_centres(setting.folder / output, len(points))
 
     return measure

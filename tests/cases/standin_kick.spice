@@ -31,7 +31,3 @@ rvrf VRF VSS 1k
 .subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VRN VSS
 l2 NOTCH VRN 1n
 .ends
-
-.subckt wires TANK NOTCH GATE SOURCE RFOUT VSS
-rwires RFOUT VSS 1e12
-.ends
