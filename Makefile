@@ -5,22 +5,24 @@ BENCHES := trim kick power function
 .PHONY: tt test pytest signoff negres crossings mismatch qen roundoff layout layout-png
 
 # typical-corner benches and their table
-tt:
+tt: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
-	( echo 'Written by make tt (signoff sim at tt, schematic with estimated wire loads).'; echo; \
+	( echo 'Written by make tt (signoff sim at tt, extracted core with the schematic coils and board).'; echo; \
 	  cat build/signoff/yucan.sim.$(subst $(space),+,$(BENCHES))/spec/table.md ) > runs/tt_table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off; SIGNOFF FAIL or ERROR ends with a non-zero exit
-signoff:
+# the whole sign-off of the drawn core alone, then of every row on its extraction; SIGNOFF FAIL or ERROR
+# ends with a non-zero exit
+signoff: layout
+	signoff run signoff/yucan_core.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
 
 # NR cell characterisation at the locked corners (runs/negres_*.csv, doc/negres.png)
-negres:
+negres: layout
 	@$(call record_sim,$(RECORD_RUNS)/negres,negres --corner $(LOCKED) -j 2)
 	$(PYTHON) -m yucan.records negres $(RECORD_RUNS)/negres --records runs --figure doc/negres.png
 
@@ -53,12 +55,12 @@ crossing.lvss_ss_cold := --corner ss_cold --at lvss=2e-10
 crossing.iref_low_tt := --corner tt --at iref=80e-6
 crossing.iref_low_ff_cold := --corner ff_cold --at iref=80e-6
 
-crossings:
+crossings: layout
 	@$(foreach case,$(CROSSINGS),$(call record_sim,$(RECORD_RUNS)/crossings/$(case),trim kick power $(crossing.$(case)) --samples 0 -j 2) &&) true
 	$(PYTHON) -m yucan.records crossings $(RECORD_RUNS)/crossings $(CROSSINGS) --record runs/crossings.csv
 
 # 30 fixed-seed mismatch samples of the trim and the kick at tt
-mismatch:
+mismatch: layout
 	@$(call record_sim,$(RECORD_RUNS)/mismatch,trim kick --corner tt --samples 30 -j 2)
 	$(PYTHON) -m yucan.records mismatch $(RECORD_RUNS)/mismatch --samples 30 --record runs/mismatch.csv
 
@@ -70,14 +72,14 @@ qen.ss_cold := --corner ss_cold
 qen.ff_cold := --corner ff_cold
 qen.ss_1v9_m40c := --corner ss_cold --at vdd=1.9 --at temp=-40
 
-qen:
+qen: layout
 	@$(foreach case,$(QEN_CASES),$(call record_sim,$(RECORD_RUNS)/qen/$(case),qen $(qen.$(case)) -j 1) &&) true
 	$(PYTHON) -m yucan.records qen $(RECORD_RUNS)/qen $(QEN_CASES) --record runs/qen_settling.csv
 
 # WLAN figures with +1 pA and -1 pA into the L1 branch at the trimmed point
 ROUNDOFF_CORNERS := tt,ff_cold
 
-roundoff:
+roundoff: layout
 	@$(call record_sim,$(RECORD_RUNS)/roundoff,roundoff --corner $(ROUNDOFF_CORNERS) -j 2)
 	$(PYTHON) -m yucan.records roundoff $(RECORD_RUNS)/roundoff --record runs/roundoff.csv
 
