@@ -23,7 +23,7 @@ test: pytest signoff
 
 # NR cell characterisation at the locked corners (runs/negres_*.csv, doc/negres.png)
 negres: layout
-	@$(call record_sim,$(RECORD_RUNS)/negres,negres --corner $(LOCKED) -j 2)
+	@$(call record_sim,$(RECORD_RUNS)/negres,negres --corner $(LOCKED) --schematic -j 2)
 	$(PYTHON) -m yucan.records negres $(RECORD_RUNS)/negres --records runs --figure doc/negres.png
 
 empty :=
