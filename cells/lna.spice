@@ -9,13 +9,15 @@ xcin3 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xrg VG1 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
 
 * INPUT PAIR
-* 290 um: about 0.40 pF seen at the gate with Miller and wiring, an input Q of 1.5 with Lg and Ls
+* 290 um for an input Q near 1.5 with Lg and Ls; Lg is 8.5 nH on the extracted core, whose gate wiring
+* and finger-by-finger Cgs moved the match down
 xm1 drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=290 l=0.15 nf=29 ad=42 as=42 pd=151 ps=151
 xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 pd=125 ps=125
 
 * LOAD TANK
-* Mostly gate oxide, with the varactor in the same share as at the notch node, so the tank drifts with the
-* notch over the corners and one VTUNE centres both. A MIM tank drifted 3% from the notch at ff_cold.
+* Gate oxide and a varactor on the notch's VTUNE node, so the tank drifts with the notch over the corners
+* and one VTUNE centres both. A MIM tank drifted 3% from the notch at ff_cold. Most of the tank's capacitance
+* is now the drawn wiring and the devices that hang on it.
 xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdg VSS TANK VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.3 as=7.3 pd=27 ps=27
 xvtk VTF TANK VTF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=9 as=9 pd=33 ps=33

@@ -2,7 +2,8 @@
 
 * COLPITTS DEVICE
 * body tied to the source in an isolated p-well (deep n-well), so gmb does not eat the peak;
-* 720 um puts the peak of G_neg between codes 1 and 2 at tt, and its Cgs is a corner-steady part of Ca
+* 0.25 um long: at 0.15 um its output conductance grew at the fast corner and the peak of G_neg fell 14%;
+* its Cgs is a corner-steady part of Ca
 xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
 xca NOTCH src sky130_fd_pr__cap_mim_m3_1 w=18 l=18
@@ -23,8 +24,8 @@ xqoff tailgate QENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 xctg tailgate VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * TAIL LEGS
-* 14 + 14 CODE0 + 27 CODE1 units of 4 um fingers: code 0 sits low on the rising side of G_neg at ff_cold,
-* and code 3 at its peak at ss_hot
+* 14 + 14 CODE0 + 20 CODE1 units of 4 um fingers, code 0 low on the rising side of G_neg at ff_cold. Code 3
+* stops short of the peak at ss_hot, so the notch keeps its margin at ss_cold with the tail 20% high.
 xtb src tailgate VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1 pd=64 ps=64
 xt0 src tailgate leg0 VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1 pd=64 ps=64
 xs0 leg0 CODE0T VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=24 ps=24

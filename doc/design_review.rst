@@ -110,8 +110,8 @@ Review of the first circuit and of the revised plan
 
 The first whole circuit was run outside CI (D1 to D7), the revised plan was read again by hand (E1 to E5,
 M1 to M3), and its levers were tried on a scratch copy of the circuit (F1 to F4). Figures in the fix column
-come from trim and kick runs on the schematic with estimated wire loads, at the locked corners and at ff,
-1.7 V, 85 C (named ffx below).
+come from trim and kick runs at the locked corners and at ff, 1.7 V, 85 C (named ffx below), on the schematic
+with estimated wire loads unless they say that they come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +127,11 @@ come from trim and kick runs on the schematic with estimated wire loads, at the 
        peak moved with the MIM Ca and the FET corner, and L2 shared its return with Ld.
      - serious
      - Ld, L2 and the NR drain return to VRF, VRN and VRD. The tail is 14 + 14 CODE0 + 27 CODE1 units. The
-       NR device is 0.25 um long, which steadies the peak over the corners. WLAN rejection is now 15.8 dB
-       at ff_cold and 12.0 dB at ffx.
-     - rejection rows at every corner; ``make crossings``; doc/notes/corner-spread-of-the-notch.md.
+       NR device is 0.25 um long, which steadies the peak over the corners. On the schematic WLAN rejection
+       rose to 15.8 dB at ff_cold and 12.0 dB at ffx. On the extracted core the drawn capacitance closed the
+       window again, and WLAN rejection is short at every locked corner (signoff/pending).
+     - rejection rows at every corner; ``make crossings``; doc/notes/corner-spread-of-the-notch.md and
+       doc/notes/extracted-window.md.
    * - D2
      - QEN took 3.8 us to bring the tail back at ss_cold, because the nfet that passed the tail gate voltage
        had almost no gate drive.
@@ -149,7 +151,9 @@ come from trim and kick runs on the schematic with estimated wire loads, at the 
        port, a noise run on the wrong port and a centre sweep of RFIN all passed.
      - serious
      - An asymmetric two-port (a controlled source with unequal port resistors) with known S-parameters and
-       noise.
+       noise. ngspice's .noise ignores the AC magnitude of every source, so a noise run that drives
+       the wrong port changes nothing; the slips that do change the answer (noise referred to port 2, or read
+       at RFIN) are caught.
      - tests/test_asymmetric_two_port.py.
    * - D5
      - At ss, 1.9 V, -40 C the kick decayed by only 16.7 dB per 100 ns.
@@ -175,20 +179,23 @@ come from trim and kick runs on the schematic with estimated wire loads, at the 
    * - E2
      - Ca at three times Cb loses the peak once the source conductance counts.
      - serious
-     - Ca (24 um MIM plus the NR device's Cgs) stays near Cb (gate oxide), with the body tied to the source.
+     - Ca (18 um MIM plus the NR device's Cgs and the drawn wiring) stays near Cb (gate oxide), with the body
+       tied to the source.
      - ``make negres``.
    * - E3
      - A MIM tank drifts from a gate-oxide notch over the corners, and one VTUNE cannot centre both.
      - serious
-     - The tank is 10 um of MIM, 150 um of gate oxide and a 60 um varactor on the same VTUNE node as the
-       notch, with its 12.6% BAND step.
+     - The tank is 10 um of MIM, 50 um of gate oxide and a 60 um varactor on the same VTUNE node as the
+       notch, with its BAND step. On the extracted core most of its capacitance is drawn wiring.
      - rejection rows at ff_cold and ss_hot; ``make crossings``.
    * - E4
      - Extraction of capacitance alone drops the strap resistance that the notch is balanced on.
      - serious
-     - The layout script computes each RF strap's resistance and it is added in series with the coil or
-       return that it feeds.
-     - the layout script and signoff/yucan_core.toml.
+     - The layout script computes each RF strap's resistance from its layers, prints it and writes
+       cells/straps.spice, and each coil carries the straps that it feeds. The notch-loop straps are under
+       0.1 ohm. The C1 branch (0.17 ohm in all, beside a 3.3 ohm switch) and the NR drain strap (0.28 ohm)
+       feed no coil and are not added.
+     - layout/yucan_core.py; cells/yucan.spice.
    * - E5
      - The NR drain returned to VDD, where its RF current fed back through Cgd and the supply inductance.
      - serious
@@ -202,7 +209,7 @@ come from trim and kick runs on the schematic with estimated wire loads, at the 
    * - M2
      - The power budget counted 4 mA of tail at code 3.
      - minor
-     - Code 3 is 55 units of 100 uA. The tail measures 1.49, 2.74, 3.91 and 5.15 mA at tt (operating point), and power at tt is 23.0 mW.
+     - Code 3 is 48 units of 100 uA, under the 6.4 mA cap at tt. Power at tt is in the README.
      - power row.
    * - M3
      - The CPU tally missed the QEN step, the band-flip run and the model fault.
@@ -214,7 +221,8 @@ come from trim and kick runs on the schematic with estimated wire loads, at the 
        still under-cancelled.
      - serious
      - VTUNE drives the varactors through a divider that maps the pin onto the varactor's inversion step,
-       so the notch node never reaches its least capacitance. The least margin is 1.5 mS at ss_cold.
+       so the notch node never reaches its least capacitance. On the schematic the least margin was 1.5 mS at
+       ss_cold. On the extracted core it is 0.15 mS in WLAN, kept positive at the cost of WLAN rejection.
      - kick bench (margin_*_ms); doc/notes/stability-window.md.
    * - F2
      - The kick alone cannot rank stable designs.
@@ -232,3 +240,34 @@ come from trim and kick runs on the schematic with estimated wire loads, at the 
      - minor
      - The margin is printed directly, so S11 and K are no longer the first warning.
      - kick bench; s11 and kmin rows at ss_cold.
+
+Findings from the drawn core
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The TANK plane covered the input pair and its bias line (7.6 fF to GATE), so S11 in WiMAX rose to
+       -7.3 dB and K fell to 4 on the extracted core.
+     - serious
+     - The planes keep clear of the input nets and a grounded strip shields vg1 under the tank's crossing.
+     - s11 and kmin rows; doc/notes/tank-input-coupling.md.
+   * - L2
+     - The extracted notch node carries 1.07 pF of wiring and the gate-oxide devices simulate finger by
+       finger, which shifted the notch and raised the NR peak against the loss.
+     - serious
+     - Retuned in eleven recorded steps. The margin is kept positive and WLAN rejection is left short.
+     - rejection and ring rows; doc/notes/extracted-window.md; signoff/pending.
+   * - L3
+     - With the coils' metal temperature coefficient the coil loss falls 26% at -40 C, and the earlier
+       schematic cut over-cancelled it and rang at ss_cold.
+     - serious
+     - None yet. The NR bound needs a tail that follows the coil metal.
+     - ``make crossings`` (runs/crossings.csv); signoff/pending.

@@ -70,7 +70,7 @@ def test_crossing_keeps_the_worst_of_each_figure_in_either_order(tmp_path, order
     assert records.crossings(tmp_path, ["hot"], record) == 0
 
     lines, rows = read_record(record)
-    assert lines[0].startswith("# Written by make crossings (") and records.SOURCE in lines[0]
+    assert lines[0].startswith("# Written by make crossings (") and records.source(lines[0]) in lines[0]
     trim, kick, power = rows
     assert [row["bench"] for row in rows] == ["trim", "kick", "power"] and all(row["status"] == "ran" for row in rows)
     assert float(trim["kmin_wlan"]) == 1.5 and float(trim["kmin_wimax"]) == 11.5
@@ -146,7 +146,7 @@ def test_mismatch_statistics_in_either_order(tmp_path, rejections):
     record = tmp_path / "mismatch.csv"
     assert records.mismatch(out, 3, record) == 0
     lines, rows = read_record(record)
-    assert lines[0].startswith("# Written by make mismatch (signoff sim") and records.SOURCE in lines[0]
+    assert lines[0].startswith("# Written by make mismatch (signoff sim") and records.source(lines[0]) in lines[0]
     assert [row["sample"] for row in rows] == ["1", "2", "3", "nominal", "least", "greatest", "mean", "std"]
     assert [float(row["rejection_wlan_db"]) for row in rows[:3]] == list(rejections)
     summary = {row["sample"]: float(row["rejection_wlan_db"]) for row in rows[4:]}
