@@ -42,14 +42,42 @@ the notch. The five coils are lumped models outside the core (cells/yucan.spice)
 | CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of IREF: 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt (operating point of the extracted core, supply current less its QEN = 0 value) |
 | QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen`), 0 turns it fully off |
 
-RESULTS_PLACEHOLDER
+## Results
+
+From one whole `signoff run signoff/yucan.toml` on commit 9237879 (the later commits change comments and documents only), on the extracted core (capacitance only, with
+the drawn straps on the lumped coils), at the four locked corners and five mismatch samples at tt. WiMAX meets
+every row at every corner. WLAN rejection is short at every corner, because on the extracted core the design
+keeps its stability margin rather than its WLAN depth (doc/notes/extracted-window.md), and it stands in
+signoff/pending.
+
+| Figure | Specification | Worst | Where |
+|---|---|---|---|
+| S21 at the passed centre | at least 10 dB | 14.8 dB (WLAN), 18.8 dB (WiMAX) | ss_hot, tt |
+| Rejection, WLAN | at least 10 dB | 6.4 dB, missed (7.4 dB at tt, 9.8 dB at ss_cold) | ff_cold |
+| Rejection, WiMAX | at least 10 dB | 18.0 dB (20.4 dB at tt) | ff_cold |
+| NF at the passed centre | at most 5.5 dB | 3.1 dB (WLAN), 3.7 dB (WiMAX) | ss_hot |
+| Worst S11 over the passed band | at most -8 dB | -12.4 dB (WLAN), -13.6 dB (WiMAX) | ss_hot |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 30.8 (WLAN), 16.0 (WiMAX) | ff_cold, ss_cold |
+| Ringing 200 ns after the kick | below 1 mV | 0.19 mV (WLAN), 6.7e-8 mV (WiMAX) | ss_cold, tt |
+| Stability margin of the notch node, tail 20% high | (plan: at least 1 mS) | 0.12 mS (WLAN), 1.37 mS (WiMAX) | ss_cold |
+| Two-tone selectivity | at least 10 dB | 6.3 dB (WLAN), missed; WiMAX at least 17.2 dB | ff_cold |
+| Supply power at code 3 | at most 28 mW | 22.0 mW | tt |
+
+The drawn core alone (`signoff run signoff/yucan_core.toml`) has no DRC error, matches its schematic in LVS
+(192 devices), covers 0.45 mm^2 and draws 23.9 mW at tt.
+
+On the schematic of the core before it was drawn (runs/signoff_schematic.md, with estimated wire loads), every
+locked row held at every corner, with WLAN and WiMAX rejection of at least 15.8 dB and 13.9 dB. The records in
+runs/ (crossings, 30 mismatch samples, QEN settling, the round-off probe) come from that schematic and say so in
+their first line. Among the crossings the coils' metal temperature coefficient made that cut oscillate at
+ss_cold; it is listed in signoff/pending.
 
 ## Commands
 
 ```
 make test    # the measurement tests (pytest), the drawn core's own sign-off, and every row on its extraction, as CI runs them
 make layout  # build/layout/yucan_core.gds and cells/straps.spice
-make tt      # the typical-corner benches on the extracted core (runs/tt_table.md)
+make tt      # the typical-corner benches on the extracted core (runs/tt_table.md, not committed yet)
 ```
 
 Records that CI does not run come from records/yucan_records.toml: `make negres` (G_neg against tail current, runs/negres_*.csv, doc/negres.png), `make crossings` (runs/crossings.csv), `make mismatch` (30 samples, runs/mismatch.csv), `make qen` (runs/qen_settling.csv) and `make roundoff` (runs/roundoff.csv). `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
