@@ -55,13 +55,21 @@ crossing.lvss_ss_cold := --corner ss_cold --at lvss=2e-10
 crossing.iref_low_tt := --corner tt --at iref=80e-6
 crossing.iref_low_ff_cold := --corner ff_cold --at iref=80e-6
 
-crossings: layout
-	@$(foreach case,$(CROSSINGS),$(call record_sim,$(RECORD_RUNS)/crossings/$(case),trim kick power $(crossing.$(case)) --samples 0 -j 2) &&) true
+# one target a case, so that make -j runs cases side by side
+CROSSING_LOGS := $(foreach case,$(CROSSINGS),$(RECORD_RUNS)/crossings/$(case).log)
+.PHONY: $(CROSSING_LOGS)
+
+crossings: $(CROSSING_LOGS)
 	$(PYTHON) -m yucan.records crossings $(RECORD_RUNS)/crossings $(CROSSINGS) --record runs/crossings.csv
 
+$(CROSSING_LOGS): $(RECORD_RUNS)/crossings/%.log: layout
+	@$(call record_sim,$(RECORD_RUNS)/crossings/$*,trim kick power $(crossing.$*) --samples 0 -j 2)
+
 # 30 fixed-seed mismatch samples of the trim and the kick at tt
+MISMATCH_JOBS ?= 2
+
 mismatch: layout
-	@$(call record_sim,$(RECORD_RUNS)/mismatch,trim kick --corner tt --samples 30 -j 2)
+	@$(call record_sim,$(RECORD_RUNS)/mismatch,trim kick --corner tt --samples 30 -j $(MISMATCH_JOBS))
 	$(PYTHON) -m yucan.records mismatch $(RECORD_RUNS)/mismatch --samples 30 --record runs/mismatch.csv
 
 # NR tail settling after QEN rises; one run a case, so that a failed case leaves the others in spec/values.csv
