@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff negres crossings mismatch qen roundoff layout layout-png
+.PHONY: tt test pytest signoff model negres linearity crossings mismatch qen roundoff layout layout-png
 
 # typical-corner benches and their table
 tt: layout
@@ -19,7 +19,16 @@ signoff: layout
 	signoff run signoff/yucan_core.toml
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: model pytest signoff
+
+# Verilog-A model, compiled here as a check; the model bench compiles its own copy in each run folder
+MODEL_OSDI := build/model/yucan.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/yucan.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # NR cell characterisation at the locked corners (runs/negres_*.csv, doc/negres.png)
 negres: layout
@@ -71,6 +80,13 @@ MISMATCH_JOBS ?= 2
 mismatch: layout
 	@$(call record_sim,$(RECORD_RUNS)/mismatch,trim kick --corner tt --samples 30 -j $(MISMATCH_JOBS))
 	$(PYTHON) -m yucan.records mismatch $(RECORD_RUNS)/mismatch --samples 30 --record runs/mismatch.csv
+
+# P1dB and IIP3 against VTUNE on the model, fitted at each corner
+LINEARITY_CORNERS := tt,ss_hot,ff_cold
+
+linearity: layout
+	@$(call record_sim,$(RECORD_RUNS)/linearity,linearity --corner $(LINEARITY_CORNERS) -j 3)
+	$(PYTHON) -m yucan.records linearity $(RECORD_RUNS)/linearity --record runs/linearity.csv
 
 # NR tail settling after QEN rises; one run a case, so that a failed case leaves the others in spec/values.csv
 QEN_CASES := tt ss_hot ss_cold ff_cold ss_1v9_m40c

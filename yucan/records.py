@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from yucan import negres, roundoff
+from yucan import linearity, negres, roundoff
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
@@ -440,6 +440,41 @@ def roundoff_record(folder, record):
     return failed
 
 
+# LINEARITY
+
+def linearity_record(folder, record):
+    case = read_case(folder)
+    runs = run_folders(case, "linearity")
+    columns = ["corner", "status"] + linearity.COLUMNS
+    table, failed = [], 0
+    for corner in case.corners:
+        run = runs.get(corner)
+        path = run / linearity.TABLE if run is not None else None
+        if path is None or not path.is_file():
+            table.append({"corner": corner, "status": f"failed: {failure(case, 'linearity', run)}"})
+            failed += 1
+            continue
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames != linearity.COLUMNS:
+                raise YucanError(f"{path}: not the table that yucan.linearity writes")
+            table += [{"corner": corner, "status": "ran"} | line for line in reader]
+
+    comments = [generator_line("linearity", case.command).replace(source(case.command), "on the Verilog-A model "
+                "fitted at each corner to block benches " + source(case.command)),
+                "# One row for each band and VTUNE at the band's trimmed code. gain_db is the transducer gain at -40 dBm;",
+                "# p1db_dbm is the available input power where it has fallen by 1 dB (one tone at the band centre, 1 dB",
+                "# steps); iip3_dbm is from two -30 dBm tones 1 MHz apart about the band centre."]
+    write_csv(record, comments, columns, table)
+    for row in table:
+        if not row["status"].startswith("ran"):
+            print(f"{row['corner']:8s} {row['status']}")
+        else:
+            print(f"{row['corner']:8s} {row['band']:6s} VTUNE {float(row['vtune_v']):.2f} V: P1dB {float(row['p1db_dbm']):6.2f} dBm, "
+                  f"IIP3 {float(row['iip3_dbm']):6.2f} dBm")
+    return failed
+
+
 # NR CELL
 
 def negres_record(folder, records, figure):
@@ -538,9 +573,10 @@ def main(arguments=None):
     command.add_argument("folder")
     command.add_argument("--samples", type=int, required=True)
     command.add_argument("--record", required=True)
-    command = commands.add_parser("roundoff")
-    command.add_argument("folder")
-    command.add_argument("--record", required=True)
+    for name in ("roundoff", "linearity"):
+        command = commands.add_parser(name)
+        command.add_argument("folder")
+        command.add_argument("--record", required=True)
     command = commands.add_parser("negres")
     command.add_argument("folder")
     command.add_argument("--records", required=True)
@@ -553,6 +589,7 @@ def main(arguments=None):
             "qen": lambda: qen(given.folder, given.cases, given.record),
             "mismatch": lambda: mismatch(given.folder, given.samples, given.record),
             "roundoff": lambda: roundoff_record(given.folder, given.record),
+            "linearity": lambda: linearity_record(given.folder, given.record),
             "negres": lambda: negres_record(given.folder, given.records, given.figure),
         }[given.target]()
     except YucanError as error:

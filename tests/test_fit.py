@@ -1,0 +1,171 @@
+import math
+
+import numpy as np
+import pytest
+
+from yucan import fit, model
+from yucan.errors import YucanError
+
+HZ = np.linspace(2.3e9, 2.8e9, 11)
+OMEGA = 2 * np.pi * HZ
+
+
+def shunt(g, c, l, r):
+    return g + 1j * OMEGA * c + 1 / (r + 1j * OMEGA * l)
+
+
+def series(r, l, c):
+    return r + 1j * OMEGA * l + 1 / (1j * OMEGA * c)
+
+
+# ELEMENTS
+
+def test_series_branch_with_and_without_a_coil():
+    assert fit.series_rlc(HZ, series(20, 15e-9, 0.5e-12)) == pytest.approx((20, 15e-9, 0.5e-12), rel=1e-6)
+    r, l, c = fit.series_rlc(HZ, 3 + 1 / (1j * OMEGA * 0.8e-12))
+    assert (r, c) == pytest.approx((3, 0.8e-12), rel=1e-6) and abs(l) < 1e-15
+
+
+def test_series_branch_without_capacitance_fails():
+    with pytest.raises(YucanError):
+        fit.series_rlc(HZ, 5 + 1j * OMEGA * 10e-9 + 1j / (OMEGA * 1e-12))
+
+
+def test_shunt_with_coil_recovers_each_element():
+    found = fit.shunt_with_coil(HZ, shunt(2e-3, 1.5e-12, 2.5e-9, 2.0))
+    assert found == pytest.approx((2e-3, 1.5e-12, 2.5e-9, 2.0), rel=1e-3)
+
+    # a negative conductance, as at a Q-enhanced notch node
+    found = fit.shunt_with_coil(HZ, shunt(-6e-3, 4e-12, 0.85e-9, 2.1))
+    assert found == pytest.approx((-6e-3, 4e-12, 0.85e-9, 2.1), rel=1e-3)
+
+
+def test_shunt_without_a_coil_fails():
+    with pytest.raises(YucanError):
+        fit.shunt_with_coil(HZ, 1e-3 + 1j * OMEGA * 1e-12)
+    with pytest.raises(YucanError):
+        fit.shunt_with_coil(HZ, 1e-3 + 1j * OMEGA * 1e-12 + 1j / (OMEGA * 1e-9))
+
+
+def test_shunt_given_coil():
+    assert fit.shunt_given_coil(HZ, shunt(3e-3, 2e-12, 1e-9, 0.5), 1e-9, 0.5) == pytest.approx((3e-3, 2e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("garbled", [np.nan, np.inf])
+def test_garbled_data_fails(garbled):
+    values = shunt(2e-3, 1.5e-12, 2.5e-9, 2.0)
+    values[4] = garbled
+    with pytest.raises(YucanError):
+        fit.shunt_with_coil(HZ, values)
+    with pytest.raises(YucanError):
+        fit.series_rlc(HZ, values)
+
+
+def test_short_or_mismatched_data_fails():
+    with pytest.raises(YucanError):
+        fit.series_rlc(HZ[:3], series(20, 15e-9, 0.5e-12)[:3])
+    with pytest.raises(YucanError):
+        fit.shunt_with_coil(HZ, shunt(2e-3, 1.5e-12, 2.5e-9, 2.0)[:-1])
+
+
+# TWO-PORT
+
+def test_pi_network_keeps_tank_and_notch_apart():
+    tank, branch, notch = shunt(2e-3, 1.5e-12, 2.5e-9, 2.0), 1 / series(20, 15e-9, 0.5e-12), shunt(1e-3, 3.5e-12, 0.9e-9, 0.5)
+    y = np.moveaxis(np.array([[tank + branch, -branch], [-branch, notch + branch]]), -1, 0)
+    z = np.linalg.inv(y)
+    found = fit.pi_network(fit.admittance(z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1]))
+    for value, expected in zip(found, (tank, branch, notch)):
+        assert np.allclose(value, expected, rtol=1e-9)
+
+    # the notch drive's columns in place of the tank drive's give the network mirrored
+    mirrored = fit.pi_network(fit.admittance(z[:, 1, 1], z[:, 1, 0], z[:, 0, 1], z[:, 0, 0]))
+    assert np.allclose(mirrored[0], notch) and np.allclose(mirrored[2], tank)
+
+
+def test_singular_impedance_fails():
+    ones = np.ones(len(HZ), dtype=complex)
+    with pytest.raises(YucanError):
+        fit.admittance(ones, ones, ones, ones)
+
+
+# INPUT STAGE AND FOLLOWER
+
+def test_degeneration_and_gate_capacitance():
+    assert fit.series_rl(HZ, 0.3 + 1j * OMEGA * 0.5e-9) == pytest.approx((0.3, 0.5e-9), rel=1e-9)
+    assert fit.shunt_capacitance(HZ, 1j * OMEGA * 0.6e-12 + 1e-6) == pytest.approx(0.6e-12, rel=1e-9)
+    with pytest.raises(YucanError):
+        fit.series_rl(HZ, 0.3 + 1 / (1j * OMEGA * 1e-12))
+    with pytest.raises(YucanError):
+        fit.shunt_capacitance(HZ, 1 / (1j * OMEGA * 1e-9))
+
+
+def test_transconductance_from_the_ratio():
+    assert fit.gain_magnitude(40e-3 * np.exp(-0.1j * OMEGA / OMEGA[0])) == pytest.approx(40e-3, rel=1e-9)
+    with pytest.raises(YucanError):
+        fit.gain_magnitude(np.zeros(3))
+
+
+def test_polynomial_ratios_keep_their_signs():
+    x = np.linspace(-0.15, 0.15, 13)
+    assert fit.polynomial_ratios(x, 1 + 2 * x + 0.5 * x ** 2 - 3 * x ** 3) == pytest.approx((0.25, -1.5), rel=1e-9)
+    assert fit.polynomial_ratios(x, 2 * x - 0.5 * x ** 2 + 3 * x ** 3) == pytest.approx((-0.25, 1.5), rel=1e-9)
+
+
+def test_polynomial_ratios_need_both_sides():
+    x = np.linspace(0, 0.15, 7)
+    with pytest.raises(YucanError):
+        fit.polynomial_ratios(x, 2 * x)
+
+
+def test_gain_curvature():
+    offsets = np.array([-0.2, -0.1, 0, 0.1, 0.2])
+    assert fit.gain_curvature(offsets, 0.8 * (1 + 3 * 0.5 * offsets ** 2)) == pytest.approx(0.5, rel=1e-9)
+    assert fit.gain_curvature(offsets, 0.8 * (1 - 3 * 0.25 * offsets ** 2)) == pytest.approx(-0.25, rel=1e-9)
+
+
+def test_follower_needs_two_loads_and_recovers_gain_and_resistance():
+    loads = [1 / 50 + 1j * OMEGA * 0.5e-12, 1 / 100 + 1j * OMEGA * 0.5e-12]
+    runs = [(0.8 / (1 + 20 * load), load) for load in loads]
+    gain, resistance = fit.follower(HZ, runs)
+    assert gain == pytest.approx(0.8, rel=1e-3) and resistance == pytest.approx(20, abs=2e-3)
+    with pytest.raises(YucanError):
+        fit.follower(HZ, runs[:1])
+
+
+def test_polynomial_from_the_constant_up():
+    x = np.array([0.2, 0.5, 0.9, 1.3, 1.6])
+    assert fit.polynomial(x, 3.5 - 0.4 * x + 0.1 * x ** 3, 3) == pytest.approx([3.5, -0.4, 0, 0.1], abs=1e-9)
+    with pytest.raises(YucanError):
+        fit.polynomial(x[:3], x[:3], 3)
+
+
+# TWO TONES
+
+def test_iip3_from_tone_amplitudes():
+    assert fit.iip3_dbm(-30, 1.0, 0.01) == pytest.approx(-10)
+    assert fit.iip3_dbm(-30, 0.5, 0.01) == pytest.approx(-30 + (20 * math.log10(50)) / 2)
+    with pytest.raises(YucanError):
+        fit.iip3_dbm(-30, 1.0, 0.0)
+
+
+def test_two_tone_iip3_of_a_cubic():
+    # y = x - k x^3 on an emf of two -30 dBm tones: the intercept is at amplitude sqrt(4 / (3 k)) of the emf
+    k = 5.0
+    step = model.TONE_STEP_S
+    time = np.arange(round(model.TONE_WINDOW_S / step)) * step + model.TONE_SETTLE_S
+    volts = math.sqrt(8 * 50 * 1e-3 * 10 ** (model.TONE_DBM / 10))
+    low, high = model.tone_pair("wlan")
+    x = volts * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
+    expected = 10 * math.log10((4 / (3 * k)) / (8 * 50) / 1e-3)
+    assert model.two_tone_iip3(time, x - k * x ** 3, "wlan") == pytest.approx(expected, abs=0.1)
+    assert model.two_tone_iip3(time, x - 2 * k * x ** 3, "wlan") == pytest.approx(expected - 3.01, abs=0.1)
+
+
+def test_two_tone_iip3_without_distortion_fails():
+    step = model.TONE_STEP_S
+    time = np.arange(round(model.TONE_WINDOW_S / step)) * step
+    low, high = model.tone_pair("wimax")
+    x = np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time)
+    with pytest.raises(YucanError):
+        model.two_tone_iip3(time, 0 * x, "wimax")

@@ -1,0 +1,46 @@
+import math
+
+import numpy as np
+import pytest
+
+from yucan import linearity, model
+from yucan.errors import YucanError
+
+
+def test_p1db_interpolates_the_one_db_point():
+    powers = np.arange(-40, 1)
+    gains = 15 - np.maximum(powers + 12, 0) * 0.5
+    assert linearity.p1db_dbm(powers, gains) == pytest.approx(-10)
+
+    # a gain that first expands is measured from the small-signal value, not from its peak
+    gains = 15 + 0.2 * np.exp(-((powers + 8) / 3.0) ** 2) - np.maximum(powers + 6, 0)
+    found = linearity.p1db_dbm(powers, gains)
+    assert -5.1 < found < -4.9
+
+
+def test_p1db_fails_without_compression_or_with_garbled_input():
+    powers = np.arange(-40, 1)
+    with pytest.raises(YucanError):
+        linearity.p1db_dbm(powers, np.full(len(powers), 15.0))
+    gains = np.full(len(powers), 15.0)
+    gains[3] = math.nan
+    with pytest.raises(YucanError):
+        linearity.p1db_dbm(powers, gains)
+    with pytest.raises(YucanError):
+        linearity.p1db_dbm(powers[::-1], np.full(len(powers), 15.0))
+
+
+def test_gains_of_a_stepped_tone():
+    # a stand-in output: 5 times the emf, halved above -10 dBm
+    points = round(linearity.TONE_WINDOW_S / model.TONE_STEP_S) + 1
+    time, rfout = [], []
+    for index, dbm in enumerate(linearity.POWERS_DBM):
+        t = linearity.TONE_SETTLE_S + np.arange(points) * model.TONE_STEP_S
+        scale = 5 if dbm <= -10 else 2.5
+        time.append(t + index * 1e-6)
+        rfout.append(scale * linearity.emf_volts(dbm) / 2 * np.sin(2 * np.pi * 2.45e9 * t))
+    gains = linearity.gains_db(np.concatenate(time), np.concatenate(rfout), "wlan")
+    assert gains[0] == pytest.approx(20 * math.log10(5), abs=1e-6)
+    assert gains[-1] == pytest.approx(20 * math.log10(2.5), abs=1e-6)
+    with pytest.raises(YucanError):
+        linearity.gains_db(np.concatenate(time)[:-1], np.concatenate(rfout)[:-1], "wlan")

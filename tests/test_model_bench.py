@@ -1,0 +1,48 @@
+import pytest
+
+from yucan.bands import BANDS
+
+
+def figures_of(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines() if " = " in line)}
+
+
+def parameters_of(folder):
+    rows = (folder / "parameters.csv").read_text().splitlines()
+    assert rows[0] == "name,value"
+    return {name: float(value) for name, value in (row.split(",") for row in rows[1:])}
+
+
+def test_model_bench_recovers_a_network_of_its_own_form(tmp_path, run_bench):
+    # tests/cases/standin_model.spice holds the model's own form with known elements
+    done = run_bench("yucan.model", "standin_model.spice")
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done.stdout)
+    for band in BANDS:
+        assert figures[f"rejection_error_{band}_db"] < 0.05
+    parameters = parameters_of(tmp_path)
+
+    expected = {"rin": 8, "lin": 7e-9, "cin": 3e-12, "cgs": 0.6e-12, "ls": 0.5e-9, "rs": 0.3, "gm": 40e-3, "a2": 1.5,
+                "c3": 2, "gt": 2e-3, "ct0": 1.5e-12,
+                "ct1": 0.2e-12, "lt": 2.5e-9, "rt": 2, "lb": 15e-9, "cn0": 3.5e-12, "cn1": -0.4e-12, "l2": 0.9e-9,
+                "ab": 0.8, "b3": 0.5, "rout": 20}
+    for name, value in expected.items():
+        for band in BANDS:
+            assert parameters[f"{name}_{band}"] == pytest.approx(value, rel=0.02), f"{name}_{band}"
+
+    # unequal in the two bands, so that a swap of BAND shows
+    assert parameters["rb_wlan"] == pytest.approx(20, rel=0.02) and parameters["rb_wimax"] == pytest.approx(5, rel=0.02)
+    assert parameters["cb_wlan"] == pytest.approx(0.5e-12, rel=0.02)
+    assert parameters["cb_wimax"] == pytest.approx(0.8e-12, rel=0.02)
+
+    # the notch node's net conductance steps down 1 mS a code, with its coil's loss apart
+    for band in BANDS:
+        steps = [parameters[f"gn{code}_{band}"] - parameters[f"gn{code + 1}_{band}"] for code in range(3)]
+        assert steps == pytest.approx([1e-3] * 3, rel=0.05)
+
+
+def test_model_bench_fails_on_a_broken_circuit(run_bench):
+    done = run_bench("yucan.model", "broken_yucan.spice")
+    assert done.returncode != 0
+    assert "yucan.model failed" in done.stderr
+    assert "rejection_error" not in done.stdout

@@ -1,0 +1,357 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from yucan import board, fit, search, spice, trim, waveform
+from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, CODES, other
+from yucan.errors import YucanError
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "yucan.va"
+
+# The core and its coils are placed here by hand, so that the benches can drive the tank and notch nodes, shift
+# the tank's DC level under the follower and read the input pair's source current.
+RIG = [
+    "vport1 rfsrc 0 dc 0 ac 1",
+    "xcore rfin rfout vdd vss iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
+    "xcoils lga gate sourcecoil tankcoil notch l1a l1b vrf vrn vss coils",
+    "vsense source sourcecoil dc 0",
+    "vshift tank tankcoil dc 0",
+    "itank 0 tank dc 0 ac 0",
+    "inotch 0 notch dc 0 ac 0",
+    "igate 0 gate dc 0",
+]
+
+# Block benches over the band, on a VTUNE grid inside the trim's window at the trimmed code, and every code at
+# the trimmed VTUNE
+BLOCK_SWEEP = "ac lin 11 2.3e9 2.8e9"
+BLOCK_POINTS = 11
+BLOCK_HZ = np.linspace(2.3e9, 2.8e9, BLOCK_POINTS)
+GRID_SHARES = (0.1, 0.3, 0.5, 0.7, 0.9)
+DRIVES = ("rf", "tank", "notch")
+BLOCK_VECTORS = ("rfin", "rfout", "tank", "notch", "gate", "source")
+GATE_SWEEP_UA = (-6, 6, 1)
+SHIFTS_V = (-0.2, -0.1, 0.0, 0.1, 0.2)
+SHIFT_HZ = 2.525e9
+SECOND_LOAD_OHMS = 100.0
+
+# Two tones 1 MHz apart about the passed band's centre, each at -30 dBm available from 50 ohm. Every tone and
+# product is a multiple of 0.5 MHz, so a 2 us window holds whole cycles of each.
+TONE_DBM = -30.0
+TONE_SPACING_HZ = 1e6
+TONE_SETTLE_S = 200e-9
+TONE_WINDOW_S = 2e-6
+TONE_STEP_S = 12.5e-12
+
+# Intermodulation 40 dB down needs tighter tolerances than the default
+PRECISE = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
+
+
+# TRANSISTOR BENCHES
+
+def block_points(choice, band, vdd):
+    grid = [round(share * vdd, 3) for share in GRID_SHARES]
+    points = [(band, choice.code, vtune) for vtune in grid if abs(vtune - choice.vtune) > 1e-6]
+    points += [(band, code, choice.vtune) for code in CODES]
+    return points
+
+
+def drive_commands(drive):
+    return [f"alter vport1 acmag={int(drive == 'rf')}", f"alter itank acmag={int(drive == 'tank')}",
+            f"alter inotch acmag={int(drive == 'notch')}"]
+
+
+def block_commands(points, vdd):
+    commands = ["save rfin rfout tank notch gate source vsense#branch", "set appendwrite"]
+    for band, code, vtune in points:
+        commands += board.pin_commands(band, code, vtune, vdd)
+        for drive in DRIVES:
+            commands += drive_commands(drive) + [BLOCK_SWEEP, "wrdata blocks.txt v(rfin) v(rfout) v(tank) v(notch) v(gate) v(source)",
+                                                 "destroy all"]
+    commands += drive_commands("rf")
+    return commands
+
+
+def bias_commands(choices, vdd):
+    """DC sweep of the input pair's gate, and the follower's gain against the tank's DC level, at each trim."""
+    low, high, step = GATE_SWEEP_UA
+    commands = []
+    for band in BANDS:
+        choice = choices[band]
+        commands += board.pin_commands(band, choice.code, choice.vtune, vdd)
+        commands += [f"dc igate {low}u {high}u {step}u", f"wrdata gate_{band}.txt v(gate) v(source) i(vsense)", "destroy all"]
+        for shift in SHIFTS_V:
+            commands += [f"alter vshift dc={shift:.6g}", f"ac lin 1 {SHIFT_HZ:.6g} {SHIFT_HZ:.6g}",
+                         f"wrdata shift_{band}.txt v(tank) v(rfout)", "destroy all"]
+        commands += ["alter vshift dc=0", f"alter rload r={SECOND_LOAD_OHMS:g}", BLOCK_SWEEP,
+                     f"wrdata load_{band}.txt v(tank) v(rfout)", "destroy all", f"alter rload r={board_ohms():g}"]
+    return ["set appendwrite"] + commands
+
+
+def read_blocks(path, points):
+    frequency, values = spice.read_wrdata(path, len(BLOCK_VECTORS))
+    expected = len(points) * len(DRIVES) * BLOCK_POINTS
+    if len(frequency) != expected:
+        raise YucanError(f"{path}: {len(frequency)} rows where {expected} were expected")
+    shaped = values.reshape(len(BLOCK_VECTORS), len(points), len(DRIVES), BLOCK_POINTS)
+    if not np.allclose(frequency.reshape(len(points), len(DRIVES), BLOCK_POINTS), BLOCK_HZ, rtol=1e-9, atol=0):
+        raise YucanError(f"{path}: the rows are not at the block frequencies")
+    found = {}
+    for index, point in enumerate(points):
+        found[point] = {drive: shaped[:, index, number, :] for number, drive in enumerate(DRIVES)}
+    return found
+
+
+# FIT
+
+def node_admittances(record):
+    """Tank shunt, series branch and notch shunt admittances of one point, from its tank and notch drives."""
+    tank_drive, notch_drive = record["tank"], record["notch"]
+    y = fit.admittance(tank_drive[2], notch_drive[2], tank_drive[3], notch_drive[3])
+    return fit.pi_network(y)
+
+
+def fit_band(band, choice, records, gate, shifts, second_load, cmix):
+    """Model parameters of one band, from the block benches at its trimmed point."""
+    trimmed = (band, choice.code, choice.vtune)
+    rf = records[trimmed]["rf"]
+    rfin, rfout, tank_rf = rf[0], rf[1], rf[2]
+    tank_shunt, branch, notch_shunt = node_admittances(records[trimmed])
+    omega = 2 * np.pi * BLOCK_HZ
+    parameters = {}
+
+    # Input match: the gate path, Cgs and the degeneration, from the RF drive. The drain current is the tank's
+    # Norton current turned round, and the degeneration carries it with the gate current.
+    gate_in = (1 - rfin) / board_ohms()
+    drain = -tank_rf * (tank_shunt + branch * notch_shunt / (branch + notch_shunt))
+    vgs = rf[4] - rf[5]
+    rin, lin, cin = fit.series_rlc(BLOCK_HZ, (rfin - rf[4]) / gate_in)
+    rs, ls = fit.series_rl(BLOCK_HZ, rf[5] / (drain + gate_in))
+    parameters |= {"rin": rin, "lin": lin, "cin": cin, "rs": rs, "ls": ls,
+                   "cgs": fit.shunt_capacitance(BLOCK_HZ, gate_in / vgs), "gm": fit.gain_magnitude(drain / vgs)}
+    sweep_vgs = gate[0] - gate[1]
+    parameters["a2"], parameters["c3"] = fit.polynomial_ratios(sweep_vgs - np.interp(0.0, gate[3], sweep_vgs), gate[2])
+
+    # Tank, its coil from the trimmed point, its capacitance against VTUNE
+    gt, _, lt, rt = fit.shunt_with_coil(BLOCK_HZ, tank_shunt)
+    parameters |= {"gt": gt, "lt": lt, "rt": rt}
+    grid = sorted(point for point in records if point[1] == choice.code)
+    tank_c = [fit.shunt_given_coil(BLOCK_HZ, node_admittances(records[point])[0], lt, rt)[1] for point in grid]
+    vtunes = [point[2] for point in grid]
+    for power, value in enumerate(fit.polynomial(vtunes, tank_c, 3)):
+        parameters[f"ct{power}"] = value
+
+    # Series branch
+    rb, lb, cb = fit.series_rlc(BLOCK_HZ, 1 / branch)
+    parameters |= {"rb": rb, "lb": max(lb, 0.0), "cb": cb}
+
+    # Notch node: coil from the trimmed point, C and G against VTUNE at the trimmed code
+    _, _, l2, r2 = fit.shunt_with_coil(BLOCK_HZ, notch_shunt)
+    parameters |= {"l2": l2, "r2": r2}
+    notch = [fit.shunt_given_coil(BLOCK_HZ, node_admittances(records[point])[2], l2, r2) for point in grid]
+    capacitance = fit.polynomial(vtunes, [c for _, c in notch], 3)
+    conductance = fit.polynomial(vtunes, [g for g, _ in notch], 2)
+    for power, value in enumerate(capacitance):
+        parameters[f"cn{power}"] = value
+    parameters |= {"gv1": conductance[1], "gv2": conductance[2]}
+
+    # Each code at the trimmed VTUNE, as offsets from those curves
+    v = choice.vtune
+    for code in CODES:
+        g, c = fit.shunt_given_coil(BLOCK_HZ, node_admittances(records[(band, code, v)])[2], l2, r2)
+        parameters[f"gn{code}"] = g - conductance[1] * v - conductance[2] * v * v
+        parameters[f"dc{code}"] = c - np.polyval(capacitance[::-1], v)
+
+    # Follower
+    loads = [(rfout / tank_rf, 1 / board_ohms() + 1j * omega * cmix),
+             (second_load[1] / second_load[0], 1 / SECOND_LOAD_OHMS + 1j * omega * cmix)]
+    ab, rout = fit.follower(BLOCK_HZ, loads)
+    parameters |= {"ab": ab, "rout": rout, "b3": fit.gain_curvature(SHIFTS_V, np.abs(shifts[1] / shifts[0]))}
+
+    # Is the input stage unilateral? The notch's own response to the RF drive should follow from the Norton current
+    predicted = -drain * notch_of_tank(tank_shunt, branch, notch_shunt)
+    spread = float(np.max(np.abs(rf[3] - predicted) / np.abs(rf[3])))
+    return {f"{name}_{band}": float(value) for name, value in parameters.items()}, spread
+
+
+def notch_of_tank(tank_shunt, branch, notch_shunt):
+    """v(notch) for 1 A into the tank."""
+    z11 = 1 / (tank_shunt + branch * notch_shunt / (branch + notch_shunt))
+    return z11 * branch / (branch + notch_shunt)
+
+
+def board_ohms():
+    return 50.0
+
+
+def read_bias(folder, band):
+    sweep, gate_values = spice.read_wrdata(folder / f"gate_{band}.txt", 3, complex_values=False)
+    low, high, step = GATE_SWEEP_UA
+    if len(sweep) != (high - low) // step + 1:
+        raise YucanError(f"gate_{band}.txt: {len(sweep)} points of the gate sweep")
+    # i(vsense) is the current out of the pair's source, so its sign is kept as the drain current's
+    gate = [gate_values[0], gate_values[1], gate_values[2], sweep]
+    _, shift_values = spice.read_wrdata(folder / f"shift_{band}.txt", 2)
+    if shift_values.shape[1] != len(SHIFTS_V):
+        raise YucanError(f"shift_{band}.txt: {shift_values.shape[1]} points where {len(SHIFTS_V)} were expected")
+    frequency, load_values = spice.read_wrdata(folder / f"load_{band}.txt", 2)
+    if len(frequency) != BLOCK_POINTS or not np.allclose(frequency, BLOCK_HZ, rtol=1e-9, atol=0):
+        raise YucanError(f"load_{band}.txt: the rows are not at the block frequencies")
+    return gate, shift_values, load_values
+
+
+# MODEL RUNS
+
+def card_text(parameters, vdd):
+    names = sorted(parameters)
+    fields = " ".join(f"{name}={parameters[name]:.9g}" for name in names)
+    return f".model yucan_fitted yucan vlogic={vdd / 2:.6g} {fields}"
+
+
+def compile_model(folder):
+    target = folder / "yucan.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    except OSError as error:
+        raise YucanError(f"openvaf did not start: {error}") from None
+    if done.returncode != 0 or not target.is_file():
+        raise YucanError(f"openvaf could not compile {SOURCE}: {done.stdout[-500:]} {done.stderr[-500:]}")
+    return target
+
+
+def model_lines(cmix, vdd, tones=None):
+    """The model between a 50 ohm source and the board's load, with its pins from DC sources."""
+    source = "vport1 rfsrc 0 dc 0 ac 1" if tones is None else tones
+    return [
+        source,
+        "rsource rfsrc rfin 50 noisy=0",
+        "rload rfout 0 50 noisy=0",
+        f"cload rfout 0 {cmix:.6g}",
+        "nmodel rfin rfout vtune band code1 code0 yucan_fitted",
+        "vtunepin vtune 0 dc 0",
+        "vbandpin band 0 dc 0",
+        "vcode1pin code1 0 dc 0",
+        "vcode0pin code0 0 dc 0",
+        ".include model_card.spice",
+    ]
+
+
+def tone_lines(band):
+    volts = math.sqrt(8 * board_ohms() * 1e-3 * 10 ** (TONE_DBM / 10))
+    low, high = tone_pair(band)
+    return (f"vport1 rfsrc tonemid dc 0 sin(0 {volts:.6g} {low:.9g})\n"
+            f"vtone2 tonemid 0 dc 0 sin(0 {volts:.6g} {high:.9g})")
+
+
+def tone_pair(band):
+    return CENTRE_HZ[band] - TONE_SPACING_HZ / 2, CENTRE_HZ[band] + TONE_SPACING_HZ / 2
+
+
+def run_model(setting, osdi, choices, cmix):
+    """Rejection of the model at each band's trimmed point, then its two-tone run."""
+    commands = [f"pre_osdi {osdi}", "save rfout", "set appendwrite"]
+    for band in BANDS:
+        commands += board.pin_commands(band, choices[band].code, choices[band].vtune, setting.vdd)
+        commands += board.centre_commands("model_centres.txt")
+    run_plain(setting, "model_ac", model_lines(cmix, setting.vdd), commands, ["model_centres.txt"])
+    centres = board.read_centres(setting.folder / "model_centres.txt", len(BANDS))
+
+    rejection = {}
+    for row, band in zip(centres, BANDS):
+        passed, rejected = row[BANDS.index(band)], row[BANDS.index(other(band))]
+        rejection[band] = float(passed - rejected)
+
+    iip3 = {band: two_tone(setting, osdi, band, choices[band].code, choices[band].vtune, cmix, f"model_tones_{band}")
+            for band in BANDS}
+    return rejection, iip3
+
+
+def two_tone(setting, osdi, band, code, vtune, cmix, name):
+    """IIP3 of the model from one two-tone run at the passed band's centre."""
+    output = f"{name}.txt"
+    stop = TONE_SETTLE_S + TONE_WINDOW_S
+    commands = [f"pre_osdi {osdi}", "save rfout"] + board.pin_commands(band, code, vtune, setting.vdd)
+    commands += [f"tran {TONE_STEP_S:.6g} {stop:.6g} {TONE_SETTLE_S:.6g} {TONE_STEP_S:.6g}",
+                 "linearize v(rfout)", f"wrdata {output} v(rfout)", "destroy all"]
+    lines = model_lines(cmix, setting.vdd, tone_lines(band)) + [PRECISE]
+    run_plain(setting, name, lines, commands, [output])
+    time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
+    return two_tone_iip3(time, rfout, band)
+
+
+def two_tone_iip3(time, rfout, band):
+    keep = time < time[0] + TONE_WINDOW_S - TONE_STEP_S / 2
+    low, high = tone_pair(band)
+    fundamental = min(waveform.tone_amplitude(time[keep], rfout[keep], hz) for hz in (low, high))
+    intermod = max(waveform.tone_amplitude(time[keep], rfout[keep], hz) for hz in (2 * low - high, 2 * high - low))
+    return fit.iip3_dbm(TONE_DBM, fundamental, intermod)
+
+
+def run_plain(setting, name, lines, commands, outputs):
+    """A deck of the model alone: no PDK header and no transistor netlist."""
+    for output in outputs:
+        (setting.folder / output).unlink(missing_ok=True)
+    deck = setting.folder / f"{name}.sp"
+    deck.write_text(spice.deck_text(f"yucan model, {name}, corner {setting.corner}", [], lines, commands))
+    spice.run_ngspice(deck)
+
+
+# BENCH
+
+def characterise(setting, cmix):
+    """Trim the transistors, run the block benches at each band's trimmed point, fit, and compile the model."""
+    choices = search.trim(trim.centre_sweep(setting), setting.vdd)
+
+    rig = trim.Setting(setting.folder, tuple(path for path in setting.includes if path.name != "dut.spice"),
+                       setting.vdd, setting.corner)
+    points = [point for band in BANDS for point in block_points(choices[band], band, setting.vdd)]
+    trim.run_session(rig, "blocks", RIG + [board.FAST_SOLVER], block_commands(points, setting.vdd), ["blocks.txt"])
+    trim.run_session(rig, "bias", RIG + [board.FAST_SOLVER], bias_commands(choices, setting.vdd),
+                     [f"{stem}_{band}.txt" for stem in ("gate", "shift", "load") for band in BANDS])
+    records = read_blocks(setting.folder / "blocks.txt", points)
+
+    parameters, spreads = {}, {}
+    for band in BANDS:
+        band_records = {point: record for point, record in records.items() if point[0] == band}
+        gate, shifts, second_load = read_bias(setting.folder, band)
+        found, spreads[band] = fit_band(band, choices[band], band_records, gate, shifts, second_load, cmix)
+        parameters |= found
+    (setting.folder / "model_card.spice").write_text(card_text(parameters, setting.vdd) + "\n")
+    (setting.folder / "parameters.csv").write_text(
+        "name,value\n" + "".join(f"{name},{value:.9g}\n" for name, value in sorted(parameters.items())))
+    return choices, spreads, compile_model(setting.folder)
+
+
+def main():
+    try:
+        setting = trim.setting_from(os.environ)
+        cmix = float(os.environ["SIGNOFF_CMIX"])
+        choices, spreads, osdi = characterise(setting, cmix)
+        model_rejection, iip3 = run_model(setting, osdi, choices, cmix)
+        errors = {band: abs(model_rejection[band] - choices[band].rejection_db) for band in BANDS}
+        if not all(math.isfinite(value) for value in [*errors.values(), *iip3.values()]):
+            raise YucanError("a model figure is not a finite number")
+    except (YucanError, KeyError, ValueError) as error:
+        print(f"yucan.model failed: {error}", file=sys.stderr)
+        return 1
+
+    for band in BANDS:
+        choice = choices[band]
+        print(f"{band}: code {choice.code}, VTUNE {choice.vtune:.3f} V, rejection {choice.rejection_db:.2f} dB on "
+              f"transistors, {model_rejection[band]:.2f} dB on the model; the notch's response to RF follows the "
+              f"tank's within {100 * spreads[band]:.1f}%")
+    for band in BANDS:
+        print(f"rejection_error_{band}_db = {errors[band]:.6g}")
+    for band in BANDS:
+        print(f"model_rejection_{band}_db = {model_rejection[band]:.6g}")
+    for band in BANDS:
+        print(f"iip3_{band}_dbm = {iip3[band]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
