@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff model negres linearity crossings mismatch qen roundoff layout layout-png
+.PHONY: tt test pytest signoff model ctrl ctrl-flow negres linearity crossings mismatch qen roundoff layout layout-png
 
 # typical-corner benches and their table
 tt: layout
@@ -29,6 +29,13 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/yucan.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# control logic: Icarus testbench, and the OpenROAD flow with its slow and fast timing, into build/ctrl/
+ctrl:
+	SIGNOFF_DIR=build/ctrl/bench $(PYTHON) -m yucan.ctrl_bench
+
+ctrl-flow:
+	SIGNOFF_DIR=build/ctrl/flow $(PYTHON) -m yucan.ctrl_flow
 
 # NR cell characterisation at the locked corners (runs/negres_*.csv, doc/negres.png)
 negres: layout
