@@ -114,6 +114,15 @@ roundoff: layout
 	@$(call record_sim,$(RECORD_RUNS)/roundoff,roundoff --corner $(ROUNDOFF_CORNERS) -j 2)
 	$(PYTHON) -m yucan.records roundoff $(RECORD_RUNS)/roundoff --record runs/roundoff.csv
 
+# curves of the datasheet at the typical and extreme corners (doc/datasheet_*.png)
+DATASHEET_CORNERS := tt,ss_hot,ff_cold
+.PHONY: datasheet
+
+datasheet: layout
+	@$(call record_sim,$(RECORD_RUNS)/datasheet,curves --corner $(DATASHEET_CORNERS) -j 3)
+	@$(call record_sim,$(RECORD_RUNS)/band_change,function --corner tt -j 1)
+	$(PYTHON) -m yucan.datasheet $(RECORD_RUNS)/datasheet --out doc --band-change $(RECORD_RUNS)/band_change/spec/function/tt
+
 # drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in cells/straps.spice
 layout:
 	$(PYTHON) layout/yucan_core.py

@@ -1,6 +1,7 @@
 * YUCAN supply power at code 3, each band
 .include cells.spice
 .include board.spice
+.include pins.spice
 .include dut.spice
 
 .param code=3 qen=1 vtune={vdd/2}

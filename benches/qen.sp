@@ -1,6 +1,7 @@
 * YUCAN QEN step: NR tail current settling at code 3
 .include cells.spice
 .include board.spice
+.include pins.spice
 .include dut.spice
 
 .param code=3 qen=0 vtune={vdd/2}

@@ -1,5 +1,7 @@
 // One-vector wrapper of yucan_ctrl for an XSPICE d_cosim instance.
-`timescale 1ps / 1ps
+// Ticks of 100 ps, longer than any analog step: ngspice can step back after the logic has advanced, and the
+// Icarus shim reports a time reversal once that exceeds one tick, which the benches take as a failed run.
+`timescale 100ps / 100ps
 
 // d_cosim gives the first node of each vector to the most significant bit, so each list below runs from the
 // top bit down.

@@ -27,7 +27,7 @@ def environment(folder, **parameters):
 def test_parameters_are_repeated_after_the_board(tmp_path):
     setting = crossing.setting_from(environment(tmp_path, lvss="2e-10", coiltc="0.0039"))
     names = [path.name for path in setting.includes]
-    assert names[-3:] == ["board.spice", "dut.spice", "board_parameters.spice"]
+    assert names[-4:] == ["board.spice", "pins.spice", "dut.spice", "board_parameters.spice"]
     lines = setting.includes[-1].read_text().splitlines()
     assert ".param lvss=2e-10" in lines and ".param coiltc=0.0039" in lines
 

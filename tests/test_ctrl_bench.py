@@ -90,7 +90,8 @@ def test_cosim_deck_sequences_the_pins(tmp_path):
     figures = {name: float(value) for name, value in FIGURE.findall(spice.run_ngspice(tmp_path / "ctrl_cosim.sp").read_text())}
 
     assert figures["band_reset_v"] == 0 and figures["qen_reset_v"] == 0
-    assert figures["qen_latency_ns"] == pytest.approx(0.05, abs=0.01)
-    assert figures["code0_latency_ns"] == pytest.approx(0.05, abs=0.01)
-    assert figures["tail_off_before_flip_ns"] == pytest.approx(80, abs=0.01)
-    assert figures["tail_off_after_flip_ns"] == pytest.approx(80, abs=0.01)
+    # the pins move within one 100 ps tick of the wrapper, plus half of their 100 ps edge, after the clock
+    assert 0 < figures["qen_latency_ns"] < 0.16
+    assert 0 < figures["code0_latency_ns"] < 0.16
+    assert figures["tail_off_before_flip_ns"] == pytest.approx(80, abs=0.1)
+    assert figures["tail_off_after_flip_ns"] == pytest.approx(80, abs=0.1)

@@ -61,12 +61,16 @@ def test_selectivity_is_passed_over_rejected(band, passed, rejected):
     assert function.selectivity_db(time, values, band) == pytest.approx(20 * np.log10(passed / rejected), abs=1e-6)
 
 
-def test_selectivity_reads_only_the_window():
-    # A longer record keeps its first WINDOW_S; the rest holds a loud rejected tone that must not count.
-    time = window(length=30e-9)
+def test_selectivity_reads_only_its_window():
+    # A longer record keeps WINDOW_S from the start given; the rest holds a loud rejected tone that must not count.
+    time = 60e-9 + function.STEP_S * np.arange(round(60e-9 / function.STEP_S))
+    start = time[0] + 20e-9
     values = 0.1 * np.sin(2 * np.pi * CENTRE_HZ["wlan"] * time) + 0.01 * np.sin(2 * np.pi * CENTRE_HZ["wimax"] * time)
-    values[time >= time[0] + function.WINDOW_S] += np.sin(2 * np.pi * CENTRE_HZ["wimax"] * time[time >= time[0] + function.WINDOW_S])
-    assert function.selectivity_db(time, values, "wlan") == pytest.approx(20.0, abs=1e-6)
+    outside = (time < start) | (time >= start + function.WINDOW_S)
+    values[outside] += np.sin(2 * np.pi * CENTRE_HZ["wimax"] * time[outside])
+    assert function.selectivity_db(*function.window(time, values, start), "wlan") == pytest.approx(20.0, abs=1e-6)
+    with pytest.raises(YucanError):
+        function.window(time, values, time[-1] - function.WINDOW_S / 2)
 
 
 def test_a_record_of_broken_cycles_raises():

@@ -1,10 +1,18 @@
 import math
 import os
+import subprocess
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from yucan import board, rf, search, spice, trim, waveform
-from yucan.bands import BANDS, CENTRE_HZ, other
+from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, other
 from yucan.errors import YucanError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = [ROOT / "rtl/yucan_ctrl_cosim.sv", ROOT / "rtl/yucan_ctrl.sv"]
+PINS = "pins.spice"
 
 # Two tones of 5 mV emf each (-42 dBm available), at the two band centres. 20 ns holds 49 and 52 whole cycles.
 TONE_VOLTS = 5e-3
@@ -12,46 +20,116 @@ TONES = [
     f"vtone1 rfsrc tonemid dc 0 sin(0 {TONE_VOLTS} {CENTRE_HZ['wlan']:.6g})",
     f"vtone2 tonemid 0 dc 0 sin(0 {TONE_VOLTS} {CENTRE_HZ['wimax']:.6g})",
 ]
-SETTLE_S = 60e-9
+# 10 ps steps: the trapezoidal rule moves a resonance by (w h)^2/12, 6 MHz at 2.6 GHz, and 20 ps cost the
+# WLAN figure 2 dB at tt
 WINDOW_S = 20e-9
-STEP_S = 5e-12
+STEP_S = 10e-12
+
+# SEQUENCE
+# Reset is released between clock edges and the logic brings the tail up. The band request follows the first
+# window with the tile's VTUNE step. The logic drops the tail at 110 ns, flips BAND at 190 ns and brings the
+# tail back at 270 ns, and the second window starts 110 ns later. VTF is still settling then (its divider and
+# filter take about 150 ns), which costs the WiMAX figure about 1 dB at tt against its value at 850 ns.
+CLOCK_HZ = 100e6
+RELEASE_S = 5e-9
+FIRST_WINDOW_S = 80e-9
+REQUEST_S = 105e-9
+SECOND_WINDOW_S = 380e-9
+EDGE_S = 100e-12
+STOP_S = SECOND_WINDOW_S + WINDOW_S
 
 
-def tone_commands(band, choice, vdd, output):
-    stop = SETTLE_S + WINDOW_S
-    return board.pin_commands(band, choice.code, choice.vtune, vdd) + [
-        f"tran {STEP_S:.6g} {stop:.6g} {SETTLE_S:.6g} {STEP_S:.6g}",
-        "linearize v(rfout)",
-        f"wrdata {output} v(rfout)",
-        "destroy all",
+def logic_lines(vvp, choices, vdd, first, second):
+    """yucan_ctrl through d_cosim on the board's pin resistors, its requests, and the tile's VTUNE step."""
+    high = f"{vdd:.6g}"
+
+    def request(name, before, after):
+        if before == after:
+            return f"v{name} {name} 0 dc {after * vdd:.6g}"
+        return (f"v{name} {name} 0 pwl(0 {before * vdd:.6g} {REQUEST_S:.6g} {before * vdd:.6g} "
+                f"{REQUEST_S + EDGE_S:.6g} {after * vdd:.6g})")
+
+    code_before, code_after = choices[first].code, choices[second].code
+    vtune_before, vtune_after = choices[first].vtune, choices[second].vtune
+    return [
+        "aclock 0 clock clock",
+        f".model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.6g} {CLOCK_HZ:.6g}] rise_delay=1e-12 fall_delay=1e-12",
+        f"vreset reset 0 pwl(0 0 {RELEASE_S:.6g} 0 {RELEASE_S + EDGE_S:.6g} {high})",
+        request("bandrequest", BAND_PIN[first], BAND_PIN[second]),
+        request("code1request", code_before // 2, code_after // 2),
+        request("code0request", code_before % 2, code_after % 2),
+        f"vqenrequest qenrequest 0 dc {high}",
+        "arequests [reset bandrequest code1request code0request qenrequest] [reset_d band_d code1_d code0_d qen_d] request",
+        f".model request adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
+        "alogic [clock reset_d band_d code1_d code0_d qen_d] [band_q code1_q code0_q qen_q] control",
+        f'.model control d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        "apins [band_q code1_q code0_q qen_q] [bandpin code1pin code0pin qenpin] pin",
+        f".model pin dac_bridge out_low=0 out_high={high} out_undef={vdd / 2:.6g} t_rise={EDGE_S:.6g} t_fall={EDGE_S:.6g}",
+        f"vtunepin vtunepin 0 pwl(0 {vtune_before:.6g} {REQUEST_S:.6g} {vtune_before:.6g} "
+        f"{REQUEST_S + 1e-9:.6g} {vtune_after:.6g})",
     ]
 
 
+def compile_logic(folder):
+    target = folder / "yucan_ctrl_cosim.vvp"
+    command = ["iverilog", "-g2012", "-s", "yucan_ctrl_cosim", "-o", str(target), *map(str, LOGIC)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise YucanError(f"iverilog did not start: {error}") from None
+    if done.returncode != 0 or not target.is_file():
+        raise YucanError(f"iverilog could not compile the control logic: {done.stdout[-400:]} {done.stderr[-400:]}")
+    return target
+
+
 def selectivity_db(time, rfout, band):
-    """Passed tone over rejected tone at the output, from the last WINDOW_S of the record."""
-    keep = time < time[0] + WINDOW_S - STEP_S / 2
-    passed = waveform.tone_amplitude(time[keep], rfout[keep], CENTRE_HZ[band])
-    rejected = waveform.tone_amplitude(time[keep], rfout[keep], CENTRE_HZ[other(band)])
+    """Passed tone over rejected tone at the output, from a record of whole cycles of both."""
+    passed = waveform.tone_amplitude(time, rfout, CENTRE_HZ[band])
+    rejected = waveform.tone_amplitude(time, rfout, CENTRE_HZ[other(band)])
     if rejected <= 0:
         raise YucanError(f"no rejected tone at the output in {band} mode")
     return float(rf.db(passed / rejected))
+
+
+def window(time, values, start):
+    keep = (time >= start - STEP_S / 2) & (time < start + WINDOW_S - STEP_S / 2)
+    if np.count_nonzero(keep) != round(WINDOW_S / STEP_S):
+        raise YucanError(f"the record does not cover {WINDOW_S * 1e9:g} ns from {start * 1e9:g} ns on its grid")
+    return time[keep], values[keep]
+
+
+def pins_at(time, pins, vdd, at):
+    """BAND, the code and QEN as logic levels at one time of the record."""
+    index = int(np.argmin(np.abs(time - at)))
+    band, code1, code0, qen = (int(value > vdd / 2) for value in pins[:, index])
+    return band, 2 * code1 + code0, qen
 
 
 def main():
     try:
         setting = trim.setting_from(os.environ)
         choices = search.trim(trim.centre_sweep(setting), setting.vdd)
+        vvp = compile_logic(setting.folder)
 
-        commands, outputs = ["save rfout"], []
-        for band in BANDS:
-            outputs.append(f"tones_{band}.txt")
-            commands += tone_commands(band, choices[band], setting.vdd, outputs[-1])
-        trim.run_session(setting, "tones", TONES + [board.FAST_SOLVER], commands, outputs)
+        # One run: WLAN, the band request, WiMAX
+        first, second = BANDS
+        includes = tuple(path for path in setting.includes if path.name != PINS)
+        run = trim.Setting(setting.folder, includes, setting.vdd, setting.corner)
+        commands = ["save rfout band code1 code0 qen", f"tran {STEP_S:.6g} {STOP_S:.6g} 0 {STEP_S:.6g}",
+                    "linearize rfout band code1 code0 qen", "wrdata band_change.txt v(rfout) v(band) v(code1) v(code0) v(qen)",
+                    "destroy all"]
+        lines = TONES + logic_lines(vvp, choices, setting.vdd, first, second) + [board.FAST_SOLVER]
+        trim.run_session(run, "band_change", lines, commands, ["band_change.txt"])
+        time, values = spice.read_wrdata(setting.folder / "band_change.txt", 5, complex_values=False)
+        rfout, pins = values[0], values[1:]
 
         figures = []
-        for band, output in zip(BANDS, outputs):
-            time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
-            figures.append((band, selectivity_db(time, rfout, band)))
+        for band, start in ((first, FIRST_WINDOW_S), (second, SECOND_WINDOW_S)):
+            found = pins_at(time, pins, setting.vdd, start + WINDOW_S / 2)
+            expected = (BAND_PIN[band], choices[band].code, 1)
+            if found != expected:
+                raise YucanError(f"in the {band} window the pins read BAND, code, QEN = {found}, not {expected}")
+            figures.append((band, selectivity_db(*window(time, rfout, start), band)))
         if not all(math.isfinite(value) for _, value in figures):
             raise YucanError("a selectivity is not a finite number")
     except YucanError as error:

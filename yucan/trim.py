@@ -12,7 +12,8 @@ from yucan.errors import YucanError
 ROOT = Path(__file__).resolve().parent.parent
 
 # Levels above the drawn core, in the order that the decks include them after its netlist
-UPPER_LEVELS = ("cells/straps.spice", "cells/yucan.spice", "benches/board.spice", "benches/dut.spice")
+UPPER_LEVELS = ("cells/straps.spice", "cells/yucan.spice", "benches/board.spice", "benches/pins.spice",
+                "benches/dut.spice")
 
 
 # SETTING
