@@ -10,12 +10,15 @@ from yucan.errors import YucanError
 def test_p1db_interpolates_the_one_db_point():
     powers = np.arange(-40, 1)
     gains = 15 - np.maximum(powers + 12, 0) * 0.5
-    assert linearity.p1db_dbm(powers, gains) == pytest.approx(-10)
+    assert linearity.p1db_dbm(powers, gains) == (pytest.approx(-10), "compression")
 
-    # a gain that first expands is measured from the small-signal value, not from its peak
+    # a gain that first rises a little is measured from the small-signal value, not from its peak
     gains = 15 + 0.2 * np.exp(-((powers + 8) / 3.0) ** 2) - np.maximum(powers + 6, 0)
-    found = linearity.p1db_dbm(powers, gains)
-    assert -5.1 < found < -4.9
+    found, kind = linearity.p1db_dbm(powers, gains)
+    assert -5.1 < found < -4.9 and kind == "compression"
+
+    # a gain that rises by 1 dB is an expansion point, at the same power as the fall would be
+    assert linearity.p1db_dbm(powers, 30 - gains) == (pytest.approx(found), "expansion")
 
 
 def test_p1db_fails_without_compression_or_with_garbled_input():

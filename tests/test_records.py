@@ -8,12 +8,17 @@ from yucan.errors import YucanError
 from yucan.search import Choice
 
 SCHEMATIC = "Not a sign-off. Schematic of bias, lna, notch, negres, buffer and 1 more; runs in build/spec"
+CONFIGURED = "Not a sign-off. Configured netlists; runs in build/spec"
 
 
 def write_case(folder, name, command, lines=(), runs=None, values=None, schematic=True):
-    """A signoff sim run as make leaves it: FOLDER/NAME.log and FOLDER/NAME/spec/BENCH/POINT/command.log."""
+    """A signoff sim run as make leaves it: FOLDER/NAME.log and FOLDER/NAME/spec/BENCH/POINT/command.log.
+
+    The log names the netlist that the command asks for (the extracted core unless --schematic), or none.
+    """
     out = folder / name
-    (folder / f"{name}.log").write_text("\n".join([command, *lines, *[SCHEMATIC] * schematic]) + "\n")
+    said = SCHEMATIC if "--schematic" in command else CONFIGURED
+    (folder / f"{name}.log").write_text("\n".join([command, *lines, *[said] * schematic]) + "\n")
     for (bench, point), text in (runs or {}).items():
         run = out / "spec" / bench / point
         run.mkdir(parents=True)
@@ -43,12 +48,12 @@ def kick_log(rings=(2e-9, 5e-9, 1e-9)):
     return "\n".join(lines) + "\n"
 
 
-def crossing_case(folder, name="hot", kick=None, power=(22.9, 23.5), netlist="schematic", **options):
+def crossing_case(folder, name="hot", kick=None, power=(22.9, 23.5), netlist="configured", **options):
     command = f"signoff sim records/yucan_records.toml trim kick power --corner ff_cold --at vdd=1.7 --samples 0 --out x/{name}"
-    verdicts = ["row rejection_wlan, missed on the schematic: 9.5 dB (at least 10) at ff_cold vdd=1.7",
-                "row rejection_wlan_stretch, missed on the schematic: 9.5 dB (at least 15) at ff_cold vdd=1.7",
-                "row s21_wlan, met on the schematic: 18.5 dB (at least 10) at ff_cold vdd=1.7",
-                "row power, missed on the schematic: 29 mW (at most 28) at ff_cold vdd=1.7"]
+    verdicts = ["row rejection_wlan, missed: 9.5 dB (at least 10) at ff_cold vdd=1.7",
+                "row rejection_wlan_stretch, missed: 9.5 dB (at least 15) at ff_cold vdd=1.7",
+                "row s21_wlan, met: 18.5 dB (at least 10) at ff_cold vdd=1.7",
+                "row power, missed: 29 mW (at most 28) at ff_cold vdd=1.7"]
     point = "ff_cold_vdd_1.7"
     runs = {("trim", point): options.pop("trim", trim_log()), ("kick", point): kick or kick_log(), ("power", point): ""}
     values = [["power", "ff_cold vdd=1.7", value, "mW", netlist] for value in power]
@@ -115,16 +120,16 @@ def test_missing_case_fails_every_bench(tmp_path):
     assert all("no log of signoff sim" in row["status"] for row in rows[3:])
 
 
-def test_other_netlist_than_the_schematic_fails(tmp_path):
-    crossing_case(tmp_path, netlist="layout")
+def test_other_netlist_than_the_one_run_fails(tmp_path):
+    crossing_case(tmp_path, netlist="schematic")
     record = tmp_path / "crossings.csv"
     assert records.crossings(tmp_path, ["hot"], record) == 1
-    assert "layout" in read_record(record)[1][2]["status"]
+    assert "schematic netlist" in read_record(record)[1][2]["status"]
 
 
-def test_run_that_does_not_say_schematic_stops_the_record(tmp_path):
+def test_run_that_names_no_netlist_stops_the_record(tmp_path):
     crossing_case(tmp_path, schematic=False)
-    with pytest.raises(YucanError, match="schematic"):
+    with pytest.raises(YucanError, match="netlist"):
         records.crossings(tmp_path, ["hot"], tmp_path / "crossings.csv")
 
 
@@ -137,7 +142,7 @@ def mismatch_case(folder, rejections, failed_kick=()):
         runs[("kick", f"tt_sample_{seed}")] = "yucan.kick failed: no convergence\n" if seed in failed_kick else kick_log()
     runs[("trim", "tt")], runs[("kick", "tt")] = trim_log(), kick_log()
     command = "signoff sim records/yucan_records.toml trim kick --corner tt --samples 3 -j 2 --out x/mismatch"
-    return write_case(folder, "mismatch", command, ["row rejection_wlan_mismatch, met on the schematic: 10 dB"], runs)
+    return write_case(folder, "mismatch", command, ["row rejection_wlan_mismatch, met: 10 dB"], runs)
 
 
 @pytest.mark.parametrize("rejections", [(10.0, 12.0, 14.0), (14.0, 10.0, 12.0)])
@@ -174,7 +179,7 @@ def test_fewer_samples_than_asked_fails(tmp_path):
 
 def test_qen_records_each_case_and_a_failed_one(tmp_path):
     write_case(tmp_path, "tt", "signoff sim records/yucan_records.toml qen --corner tt -j 1 --out x/tt", runs={("qen", "tt"): ""},
-               values=[["record_qen_settle", "tt", "22.9", "ns", "schematic"], ["record_qen_off", "tt", "6e-05", "uA", "schematic"]])
+               values=[["record_qen_settle", "tt", "22.9", "ns", "configured"], ["record_qen_off", "tt", "6e-05", "uA", "configured"]])
     write_case(tmp_path, "ss_hot", "signoff sim records/yucan_records.toml qen --corner ss_hot -j 1 --out x/ss_hot",
                ["qen ss_hot: ngspice: timestep too small; see x/run.log"], {("qen", "ss_hot"): ""}, values=[])
     record = tmp_path / "qen.csv"
@@ -200,7 +205,7 @@ def test_roundoff_record_holds_both_corners_and_a_failed_one(tmp_path):
 
 
 def test_negres_record_and_figure(tmp_path):
-    out = write_case(tmp_path, "negres", "signoff sim records/yucan_records.toml negres --corner tt,ss_cold --out x/negres",
+    out = write_case(tmp_path, "negres", "signoff sim records/yucan_records.toml negres --corner tt,ss_cold --schematic --out x/negres",
                      runs={("negres", "tt"): "", ("negres", "ss_cold"): "yucan.negres failed: no output\n"})
     need = negres.Need(10e-3, 9e-3, 0.3e-3, 1e-3, 36.0)
     held = negres.Threshold(14e-3, 2.51e9, 1.8)

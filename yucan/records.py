@@ -72,6 +72,15 @@ class Case:
     def schematic(self):
         return "Schematic of" in self.text
 
+    @property
+    def netlist(self):
+        """The netlist that signoff sim says it ran, checked against the command, so that a record says it right."""
+        said_schematic, said_configured = "Schematic of" in self.text, "Configured netlists" in self.text
+        asked_schematic = "--schematic" in self.command
+        if said_schematic == said_configured or said_schematic != asked_schematic:
+            raise YucanError(f"{self.log}: the run does not say which netlist it simulated, or not the one asked for")
+        return "schematic" if said_schematic else "configured"
+
 
 def read_case(folder, name=None):
     folder = Path(folder)
@@ -129,7 +138,7 @@ def table_values(case):
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise YucanError(f"{path}: not the table that signoff sim writes")
         for line in reader:
-            if line["netlist"] != "schematic":
+            if line["netlist"] != case.netlist:
                 raise YucanError(f"{path}: row {line['row']} ran on the {line['netlist']} netlist, which the records do not say")
             try:
                 value = float(line["value"])
@@ -207,8 +216,7 @@ def bench_figures(case, bench, wanted, rows, folder=None):
     except YucanError as error:
         return {}, f"failed: {error}"
 
-    if not case.schematic:
-        raise YucanError(f"{case.log}: the run does not say that it simulated the schematic, so the record would misstate it")
+    case.netlist
     return figures, "ran"
 
 
@@ -419,8 +427,7 @@ def roundoff_record(folder, record):
             table.append({"corner": corner, "status": f"failed: {failure(case, 'roundoff', run)}"})
             failed += 1
             continue
-        if not case.schematic:
-            raise YucanError(f"{case.log}: the run does not say that it simulated the schematic")
+        case.netlist
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
             if reader.fieldnames != roundoff.COLUMNS:
@@ -463,15 +470,16 @@ def linearity_record(folder, record):
     comments = [generator_line("linearity", case.command).replace(source(case.command), "on the Verilog-A model "
                 "fitted at each corner to block benches " + source(case.command)),
                 "# One row for each band and VTUNE at the band's trimmed code. gain_db is the transducer gain at -40 dBm;",
-                "# p1db_dbm is the available input power where it has fallen by 1 dB (one tone at the band centre, 1 dB",
-                "# steps); iip3_dbm is from two -30 dBm tones 1 MHz apart about the band centre."]
+                "# p1db_dbm is the available input power where it has moved by 1 dB (one tone at the band centre, 1 dB",
+                "# steps), and departure says whether it fell (compression) or rose (expansion) there; iip3_dbm is from",
+                "# two -30 dBm tones 1 MHz apart about the band centre."]
     write_csv(record, comments, columns, table)
     for row in table:
         if not row["status"].startswith("ran"):
             print(f"{row['corner']:8s} {row['status']}")
         else:
-            print(f"{row['corner']:8s} {row['band']:6s} VTUNE {float(row['vtune_v']):.2f} V: P1dB {float(row['p1db_dbm']):6.2f} dBm, "
-                  f"IIP3 {float(row['iip3_dbm']):6.2f} dBm")
+            print(f"{row['corner']:8s} {row['band']:6s} VTUNE {float(row['vtune_v']):.2f} V: 1 dB {row['departure']} at "
+                  f"{float(row['p1db_dbm']):6.2f} dBm, IIP3 {float(row['iip3_dbm']):6.2f} dBm")
     return failed
 
 
