@@ -4,6 +4,10 @@
 .param lsup=0.5n lvss=0
 .param kref=1
 
+* gmin of 1e-10 S: at -40 C the default 1e-12 sent every operating point into gmin stepping, which made the
+* cold corners about three times slower, and the AC figures moved by under 0.002 dB
+.options gmin=1e-10
+
 vsupply vddpin 0 dc {vdd}
 lsupply vddpin vdd {lsup}
 lvss vss 0 {lvss}

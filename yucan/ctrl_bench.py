@@ -24,14 +24,15 @@ def work_folder(environment):
     return folder
 
 
-def run_logged(command, folder, log, minutes, environment=None):
-    """Run a tool in folder with its output in log; a tool that is missing, fails or runs too long raises."""
+def run_logged(command, folder, log, environment=None):
+    """Run a tool in folder with its output in log; a tool that is missing or fails raises.
+
+    No time limit is set here: a run that hangs is ended by signoff's own limit on the bench, which fails it.
+    """
     with open(log, "w") as stream:
         try:
             done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise YucanError(f"{command[0]} ran for more than {minutes} minutes; see {log}") from None
+                                  stderr=subprocess.STDOUT)
         except OSError as error:
             raise YucanError(f"{command[0]} did not start: {error}") from None
     if done.returncode != 0:
@@ -46,8 +47,8 @@ def simulate(folder, sources):
     compiled = folder / f"{TOP}.vvp"
     compiled.unlink(missing_ok=True)
     run_logged(["iverilog", "-g2012", "-s", TOP, "-o", str(compiled), *map(str, sources)], folder,
-               folder / "iverilog.log", minutes=2)
-    return run_logged(["vvp", "-n", str(compiled)], folder, folder / "vvp.log", minutes=5)
+               folder / "iverilog.log")
+    return run_logged(["vvp", "-n", str(compiled)], folder, folder / "vvp.log")
 
 
 # TESTBENCH LOG

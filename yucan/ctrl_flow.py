@@ -18,7 +18,6 @@ FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 CORNERS = ("slow", "fast")
 KINDS = ("setup", "hold")
 THREADS = 1
-MINUTES = 20
 
 CORNER_SLACK = re.compile(r"^corner_slack\b.*$", re.M)
 CORNER_SLACK_FIELDS = re.compile(r"corner_slack (\w+) (\w+) (\S+)")
@@ -46,11 +45,11 @@ def run_flow(folder, environment):
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
 
-    run_logged(make_command(flow_home, folder, "finish"), folder, folder / "flow.log", MINUTES)
+    run_logged(make_command(flow_home, folder, "finish"), folder, folder / "flow.log")
 
     # The stock 'run' target pipes openroad through tee and loses its exit code, so the log is read for errors.
     timing = make_command(flow_home, folder, "run", f"RUN_SCRIPT={TIMING_SCRIPT}", "RUN_LOG_NAME_STEM=timing")
-    run_logged(timing, folder, folder / "timing_make.log", MINUTES)
+    run_logged(timing, folder, folder / "timing_make.log")
     return folder / "logs" / STAGE
 
 

@@ -49,12 +49,19 @@ def solve(columns, target):
 
 
 def series_rlc(frequency, impedance):
-    """R, L and C of a series branch: Re Z = R and w Im Z = L w^2 - 1/C. L may come out near zero."""
+    """R, L and C of a series branch: Re Z = R and w Im Z = L w^2 - 1/C.
+
+    An L whose reactance is under 2% of the C's at the middle frequency is taken as none. Left in, a few pH
+    with an ohm or two gave a time constant under a picosecond that stopped the model's transient runs.
+    """
     omega = omega_of(frequency)
     impedance = finite("series impedance", np.asarray(impedance, dtype=complex), len(omega))
     inductance, elastance = solve([omega ** 2, -np.ones_like(omega)], omega * impedance.imag)
     if elastance <= 0:
         raise YucanError("the series branch has no capacitance")
+    middle = np.mean(omega)
+    if inductance * middle < 0.02 * elastance / middle:
+        inductance = 0.0
     return float(np.mean(impedance.real)), float(inductance), float(1 / elastance)
 
 

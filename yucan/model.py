@@ -147,7 +147,7 @@ def fit_band(band, choice, records, gate, shifts, second_load, cmix):
 
     # Series branch
     rb, lb, cb = fit.series_rlc(BLOCK_HZ, 1 / branch)
-    parameters |= {"rb": rb, "lb": max(lb, 0.0), "cb": cb}
+    parameters |= {"rb": rb, "lb": lb, "cb": cb}
 
     # Notch node: coil from the trimmed point, C and G against VTUNE at the trimmed code
     _, _, l2, r2 = fit.shunt_with_coil(BLOCK_HZ, notch_shunt)

@@ -29,7 +29,12 @@ def deck_text(title, includes, lines, commands):
     ])
 
 
-def run_ngspice(deck, minutes=10):
+def run_ngspice(deck):
+    """Run one deck in batch mode in its folder, with its output in a log beside it.
+
+    No time limit is set here, because a limit in seconds fails a sound run on a loaded machine; a run that
+    hangs is ended by signoff's own limit on the bench, which fails it.
+    """
     deck = Path(deck)
     log = deck.with_suffix(".log")
 
@@ -37,9 +42,7 @@ def run_ngspice(deck, minutes=10):
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise YucanError(f"ngspice ran {deck} for more than {minutes} minutes; see {log}") from None
+                                  stdout=stream, stderr=subprocess.STDOUT)
         except OSError as error:
             raise YucanError(f"ngspice did not start: {error}") from None
 
