@@ -39,6 +39,11 @@ SHIFTS_V = (-0.2, -0.1, 0.0, 0.1, 0.2)
 SHIFT_HZ = 2.525e9
 SECOND_LOAD_OHMS = 100.0
 
+# The series branch's loss is held at 10 mohm or above, as for a passive branch. A coupling that the model has
+# no element for can fit a negative loss there (-1.8 ohm in WiMAX at ff_cold with Ld on VRN), and the model's
+# transient then grew without bound.
+BRANCH_LEAST_OHMS = 0.01
+
 # Two tones 1 MHz apart about the passed band's centre, each at -30 dBm available from 50 ohm. Every tone and
 # product is a multiple of 0.5 MHz, so a 2 us window holds whole cycles of each.
 TONE_DBM = -30.0
@@ -147,7 +152,7 @@ def fit_band(band, choice, records, gate, shifts, second_load, cmix):
 
     # Series branch
     rb, lb, cb = fit.series_rlc(BLOCK_HZ, 1 / branch)
-    parameters |= {"rb": rb, "lb": lb, "cb": cb}
+    parameters |= {"rb": max(rb, BRANCH_LEAST_OHMS), "lb": lb, "cb": cb}
 
     # Notch node: coil from the trimmed point, C and G against VTUNE at the trimmed code
     _, _, l2, r2 = fit.shunt_with_coil(BLOCK_HZ, notch_shunt)
