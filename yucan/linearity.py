@@ -10,7 +10,7 @@ from yucan.bands import BANDS, CENTRE_HZ
 from yucan.errors import YucanError
 
 TABLE = "linearity.csv"
-COLUMNS = ["band", "code", "vtune_v", "gain_db", "p1db_dbm", "departure", "iip3_dbm"]
+COLUMNS = ["band", "code", "vtune_v", "status", "gain_db", "p1db_dbm", "departure", "iip3_dbm"]
 
 # One tone at the passed band's centre, stepped in available power; 20 ns holds 49 and 52 whole cycles
 POWERS_DBM = tuple(range(-40, 6))
@@ -23,31 +23,41 @@ def emf_volts(dbm):
     return math.sqrt(8 * model.board_ohms() * 1e-3 * 10 ** (dbm / 10))
 
 
-def compression_commands(osdi, band, code, vtune, vdd, output):
+def compression_commands(osdi, band, code, vtune, vdd, dbm, output):
     hz = CENTRE_HZ[band]
     stop = TONE_SETTLE_S + TONE_WINDOW_S
-    commands = [f"pre_osdi {osdi}", "save rfout", "set appendwrite"]
+    return [f"pre_osdi {osdi}", "save rfout"] + board.pin_commands(band, code, vtune, vdd) + [
+        f"alter @vport1[sin] = [ 0 {emf_volts(dbm):.6g} {hz:.9g} ]",
+        f"tran {model.TONE_STEP_S:.6g} {stop:.6g} {TONE_SETTLE_S:.6g} {model.TONE_STEP_S:.6g}",
+        "linearize v(rfout)", f"wrdata {output} v(rfout)", "destroy all"]
+
+
+def gain_db(time, rfout, band, dbm):
+    """Transducer gain at one input power, from the output tone into the 50 ohm load."""
+    points = round(TONE_WINDOW_S / model.TONE_STEP_S)
+    if len(time) != points + 1:
+        raise YucanError(f"{len(time)} samples where {points + 1} were expected")
+    amplitude = waveform.tone_amplitude(time[:points], rfout[:points], CENTRE_HZ[band])
+    return 20 * math.log10(2 * amplitude / emf_volts(dbm))
+
+
+def compression_sweep(setting, osdi, band, code, vtune, cmix, name):
+    """Gain at rising input powers, one run each, up to the first that is 1 dB from the first.
+
+    The sweep stops there because at higher powers the model's polynomial can stop converging (at +5 dBm in
+    WiMAX at tt), and a run that fails before that point fails the sweep.
+    """
+    lines = model.model_lines(cmix, setting.vdd, f"vport1 rfsrc 0 dc 0 sin(0 0 {CENTRE_HZ[band]:.9g})") + [model.PRECISE]
+    gains = []
     for dbm in POWERS_DBM:
-        # reset before each power: started from the state that the last run left, a run near the model's
-        # limit failed with a time step too small in its first picosecond
-        commands += ["reset"] + board.pin_commands(band, code, vtune, vdd)
-        commands += [f"alter @vport1[sin] = [ 0 {emf_volts(dbm):.6g} {hz:.9g} ]",
-                     f"tran {model.TONE_STEP_S:.6g} {stop:.6g} {TONE_SETTLE_S:.6g} {model.TONE_STEP_S:.6g}",
-                     "linearize v(rfout)", f"wrdata {output} v(rfout)", "destroy all"]
-    return commands
-
-
-def gains_db(time, rfout, band):
-    """Transducer gain at each input power, from the output tone into the 50 ohm load."""
-    points = round(TONE_WINDOW_S / model.TONE_STEP_S) + 1
-    if len(time) != points * len(POWERS_DBM):
-        raise YucanError(f"{len(time)} samples where {points * len(POWERS_DBM)} were expected")
-    found = []
-    for index, dbm in enumerate(POWERS_DBM):
-        window = slice(index * points, (index + 1) * points - 1)
-        amplitude = waveform.tone_amplitude(time[window], rfout[window], CENTRE_HZ[band])
-        found.append(20 * math.log10(2 * amplitude / emf_volts(dbm)))
-    return np.array(found)
+        stem = f"{name}_{dbm}dbm"
+        model.run_plain(setting, stem, lines, compression_commands(osdi, band, code, vtune, setting.vdd, dbm,
+                                                                   f"{stem}.txt"), [f"{stem}.txt"])
+        time, (rfout,) = spice.read_wrdata(setting.folder / f"{stem}.txt", 1, complex_values=False)
+        gains.append(gain_db(time, rfout, band, dbm))
+        if abs(gains[-1] - gains[0]) >= 1.0:
+            break
+    return POWERS_DBM[:len(gains)], np.array(gains)
 
 
 def p1db_dbm(powers, gains):
@@ -68,42 +78,52 @@ def p1db_dbm(powers, gains):
     return float(powers[index - 1] + share * (powers[index] - powers[index - 1])), kind
 
 
+def point_row(setting, osdi, band, code, vtune, cmix):
+    """One row of the table; a point whose runs fail is a row that says why, and the sweep goes on."""
+    row = {"band": band, "code": code, "vtune_v": vtune}
+    stem = f"{band}_{round(1000 * vtune)}mv"
+    try:
+        powers, gains = compression_sweep(setting, osdi, band, code, vtune, cmix, f"compression_{stem}")
+        point, departure = p1db_dbm(powers, gains)
+        iip3 = model.two_tone(setting, osdi, band, code, vtune, cmix, f"tones_{stem}")
+    except YucanError as error:
+        return row | {"status": f"failed: {error}"[:300]}
+    return row | {"status": "ran", "gain_db": gains[0], "p1db_dbm": point, "departure": departure, "iip3_dbm": iip3}
+
+
 def main():
     try:
         setting = trim.setting_from(os.environ)
         cmix = float(os.environ["SIGNOFF_CMIX"])
         choices, _, osdi = model.characterise(setting, cmix)
-
-        rows = []
-        for band in BANDS:
-            code = choices[band].code
-            for share in GRID_SHARES:
-                vtune = round(share * setting.vdd, 3)
-                name = f"compression_{band}_{round(1000 * vtune)}mv"
-                lines = model.model_lines(cmix, setting.vdd, f"vport1 rfsrc 0 dc 0 sin(0 0 {CENTRE_HZ[band]:.9g})")
-                model.run_plain(setting, name, lines + [model.PRECISE],
-                                compression_commands(osdi, band, code, vtune, setting.vdd, f"{name}.txt"), [f"{name}.txt"])
-                time, (rfout,) = spice.read_wrdata(setting.folder / f"{name}.txt", 1, complex_values=False)
-                gains = gains_db(time, rfout, band)
-                point, departure = p1db_dbm(POWERS_DBM, gains)
-                iip3 = model.two_tone(setting, osdi, band, code, vtune, cmix, f"tones_{band}_{round(1000 * vtune)}mv")
-                rows.append({"band": band, "code": code, "vtune_v": vtune, "gain_db": gains[0], "p1db_dbm": point,
-                             "departure": departure, "iip3_dbm": iip3})
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.linearity failed: {error}", file=sys.stderr)
         return 1
 
+    rows = [point_row(setting, osdi, band, choices[band].code, round(share * setting.vdd, 3), cmix)
+            for band in BANDS for share in GRID_SHARES]
     with open(setting.folder / TABLE, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
+        writer = csv.DictWriter(stream, COLUMNS, restval="", lineterminator="\n")
         writer.writeheader()
         writer.writerows({name: f"{value:.6g}" if isinstance(value, float) else value for name, value in row.items()}
                          for row in rows)
+
+    ran = [row for row in rows if row["status"] == "ran"]
     for row in rows:
-        print(f"{row['band']} code {row['code']} VTUNE {row['vtune_v']:.3f} V: gain {row['gain_db']:.2f} dB, "
-              f"1 dB {row['departure']} at {row['p1db_dbm']:.2f} dBm, IIP3 {row['iip3_dbm']:.2f} dBm")
+        where = f"{row['band']} code {row['code']} VTUNE {row['vtune_v']:.3f} V"
+        if row["status"] != "ran":
+            print(f"{where}: {row['status']}", file=sys.stderr)
+            continue
+        print(f"{where}: gain {row['gain_db']:.2f} dB, 1 dB {row['departure']} at {row['p1db_dbm']:.2f} dBm, "
+              f"IIP3 {row['iip3_dbm']:.2f} dBm")
     for band in BANDS:
-        print(f"p1db_{band}_dbm = {min(row['p1db_dbm'] for row in rows if row['band'] == band):.6g}")
-        print(f"iip3_{band}_dbm = {min(row['iip3_dbm'] for row in rows if row['band'] == band):.6g}")
+        found = [row for row in ran if row["band"] == band]
+        if found:
+            print(f"p1db_{band}_dbm = {min(row['p1db_dbm'] for row in found):.6g}")
+            print(f"iip3_{band}_dbm = {min(row['iip3_dbm'] for row in found):.6g}")
+    if len(ran) < len(rows):
+        print(f"yucan.linearity failed: {len(rows) - len(ran)} of {len(rows)} points did not run", file=sys.stderr)
+        return 1
     return 0
 
 

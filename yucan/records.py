@@ -452,7 +452,7 @@ def roundoff_record(folder, record):
 def linearity_record(folder, record):
     case = read_case(folder)
     runs = run_folders(case, "linearity")
-    columns = ["corner", "status"] + linearity.COLUMNS
+    columns = ["corner"] + linearity.COLUMNS
     table, failed = [], 0
     for corner in case.corners:
         run = runs.get(corner)
@@ -465,11 +465,14 @@ def linearity_record(folder, record):
             reader = csv.DictReader(stream)
             if reader.fieldnames != linearity.COLUMNS:
                 raise YucanError(f"{path}: not the table that yucan.linearity writes")
-            table += [{"corner": corner, "status": "ran"} | line for line in reader]
+            lines = list(reader)
+            failed += sum(line["status"] != "ran" for line in lines)
+            table += [{"corner": corner} | line for line in lines]
 
     comments = [generator_line("linearity", case.command).replace(source(case.command), "on the Verilog-A model "
                 "fitted at each corner to block benches " + source(case.command)),
-                "# One row for each band and VTUNE at the band's trimmed code. gain_db is the transducer gain at -40 dBm;",
+                "# One row for each band and VTUNE at the band's trimmed code; status is ran, or failed with the reason.",
+                "# gain_db is the transducer gain at -40 dBm;",
                 "# p1db_dbm is the available input power where it has moved by 1 dB (one tone at the band centre, 1 dB",
                 "# steps), and departure says whether it fell (compression) or rose (expansion) there; iip3_dbm is from",
                 "# two -30 dBm tones 1 MHz apart about the band centre."]
