@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from yucan import function, spice
 from yucan.bands import BANDS
@@ -18,6 +19,12 @@ def test_function_bench_changes_band_through_the_logic(tmp_path, run_bench):
     assert function.REQUEST_S < rise < function.SECOND_WINDOW_S
     assert not np.any(qen[(time > rise - 70e-9) & (time < rise + 70e-9)])
     assert np.all(qen[time >= function.SECOND_WINDOW_S])
+
+    # each edge of the pins follows the first clock edge after its cause, not a race with it
+    fall = time[np.argmax(~qen & (time > function.REQUEST_S))]
+    assert function.RELEASE_S < time[np.argmax(qen)] < function.RELEASE_S + 10e-9
+    assert function.REQUEST_S < fall < function.REQUEST_S + 10e-9
+    assert rise == pytest.approx(fall + 80e-9, abs=0.5e-9)
 
 
 def test_function_bench_fails_on_a_broken_circuit(run_bench):

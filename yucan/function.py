@@ -26,15 +26,16 @@ WINDOW_S = 20e-9
 STEP_S = 10e-12
 
 # SEQUENCE
-# Reset is released between clock edges and the logic brings the tail up. The band request follows the first
-# window with the tile's VTUNE step. The logic drops the tail at 110 ns, flips BAND at 190 ns and brings the
-# tail back at 270 ns, and the second window starts 110 ns later. VTF is still settling then (its divider and
-# filter take about 150 ns), which costs the WiMAX figure about 1 dB at tt against its value at 850 ns.
+# The clock rises at 5 ns and every 10 ns after, so the reset release and the band request sit midway between
+# edges, where the logic cannot race them. The band request follows the first window with the tile's VTUNE
+# step. The logic drops the tail at 105 ns, flips BAND at 185 ns and brings the tail back at 265 ns, and the
+# second window starts 110 ns later. VTF is still settling then (its divider and filter take about 150 ns),
+# which costs the WiMAX figure about 1 dB at tt against its value at 850 ns.
 CLOCK_HZ = 100e6
-RELEASE_S = 5e-9
+RELEASE_S = 10e-9
 FIRST_WINDOW_S = 80e-9
-REQUEST_S = 105e-9
-SECOND_WINDOW_S = 380e-9
+REQUEST_S = 100e-9
+SECOND_WINDOW_S = 375e-9
 EDGE_S = 100e-12
 STOP_S = SECOND_WINDOW_S + WINDOW_S
 
