@@ -42,13 +42,30 @@ the notch. The five coils are lumped models outside the core (cells/yucan.spice)
 | CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of IREF: 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt (operating point of the extracted core, supply current less its QEN = 0 value) |
 | QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen`), 0 turns it fully off |
 
+BAND, CODE1, CODE0 and QEN come from yucan_ctrl (rtl/yucan_ctrl.sv), which registers them on a 100 MHz clock
+from the tile's requests. On a band request it drops QEN and holds the code at 0 for eight cycles, flips
+BAND, waits eight more cycles and then restores QEN and the code, so the notch is never Q-enhanced while its
+branches switch.
+
+| yucan_ctrl port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz |
+| rst_n | input | 1 | asynchronous reset, active low (WLAN, code 0, tail off), released synchronously to clk |
+| band_request, code_request, qen_request | input | 1, 2, 1 | wanted band, tail code and tail enable |
+| band, code, qen | output | 1, 2, 1 | to BAND, CODE1 and CODE0, QEN |
+
+| Timing | Value |
+|---|---|
+| Tail off before and after the flip | 8 cycles each, 80 ns |
+| Request inputs and reset release | arrive 0.2 to 2.0 ns after the clock edge, from registers on the same clock |
+
 ## Results
 
-From one whole `signoff run signoff/yucan.toml` on commit 9237879 (the later commits change comments and documents only), on the extracted core (capacitance only, with
-the drawn straps on the lumped coils), at the four locked corners and five mismatch samples at tt. WiMAX meets
-every row at every corner. WLAN rejection is short at every corner, because on the extracted core the design
-keeps its stability margin rather than its WLAN depth (doc/notes/extracted-window.md), and it stands in
-signoff/pending.
+From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit c373235, on the
+extracted core (capacitance only, with the drawn straps on the lumped coils), at the four locked corners and
+five mismatch samples at tt. runs/signoff_extracted.md holds its table. WiMAX meets every row at every corner.
+WLAN rejection is short at every corner, because on the extracted core the design keeps its stability margin
+rather than its WLAN depth (doc/notes/extracted-window.md), and it stands in signoff/pending.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
@@ -58,48 +75,70 @@ signoff/pending.
 | NF at the passed centre | at most 5.5 dB | 3.1 dB (WLAN), 3.7 dB (WiMAX) | ss_hot |
 | Worst S11 over the passed band | at most -8 dB | -12.4 dB (WLAN), -13.6 dB (WiMAX) | ss_hot |
 | Least Rollett K, 1 to 6 GHz, every code | above 1 | 30.8 (WLAN), 16.0 (WiMAX) | ff_cold, ss_cold |
-| Ringing 200 ns after the kick | below 1 mV | 0.19 mV (WLAN), 6.7e-8 mV (WiMAX) | ss_cold, tt |
-| Stability margin of the notch node, tail 20% high | (plan: at least 1 mS) | 0.12 mS (WLAN), 1.37 mS (WiMAX) | ss_cold |
-| Two-tone selectivity | at least 10 dB | 6.3 dB (WLAN), missed; WiMAX at least 17.2 dB | ff_cold |
+| Ringing 200 ns after the kick | below 1 mV | 0.19 mV (WLAN), 1.9e-8 mV (WiMAX) | ss_cold, ff_cold |
+| Two-tone selectivity, band changed by yucan_ctrl mid-run | at least 10 dB | 6.2 dB (WLAN), missed; WiMAX at least 17.2 dB | ff_cold |
 | Supply power at code 3 | at most 28 mW | 22.0 mW | tt |
+| Model's rejection against the transistors' | within 1.5 dB | 0.40 dB (WLAN), 0.34 dB (WiMAX) | ss_cold, ff_cold |
+| Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -2.3 dBm (WLAN), -2.1 dBm (WiMAX) | ff_cold |
+| yucan_ctrl testbench and reset test | no failure | 0 failures | |
+| yucan_ctrl setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5.14 ns, 0.26 ns | |
+| yucan_ctrl routing violations | none | 0 | |
 
 The drawn core alone (`signoff run signoff/yucan_core.toml`) has no DRC error, matches its schematic in LVS
-(192 devices), covers 0.45 mm^2 and draws 23.9 mW at tt.
+(192 devices), covers 0.45 mm^2 and draws 23.9 mW at tt. The planted faults are caught where their rows can
+fail: the VSS slip of the NR device's body by LVS, the L2 decade slip by WiMAX rejection, Ld returned to VRN
+by the model's WiMAX agreement (3.1 dB at tt), and BAND flipping with QEN by the logic's testbench. The two
+faults aimed at the two-tone row are listed misses, because that row already fails on the clean core.
 
-On the schematic of the core before it was drawn (runs/signoff_schematic.md, with estimated wire loads), every
-locked row held at every corner, with WLAN and WiMAX rejection of at least 15.8 dB and 13.9 dB. The records in
-runs/ (crossings, 30 mismatch samples, QEN settling, the round-off probe) come from that schematic and say so in
-their first line. Among the crossings the coils' metal temperature coefficient made that cut oscillate at
-ss_cold; it is listed in signoff/pending.
+The crossings (runs/crossings.csv, `make crossings` on the extracted core) hold WiMAX at ss, 1.9 V, -40 C,
+with the passives against the transistors, with 0.2 nH in VSS and with 20% less reference current. The coils'
+metal temperature coefficient makes the notch oscillate at the cold corners (46 and 92 mV of ringing at
+ss_cold, K down to -1.47 at ff_cold), and ff at 1.7 V and 85 C with that coefficient brings WiMAX rejection to
+9.7 dB. Both stand in signoff/pending. The datasheet (doc/datasheet.md) holds the curves, the trim, the
+control timing and the model's linearity.
 
 ## Commands
 
+`bash .ci/run` installs what the checks use (Debian packages and Python packages), prints signoff/pending and
+runs `make test`, as CI does.
+
 ```
-make test    # the measurement tests (pytest), the drawn core's own sign-off, and every row on its extraction, as CI runs them
-make layout  # build/layout/yucan_core.gds and cells/straps.spice
-make tt      # the typical-corner benches on the extracted core (runs/tt_table.md, not committed yet)
+make test       # the model's compile, the tests (pytest), the drawn core's own sign-off and every row on its extraction, as CI runs them
+make layout     # build/layout/yucan_core.gds and cells/straps.spice
+make model      # build/model/yucan.osdi from model/yucan.va with OpenVAF
+make ctrl       # yucan_ctrl's Icarus testbench and reset test
+make ctrl-flow  # yucan_ctrl through the stock OpenROAD flow, timed at its slow and fast corners
 ```
 
-Records that CI does not run come from records/yucan_records.toml: `make negres` (G_neg against tail current, runs/negres_*.csv, doc/negres.png), `make crossings` (runs/crossings.csv), `make mismatch` (30 samples, runs/mismatch.csv), `make qen` (runs/qen_settling.csv) and `make roundoff` (runs/roundoff.csv). `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
+Records that CI does not run come from records/yucan_records.toml, each into runs/ with its failures:
+`make crossings` (runs/crossings.csv; `make -j3 crossings` runs three cases side by side), `make mismatch`
+(30 samples, runs/mismatch.csv), `make linearity` (P1dB and IIP3 against VTUNE on the model,
+runs/linearity.csv), `make datasheet` (the curves of doc/datasheet.md), `make negres` (G_neg against tail
+current, runs/negres_*.csv, doc/negres.png), `make qen` (runs/qen_settling.csv) and `make roundoff`
+(runs/roundoff.csv). `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machines, ngspice 45, Magic and
-Netgen with the SKY130 PDK under $PDK_ROOT. `signoff run signoff/yucan_core.toml` checks the drawn core alone
-(DRC, LVS, extraction and its power at tt, ss_hot and ff_cold). `signoff run signoff/yucan.toml` simulates every
-bench on the extracted core at the four locked corners and the mismatch samples and holds each figure to the
-specification. Only a run whose last line is
-SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending.
+The project needs the `signoff` command, which is installed on the build machines, ngspice 45 with its
+XSPICE d_cosim, Icarus Verilog, OpenVAF, Magic, Netgen, OpenROAD-flow-scripts in $FLOW_HOME and the SKY130
+PDK under $PDK_ROOT. `signoff run signoff/yucan_core.toml` checks the drawn core alone (DRC, LVS, extraction
+and its power at tt, ss_hot and ff_cold). `signoff run signoff/yucan.toml` simulates every bench on the
+extracted core at the four locked corners and the mismatch samples, runs the model and the logic's benches,
+and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows
+that are not met yet, and parts not built yet, are listed in signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: bias, lna, notch, negres, buffer, drivers, yucan_core, yucan (coils), straps (generated) |
-| benches/ | the test board, the power deck and the QEN deck |
+| benches/ | the test board, its control pin sources, the power deck and the QEN deck |
 | layout/ | the script that draws yucan_core, and its picture |
+| model/ | the Verilog-A model |
+| rtl/ | yucan_ctrl and its one-vector wrapper for d_cosim |
+| flow/ | yucan_ctrl's configuration of the stock OpenROAD flow |
 | records/ | the configuration of the records that CI does not run |
-| yucan/ | measurements and command benches: trim, kick (with the stability margin), function, negres, crossing, roundoff |
-| tests/ | pytest tests, their inputs (tests/cases) and planted faults (tests/faults) |
+| yucan/ | measurements and command benches: trim, kick (with the stability margin), function, model and its fit, linearity, curves, ctrl_bench, ctrl_flow, negres, crossing, roundoff |
+| tests/ | pytest tests, their inputs (tests/cases), the logic's testbench (tests/ctrl) and planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |

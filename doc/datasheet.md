@@ -1,0 +1,207 @@
+# YUCAN datasheet
+
+YUCAN is a 2.4 to 2.7 GHz receive LNA in SKY130 for a shared WLAN/WiMAX front end. An inductively
+degenerated nfet_01v8 cascode drives a tuned load, and a third-order notch on that load passes one band and
+rejects the adjacent one. BAND switches the notch between its pole-below-zero form (WLAN) and its
+pole-above-zero form (WiMAX), VTUNE trims it with MOS varactors, and a Colpitts-type negative-resistance cell
+in nfet_01v8_lvt, whose tail current CODE selects, cancels most of its coil loss. The largest negative
+conductance of that cell is set by its capacitive divider, not by its tail, so a tail that drifts high cannot
+make the block oscillate. A source follower drives the mixer. The block comes with yucan_ctrl, the logic that
+sequences a band change, and with a Verilog-A model fitted to the transistors at each corner.
+
+We hold every figure below to the specification on the extracted core (capacitance only) with the lumped
+coils (Q of 8 at 2.5 GHz) and the test board around it, unless a row says that it comes from the model.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | 50 ohm antenna port, AC-coupled |
+| RFOUT | output | drives 50 ohm in parallel with the mixer's 0.5 pF, AC-coupled |
+| VDD, VSS | supply | 1.8 V (1.7 to 1.9 V) |
+| IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode |
+| VTUNE | input | notch and tank varactors through an on-chip divider and filter, 0 to VDD |
+| BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
+| CODE1, CODE0 | input | NR tail code: 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt |
+| QEN | input | 1 turns the NR tail on, 0 turns it fully off |
+| LGA, GATE, SOURCE, TANK, NOTCH, L1A, L1B, VRF, VRN | coil pins | Lg 8.5 nH (LGA to GATE), Ls 0.5 nH (SOURCE to VSS), Ld 2.5 nH (TANK to VRF), L1 9 nH (L1A to L1B), L2 1 nH (NOTCH to VRN) |
+
+BAND, CODE1, CODE0 and QEN come from yucan_ctrl. The benches drive every control pin through 1 kohm and VTUNE
+through 100 ohm.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.7 to 1.9 V, fed through 0.5 nH of package inductance |
+| Temperature | -40 to 85 C |
+| Process | tt, ss and ff, with resistors and capacitors at their own high and low corners |
+| Reference current | 100 uA (80 uA was run as a crossing) |
+| Source | 50 ohm |
+| Load | 50 ohm in parallel with 0.5 pF |
+| Power at code 3 | 22.0 mW at tt |
+
+## Trim
+
+VTUNE and CODE are trimmed for each band at the tile's own corner, and the tile stores the two pairs. The
+trim sweeps S21 at 2.45 GHz and 2.6 GHz only, on a 100 mV grid of VTUNE from 10% to 90% of VDD for every code,
+then refines to 25 mV within 100 mV of each code's best point. It takes the point of highest rejection whose
+passed-centre S21 is at least 10 dB. Keeping VTUNE inside 10% to 90% leaves tuning range for drift. The
+trimmed points of the extracted core are:
+
+| Corner | WLAN code, VTUNE | WiMAX code, VTUNE |
+|---|---|---|
+| tt | 3, 0.250 V | 3, 1.175 V |
+| ss_hot | 3, 1.325 V | 3, 1.525 V |
+| ff_cold | 1, 0.950 V | 2, 0.750 V |
+
+## Control logic
+
+yucan_ctrl registers BAND, CODE and QEN on CLK from request inputs. A code or QEN request with no change of
+band is applied on the next edge. On a band request it drops QEN and holds CODE at 0, waits eight cycles,
+flips BAND, waits eight more cycles and then restores QEN and the code, so the notch is never Q-enhanced
+while its branches switch. A band request that arrives during a change starts a new change at the end of the
+current one, with the tail still off. RST_N puts WLAN, code 0 and the tail off.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz |
+| rst_n | input | 1 | asynchronous reset, active low; released synchronously to clk |
+| band_request | input | 1 | wanted band (0 = WLAN) |
+| code_request | input | 2 | wanted NR tail code |
+| qen_request | input | 1 | wanted tail enable |
+| band | output | 1 | to BAND |
+| code | output | 2 | to CODE1, CODE0 |
+| qen | output | 1 | to QEN |
+
+| Timing | Value |
+|---|---|
+| Clock | 100 MHz (10 ns) |
+| Tail off before the flip | 8 cycles, 80 ns |
+| Tail off after the flip | 8 cycles, 80 ns |
+| Tail settling after QEN rises | 20 to 26 ns to 1% over the corners (`make qen`, schematic of an earlier cut) |
+| Request inputs and reset release | arrive 0.2 to 2.0 ns after the clock edge, from registers on the same clock |
+
+Eight cycles leave about three times the slowest measured tail settling on each side of the flip. VTF, the
+varactors' node, settles with about 150 ns after a VTUNE step, so a band change that also moves VTUNE reaches
+its settled selectivity about 0.7 us after the request (doc/notes/band-change-transient.md).
+
+The logic goes through the PDK's stock OpenROAD flow for sky130hd (flow/ctrl/) with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate.
+
+| Flow figure (one run of the ctrl_flow bench) | Value |
+|---|---|
+| Worst setup slack, slow and fast corners | 5.14 ns |
+| Worst hold slack, slow and fast corners | 0.26 ns |
+| Detailed-routing violations | 0 |
+| Testbench failures, reset test included | 0 (20,000 random cycles with a fixed seed, and directed cases) |
+
+## Results
+
+The figures come from one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of
+commit c373235, on the extracted core. Each band is at its trimmed point. The figures are WLAN / WiMAX.
+
+| Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at the passed centre (dB) | at least 10 | 15.6 / 18.8 | 14.8 / 19.9 | 15.1 / 20.6 | 18.8 / 19.5 |
+| Rejection (dB) | at least 10 | 7.4 / 20.4 | 7.9 / 19.7 | 9.8 / 22.3 | 6.4 / 18.0 |
+| NF at the passed centre (dB) | at most 5.5 | 2.5 / 3.3 | 3.1 / 3.7 | 2.1 / 2.7 | 1.8 / 2.3 |
+| Worst S11 over the passed band (dB) | at most -8 | -13.9 / -14.1 | -12.4 / -13.6 | -13.0 / -14.6 | -17.4 / -14.9 |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 46 / 18.7 | 70 / 23.3 | 67 / 16.0 | 31 / 17.8 |
+| Ringing 200 ns after the kick (mV) | below 1 | 6.9e-9 / 1.4e-9 | 1.3e-9 / 1.7e-9 | 0.19 / 1.4e-8 | 8.8e-7 / 1.9e-8 |
+| Least notch-node margin, tail 20% high (mS) | | 0.97 / 2.21 | 1.38 / 2.21 | 0.12 / 1.37 | 0.72 / 2.44 |
+| Two-tone selectivity through a band change (dB) | at least 10 | 7.3 / 18.7 | 7.5 / 17.5 | 8.4 / 18.9 | 6.2 / 17.2 |
+| Supply power at code 3 (mW) | at most 28 | 22.0 | | | |
+
+Over five fixed-seed mismatch samples at tt, rejection lies between 7.37 and 7.45 dB (WLAN) and 20.36 and
+20.42 dB (WiMAX), and ringing stays below 2.2e-8 mV. WLAN rejection and the WLAN selectivity miss the
+specification at every corner (see Open items). The selectivity is measured in WLAN before the band change
+and in WiMAX 110 ns after the tail returns, with VTF still settling, which puts the WiMAX figure about 1 dB
+below its settled value at tt.
+
+The crossings come from `make crossings` on the extracted core (runs/crossings.csv). The figures are WLAN /
+WiMAX, with the trim and the kick repeated at each case.
+
+| Crossing | Rejection (dB) | NF (dB) | Least K | Ringing (mV) |
+|---|---|---|---|---|
+| ff, 1.7 V, 85 C | 5.4 / 16.7 | 3.0 / 3.9 | 37 / 24 | 1.2e-9 / 1.3e-9 |
+| ss, 1.9 V, -40 C | 10.5 / 22.4 | 2.0 / 2.6 | 59 / 14.0 | 0.043 / 2.4e-9 |
+| ff with cap high | 9.9 / 20.8 | 1.8 / 2.5 | 40 / 12.7 | 0.045 / 4.7e-7 |
+| ss with cap low | 6.1 / 17.5 | 3.1 / 3.8 | 55 / 33 | 1.4e-9 / 1.4e-9 |
+| coil metal coefficient, ss_cold | 5.6 / 50.9 | 1.7 / 2.6 | 8.7 / -0.87 | 46 / 92 |
+| coil metal coefficient, ff_cold | 9.6 / 47.7 | 1.5 / 1.9 | -1.47 / -0.52 | kick stopped at the former 10-minute limit of a run |
+| coil metal coefficient, ss_hot | 4.2 / 11.9 | 3.5 / 4.2 | 103 / 79 | 5.9e-10 / 2.6e-9 |
+| coil metal coefficient, ff, 1.7 V, 85 C | 3.5 / 9.7 | 3.4 / 4.3 | 56 / 58 | 8.1e-10 / 1.1e-9 |
+| 0.2 nH in VSS, tt | 6.5 / 17.9 | 2.6 / 3.3 | 2.8 / 2.3 | 9.1e-8 / 7.7e-8 |
+| 0.2 nH in VSS, ss_cold | 8.9 / 19.8 | 2.1 / 2.8 | 2.8 / 1.9 | 0.28 / 1.9e-8 |
+| IREF 20% low, tt | 7.2 / 19.5 | 2.7 / 3.5 | 46 / 21 | 6.7e-10 / 1.6e-9 |
+| IREF 20% low, ff_cold | 6.4 / 18.2 | 2.0 / 2.7 | 32 / 21 | 5.9e-9 / 4.8e-8 |
+
+With the coils' metal temperature coefficient the coil loss falls by 26% at -40 C, and the Q-enhanced notch
+over-cancels it, so the block oscillates at the cold corners. The NR bound is set against Q = 8 coils and
+needs a tail that tracks the coil metal.
+
+## Model
+
+The Verilog-A model (model/yucan.va) holds the input match (the gate path, Cgs and the degeneration Ls), a
+drain current gm (v + a2 v^2 + a3 v^3) of the gate-source voltage, the load tank with its capacitance against
+VTUNE, the notch's series branch and node with their capacitance against VTUNE, the node's net conductance
+against CODE in each band, and the follower. The model bench fits it at each corner to block benches on the
+extracted core at the trimmed point (the tank and notch nodes driven with current, the input pair's gate swept
+in DC, the follower's gain against its input level and into two loads), and compares its rejection with the
+transistors'.
+
+| Figure (model bench, same run as Results) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Model's rejection, WLAN / WiMAX (dB) | 7.63 / 20.09 | 8.08 / 19.48 | 10.23 / 22.10 | 6.58 / 17.69 |
+| Difference from the transistors' (dB, at most 1.5) | 0.20 / 0.29 | 0.18 / 0.23 | 0.40 / 0.23 | 0.16 / 0.34 |
+| IIP3 on the model, tones 1 MHz apart (dBm, stretch at least -10) | 1.4 / 2.3 | 4.9 / 0.4 | 0.5 / 2.9 | -2.3 / -2.1 |
+
+`make linearity` sweeps the fitted model at tt, ss_hot and ff_cold over VTUNE at each band's trimmed code
+(runs/linearity.csv). The table gives the range over VTUNE. The 1 dB point is where the gain of one tone at
+the band centre has moved 1 dB from its value at -40 dBm. At tt and ss_hot it falls there (compression),
+while at ff_cold the input pair's expansive cube raises it by 1 dB first (expansion), and the sweep stops
+there.
+
+| Corner | 1 dB point, WLAN (dBm) | 1 dB point, WiMAX (dBm) | IIP3, WLAN (dBm) | IIP3, WiMAX (dBm) |
+|---|---|---|---|---|
+| tt | -0.7 to +0.7, compression | -2.8 to +1.5, compression | 1.4 to 1.8 | 1.9 to 2.5 |
+| ss_hot | -3.6 to -1.7, compression | -9.1 to -4.6, compression | 4.8 to 5.0 | 0.5 to 4.2 |
+| ff_cold | -9.5 to -8.9, expansion | -9.8 to -8.3, expansion | -2.3 to -2.2 | -2.3 to -2.1 |
+
+Seven points did not run, and each stands in the record with its reason. At ss_hot six of the nine WiMAX
+points and at tt one stopped with a time step too small in the model's transient, some of them at -40 dBm.
+The cause was not found in this work, so the WiMAX rows at ss_hot rest on three points.
+
+## Curves
+
+The curves come from one `make datasheet` run on the extracted core, and each PNG names its run.
+
+![S21](datasheet_s21.png)
+
+![Rejection against VTUNE](datasheet_rejection_vtune.png)
+
+![NF](datasheet_nf.png)
+
+![Rollett K](datasheet_k.png)
+
+![Kick](datasheet_kick.png)
+
+![Band change](datasheet_band_change.png)
+
+## Layout
+
+The core covers 0.45 mm^2. It has no DRC error and matches its schematic in LVS.
+
+![yucan_core](layout.png)
+
+## Open items
+
+- WLAN rejection misses 10 dB at every corner (6.4 dB at ff_cold, 7.4 dB at tt). On the extracted core the
+  stability window between the WLAN need at ff_cold and the margin at ss_cold closed by about 1 mS, and the
+  design keeps its margin. Eleven recorded attempts are in doc/notes/extracted-window.md. The WLAN selectivity
+  of the function bench follows it.
+- With the coils' metal temperature coefficient the notch oscillates at the cold corners, and ff at 1.7 V
+  and 85 C brings WiMAX rejection to 9.7 dB.
+- The tail settling (`make qen`) and the round-off probe (`make roundoff`) were recorded on the schematic of an
+  earlier cut and have not been run again on the extracted core.
