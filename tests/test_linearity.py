@@ -33,17 +33,12 @@ def test_p1db_fails_without_compression_or_with_garbled_input():
         linearity.p1db_dbm(powers[::-1], np.full(len(powers), 15.0))
 
 
-def test_gains_of_a_stepped_tone():
-    # a stand-in output: 5 times the emf, halved above -10 dBm
+def test_gain_of_one_tone():
+    # an output of 5 times the emf into the load's half is a gain of 20 log10(5)
     points = round(linearity.TONE_WINDOW_S / model.TONE_STEP_S) + 1
-    time, rfout = [], []
-    for index, dbm in enumerate(linearity.POWERS_DBM):
-        t = linearity.TONE_SETTLE_S + np.arange(points) * model.TONE_STEP_S
-        scale = 5 if dbm <= -10 else 2.5
-        time.append(t + index * 1e-6)
-        rfout.append(scale * linearity.emf_volts(dbm) / 2 * np.sin(2 * np.pi * 2.45e9 * t))
-    gains = linearity.gains_db(np.concatenate(time), np.concatenate(rfout), "wlan")
-    assert gains[0] == pytest.approx(20 * math.log10(5), abs=1e-6)
-    assert gains[-1] == pytest.approx(20 * math.log10(2.5), abs=1e-6)
+    time = linearity.TONE_SETTLE_S + np.arange(points) * model.TONE_STEP_S
+    for dbm, scale in ((-40, 5.0), (-3, 2.5)):
+        rfout = scale * linearity.emf_volts(dbm) / 2 * np.sin(2 * np.pi * 2.6e9 * time)
+        assert linearity.gain_db(time, rfout, "wimax", dbm) == pytest.approx(20 * math.log10(scale), abs=1e-6)
     with pytest.raises(YucanError):
-        linearity.gains_db(np.concatenate(time)[:-1], np.concatenate(rfout)[:-1], "wlan")
+        linearity.gain_db(time[:-1], rfout[:-1], "wimax", -3)
