@@ -61,7 +61,7 @@ branches switch.
 
 ## Results
 
-From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit c373235, on the
+From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit 3c23b74, on the
 extracted core (capacitance only, with the drawn straps on the lumped coils), at the four locked corners and
 five mismatch samples at tt. runs/signoff_extracted.md holds its table. WiMAX meets every row at every corner.
 WLAN rejection is short at every corner, because on the extracted core the design keeps its stability margin

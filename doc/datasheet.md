@@ -99,7 +99,7 @@ The logic goes through the PDK's stock OpenROAD flow for sky130hd (flow/ctrl/) w
 ## Results
 
 The figures come from one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of
-commit c373235, on the extracted core. Each band is at its trimmed point. The figures are WLAN / WiMAX.
+commit 3c23b74, on the extracted core. Each band is at its trimmed point. The figures are WLAN / WiMAX.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ commit c373235, on the extracted core. Each band is at its trimmed point. The fi
 | Least Rollett K, 1 to 6 GHz, every code | above 1 | 46 / 18.7 | 70 / 23.3 | 67 / 16.0 | 31 / 17.8 |
 | Ringing 200 ns after the kick (mV) | below 1 | 6.9e-9 / 1.4e-9 | 1.3e-9 / 1.7e-9 | 0.19 / 1.4e-8 | 8.8e-7 / 1.9e-8 |
 | Least notch-node margin, tail 20% high (mS) | | 0.97 / 2.21 | 1.38 / 2.21 | 0.12 / 1.37 | 0.72 / 2.44 |
-| Two-tone selectivity through a band change (dB) | at least 10 | 7.3 / 18.7 | 7.5 / 17.5 | 8.4 / 18.9 | 6.2 / 17.2 |
+| Two-tone selectivity through a band change (dB) | at least 10 | 7.3 / 18.7 | 7.5 / 17.5 | 8.4 / 18.8 | 6.2 / 17.2 |
 | Supply power at code 3 (mW) | at most 28 | 22.0 | | | |
 
 Over five fixed-seed mismatch samples at tt, rejection lies between 7.37 and 7.45 dB (WLAN) and 20.36 and

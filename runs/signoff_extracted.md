@@ -1,4 +1,4 @@
-Written from build/signoff/yucan/spec/table.md of one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit c373235 (extracted core with the schematic coils and board, four locked corners and five mismatch samples at tt; the model and the control logic's benches).
+Written from build/signoff/yucan/spec/table.md of one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit 3c23b74 (extracted core with the schematic coils and board, four locked corners and five mismatch samples at tt; the model and the control logic's benches).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -15,8 +15,8 @@ Written from build/signoff/yucan/spec/table.md of one whole `signoff run signoff
 | peak output ringing 200 ns after a 100 ps, 1 mA kick into the notch node, no RF input, tail 20% above code 3, WLAN mode | at most 1 | 0.19255 | mV | ss_cold | 7.4085e-10 | 0.19255 | met |
 | as ring_wlan, WiMAX mode | at most 1 | 1.864e-08 | mV | ff_cold | 1.1749e-09 | 1.864e-08 | met |
 | supply power at code 3, each band, from a transient | at most 28 | 21.954 | mW | tt | 21.954 | 21.954 | met |
-| two equal tones, passed and rejected band centres, through the whole circuit in a transient: passed over rejected output, each band | at least 10 | 7.3008 | dB | tt | 7.3008 | 18.68 | missed |
-| as function_typical, at every corner | at least 10 | 6.1958 | dB | ff_cold | 6.1958 | 18.916 | missed |
+| two equal tones, passed and rejected band centres, through the whole circuit in a transient: passed over rejected output, each band | at least 10 | 7.3022 | dB | tt | 7.3022 | 18.659 | missed |
+| as function_typical, at every corner | at least 10 | 6.1969 | dB | ff_cold | 6.1969 | 18.806 | missed |
 | rejection_wlan over fixed-seed mismatch samples at typical | at least 10 | 7.372 | dB | tt sample 2 | 7.372 | 7.4537 | missed |
 | rejection_wimax over fixed-seed mismatch samples at typical | at least 10 | 20.357 | dB | tt sample 5 | 20.357 | 20.415 | met |
 | ring_wlan over fixed-seed mismatch samples at typical | at most 1 | 2.1128e-08 | mV | tt sample 4 | 3.4796e-10 | 2.1128e-08 | met |

@@ -23,6 +23,6 @@ The tile steps VTUNE with the band request, from 0.25 V to 1.175 V at tt. VTF, t
 behind the VTUNE divider (about 16 kohm) and its 9 pF of MIM, so it settles with about 150 ns. A run to
 920 ns, with the request at 125 ns and the tail back at 290 ns, showed WiMAX selectivity of 18.45 dB at
 350 ns, 18.68 dB at 400 ns, 19.12 dB at 500 ns and 19.69 dB at 850 ns. That run cost 9 minutes at tt, so the
-bench now measures 110 ns after the tail returns (from 375 ns) and reports a WiMAX figure
+bench now measures 110 ns after the tail returns (from 375 ns, 18.66 dB at tt in make datasheet) and reports a WiMAX figure
 about 1 dB below its settled value. The filter is left as it is, because a band
 change is a rare event for the tile and the notch is stable at every VTUNE while VTF moves.
