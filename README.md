@@ -40,7 +40,7 @@ the notch. The five coils are lumped models outside the core (cells/yucan.spice)
 | VTUNE | input | notch and tank varactors through an on-chip divider, 0 to VDD; the trim keeps it inside 10% to 90% |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
 | CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of IREF: 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt (operating point of the extracted core, supply current less its QEN = 0 value) |
-| QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen`), 0 turns it fully off |
+| QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen` on the schematic of an earlier cut), 0 turns it fully off |
 
 BAND, CODE1, CODE0 and QEN come from yucan_ctrl (rtl/yucan_ctrl.sv), which registers them on a 100 MHz clock
 from the tile's requests. On a band request it drops QEN and holds the code at 0 for eight cycles, flips
@@ -115,7 +115,8 @@ Records that CI does not run come from records/yucan_records.toml, each into run
 (30 samples, runs/mismatch.csv), `make linearity` (P1dB and IIP3 against VTUNE on the model,
 runs/linearity.csv), `make datasheet` (the curves of doc/datasheet.md), `make negres` (G_neg against tail
 current, runs/negres_*.csv, doc/negres.png), `make qen` (runs/qen_settling.csv) and `make roundoff`
-(runs/roundoff.csv). `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
+(runs/roundoff.csv). The records of `make qen` and `make roundoff` come from the schematic of an earlier cut
+and say so in their first line. `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
 
 ## Sign-off
 
