@@ -90,7 +90,9 @@ fail: the VSS slip of the NR device's body by LVS, the L2 decade slip by WiMAX r
 by the model's WiMAX agreement (3.1 dB at tt), and BAND flipping with QEN by the logic's testbench. The two
 faults aimed at the two-tone row are listed misses, because that row already fails on the clean core.
 
-The crossings (runs/crossings.csv, `make crossings` on the extracted core) hold WiMAX at ss, 1.9 V, -40 C,
+Over 30 fixed-seed mismatch samples at tt (`make mismatch` on the extracted core, runs/mismatch.csv),
+rejection lies between 7.32 and 7.46 dB (WLAN) and 20.23 and 20.51 dB (WiMAX), and ringing stays below
+4e-8 mV. The crossings (runs/crossings.csv, `make crossings` on the extracted core) hold WiMAX at ss, 1.9 V, -40 C,
 with the passives against the transistors, with 0.2 nH in VSS and with 20% less reference current. The coils'
 metal temperature coefficient makes the notch oscillate at the cold corners (46 and 92 mV of ringing at
 ss_cold, K down to -1.47 at ff_cold), and ff at 1.7 V and 85 C with that coefficient brings WiMAX rejection to

@@ -114,7 +114,8 @@ commit 3c23b74, on the extracted core. Each band is at its trimmed point. The fi
 | Supply power at code 3 (mW) | at most 28 | 22.0 | | | |
 
 Over five fixed-seed mismatch samples at tt, rejection lies between 7.37 and 7.45 dB (WLAN) and 20.36 and
-20.42 dB (WiMAX), and ringing stays below 2.2e-8 mV. WLAN rejection and the WLAN selectivity miss the
+20.42 dB (WiMAX), and ringing stays below 2.2e-8 mV. Over 30 samples (`make mismatch`, runs/mismatch.csv)
+the ranges are 7.32 to 7.46 dB and 20.23 to 20.51 dB, with ringing below 4e-8 mV. WLAN rejection and the WLAN selectivity miss the
 specification at every corner (see Open items). The selectivity is measured in WLAN before the band change
 and in WiMAX 110 ns after the tail returns, with VTF still settling, which puts the WiMAX figure about 1 dB
 below its settled value at tt.
