@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,17 @@ from yucan import board, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(stdout):
+    """{name: [values]} of the "name = number" lines that a bench printed."""
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
 
 
 @pytest.fixture

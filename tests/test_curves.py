@@ -1,6 +1,5 @@
 import csv
 import math
-import re
 
 import numpy as np
 import pytest
@@ -10,19 +9,10 @@ from yucan.bands import BANDS, CODES
 from yucan.errors import YucanError
 from yucan.search import Choice
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+from conftest import printed_figures as figures
 HOT_PAD = ["ports.spice", "pad_3db.spice"]
 COMMAND = "signoff sim records/yucan_records.toml curves --corner tt,ss_hot,ff_cold -j 3 --out x/datasheet"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found.setdefault(match[1], []).append(float(match[2]))
-    return found
 
 
 def read_csv(path):

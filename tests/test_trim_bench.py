@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+from conftest import printed_figures as figures
 
 SINGLE = ["s21_wlan_db", "s21_wimax_db", "rejection_wlan_db", "rejection_wimax_db", "nf_wlan_db", "nf_wimax_db",
           "s11_wlan_db", "s11_wimax_db", "vtune_wlan_v", "vtune_wimax_v", "code_wlan", "code_wimax"]
@@ -14,15 +14,6 @@ def notch_vtune(hz):
     # The stand-in's notch: 100 nH with C = 52 fF - 12 fF/V * VTUNE, so its zero is at VTUNE = (52 fF - C) / 12 fF/V.
     farad = 1 / ((2 * math.pi * hz) ** 2 * 100e-9)
     return (52e-15 - farad) / 12e-15
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found.setdefault(match[1], []).append(float(match[2]))
-    return found
 
 
 def test_trim_bench_on_a_stand_in(tmp_path, run_bench):
