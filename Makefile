@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff model ctrl ctrl-flow negres linearity crossings mismatch qen roundoff layout layout-png
+.PHONY: tt test pytest signoff model ctrl ctrl-flow negres linearity crossings mismatch qen roundoff window layout layout-png
 
 # typical-corner benches and their table
 tt: layout
@@ -87,6 +87,13 @@ MISMATCH_JOBS ?= 2
 mismatch: layout
 	@$(call record_sim,$(RECORD_RUNS)/mismatch,trim kick --corner tt --samples 30 -j $(MISMATCH_JOBS))
 	$(PYTHON) -m yucan.records mismatch $(RECORD_RUNS)/mismatch --samples 30 --record runs/mismatch.csv
+
+# one step of a redesign of the notch: the trim's choice and the least stability margin at the locked corners,
+# added to runs/window.csv as STEP with its CHANGE
+window: layout
+	@test -n "$(STEP)" -a -n "$(CHANGE)" || { echo 'make window needs STEP=... CHANGE="..."' >&2; exit 2; }
+	@$(call record_sim,$(RECORD_RUNS)/window,window --corner $(LOCKED) -j 4)
+	$(PYTHON) -m yucan.window $(RECORD_RUNS)/window --step "$(STEP)" --change "$(CHANGE)" --record runs/window.csv
 
 # P1dB and IIP3 against VTUNE on the model, fitted at each corner
 LINEARITY_CORNERS := tt,ss_hot,ff_cold
