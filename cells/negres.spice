@@ -8,16 +8,18 @@ xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=72 ad=104 as=1
 * Ca and Cb set the largest negative conductance, not the tail current
 * Ca is gate oxide in strong inversion (gate on the notch node near VDD, channel held at VSS through poly) in
 * series with a MIM ten times larger, so it holds within about 1% over the corners where a MIM alone moves 12%
-xca cabias NOTCH cabias VSS sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=34 ad=25 as=25 pd=88 ps=88
+xca cabias NOTCH cabias VSS sky130_fd_pr__nfet_01v8 w=255 l=0.5 nf=51 ad=37 as=37 pd=132 ps=132
 xcam1 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam2 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam3 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam4 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcam5 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcam6 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrca cabias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * Cb is gate oxide in inversion, which holds within 1% over the corners where MIM moves 12%
 xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=460 l=0.5 nf=92 ad=67 as=67 pd=239 ps=239
 * WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches
-xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=25 ad=18 as=18 pd=65 ps=65
+xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=52 ad=38 as=38 pd=135 ps=135
 xsbw cbstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15 as=15 pd=55 ps=55
 xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
