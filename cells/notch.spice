@@ -6,7 +6,8 @@
 * rejection by 0.3 dB.
 xrsw1 VDD vsw VSS sky130_fd_pr__res_high_po w=0.35 l=170
 xrsw2 vsw VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xcsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 1.8 pF keeps vsw quiet at RF, because the branch nodes couple to its wiring
+xcsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * WIMAX BRANCH
 * C1 split in two so that one switch in the middle lifts the whole branch; 200 um switches stay under
@@ -36,7 +37,7 @@ xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * NOTCH NODE CAPACITANCE
 * C2 is gate oxide in inversion, not MIM: it holds within 1% over the corners, so VTUNE trims only
 * what the other parts move
-xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=56 ad=41 as=41 pd=146 ps=146
+xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=310 l=0.5 nf=62 ad=45 as=45 pd=162 ps=162
 xc2w NOTCH c2step sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xs2w c2step BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9 as=9 pd=35 ps=35
 xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30

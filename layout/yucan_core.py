@@ -1525,12 +1525,18 @@ def floorplan(devices):
         mos('xnegres.xsbw', d=up, s=down, g=down, b=down),
         mos('xnotch.xs2w', d=down, s=up, g=down, b=down),
     ]
+    # The branch nodes' bias resistors stand in the gap between the two branches, next to their own nodes, so
+    # that only the quiet ends of the resistors reach the channels and the spine. Run from the branch nodes
+    # themselves, those tracks coupled 36 fF across the C1 switch and 36 fF across L1.
     lower_c1 = bank('xnotch.xc1b', 1, (up, 'land-up'), ('plane-down',))
     lower_l1 = bank('xnotch.xcbb', 4, (up, 'land-up'), ('plane-down',))
     row_lower_branch = [
         MosItem(c2, {'d': up, 'g': 'plane', 'b': up}, name='xnotch_xc2_b', fingers=c2.nf - c2.nf // 2),
         lower_c1,
+        ResistorItem(take('xnotch.xrwb')),
+        ResistorItem(take('xnotch.xrlb')),
         lower_l1,
+        ResistorItem(take('xnotch.xrl1')),
         bank('xnotch.xcvt', 5, ('m5', down), (down,)),
     ]
 
@@ -1550,7 +1556,8 @@ def floorplan(devices):
     tank_cap = bank('xlna.xcd', 1, ('plane',), (down,))
     tank_step = bank('xlna.xcdw', 1, ('plane',), (down,))
     tank_cap.align = tank_step.align = 'top'
-    row_upper_branch = [tank_cap, tank_step, upper_c1, upper_l1]
+    row_upper_branch = [tank_cap, tank_step, upper_c1, ResistorItem(take('xnotch.xrwa'), swap=True),
+                        ResistorItem(take('xnotch.xrla'), swap=True), upper_l1]
     for name in sorted(devices):
         if devices[name].model.startswith('cap') and name not in used and not re.search(r'\d$', name):
             row_upper_branch.append(MimItem([take(name)], 1, (up,), (up,)))
