@@ -1515,7 +1515,7 @@ def floorplan(devices):
     nr.at = over_plate
     row_nr = [
         mos('xnotch.xvar', d=down, g='plane', b=down),
-        bank('xnotch.xc2w', 1, ('plane',), (down,)),
+        mos('xnotch.xc2w', d=down, g='plane', b=down),
         MosItem(c2, {'d': down, 'g': 'plane', 'b': down}, name='xnotch_xc2_a', fingers=c2.nf // 2),
         nr,
         mos('xnegres.xca', d=down, g='plane', b=down),
