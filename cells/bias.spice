@@ -4,8 +4,33 @@
 * IREF is drawn out of the pin, so the pfet diode sets one unit of 100 uA
 xp0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
 xp1 VG1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
-xp2 ITAIL IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
 xp3 IBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
+
+* TAIL REFERENCE
+* The NR tail follows absolute temperature, as the coils' loss does. The 8:1 nfet pair runs near weak inversion,
+* so the poly sets the current with little process spread, but the slope of that current is about 0.8 of T alone.
+* One tall finger each, as the legs of the tail row are; 1.25 V at ss_cold still leaves xnw 0.35 V
+xpr pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xpm ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* 23 uA at tt; 2 um long against DIBL, since the two drains sit 0.1 to 0.4 V apart
+xnu ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.3 as=9.3 pd=65 ps=65
+xnw pgate ngate rtop VSS sky130_fd_pr__nfet_01v8 w=256 l=2 nf=8 ad=37 as=37 pd=179 ps=179
+* 85 mV at tt
+xrr rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
+* Six units go into ITAIL, and xrt takes the tail diode's Vgs over 56 kohm back out (36 uA at tt). That share
+* falls as the chip warms, which brings the slope to T/300 K.
+xpt ITAIL pgate VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=6 ad=17.4 as=17.4 pd=84 ps=84
+xrt ITAIL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=56
+
+* START-UP
+* IREF holds start high while the reference is off, so xsi pulls pgate down. Once ngate is up, xsn takes start
+* to about 30 mV. xsi returns to VSS, not to ngate, because pgate sits below ngate at ss_cold and a start-up
+* into ngate held the reference off there.
+* about 1 uA
+xsp start IREF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sinks several times that at the lowest ngate
+xsn start ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xsi pgate start VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M1 REPLICA
 * 1/25 of M1, so M1 runs near 2.5 mA
