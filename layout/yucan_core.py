@@ -1485,7 +1485,9 @@ def floorplan(devices):
     tail = [take(n) for n in ('xnegres.xref', 'xnegres.xtb', 'xnegres.xt0', 'xnegres.xt1')]
     tail_exits = {d.name: {'d': up, 'g': down, 's': down, 'b': down} for d in tail}
     tail_exits['xnegres.xref'] = low
-    pmirror = [take(f'xbias.xp{i}') for i in range(4)]
+    pmirror = [take(f'xbias.xp{i}') for i in (0, 1, 3)]
+    reference_p = [take(n) for n in ('xbias.xpr', 'xbias.xpm', 'xbias.xpt')]
+    reference_n = [take(n) for n in ('xbias.xnu', 'xbias.xnw')]
     drivers = [n for n in sorted(devices) if n.startswith('xdrivers.')]
     drain_bank = bank('xbias.xrd', 6, ('m5', 'land-up', up), (down,))
     row_tail = [
@@ -1497,6 +1499,10 @@ def floorplan(devices):
         GroupItem([MosItem(take(n), low) for n in drivers if devices[n].model.startswith('pfet')], 0.6, nwell=True),
         GroupItem([MosItem(take(n), low) for n in drivers if devices[n].model.startswith('nfet')], 0.6),
         mirror(pmirror, 'VDD', {d.name: low for d in pmirror}, 'bias'),
+        mirror(reference_p, 'VDD', {d.name: low for d in reference_p}, 'reference_p'),
+        mirror(reference_n, 'VSS', {d.name: low for d in reference_n}, 'reference_n'),
+        GroupItem([mos('xbias.xsp', **low)], 0.6, nwell=True),
+        GroupItem([mos('xbias.xsn', **low), mos('xbias.xsi', **low)], 0.6),
     ]
 
     # NOTCH NODE AND NR CELL
