@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff model ctrl ctrl-flow negres linearity crossings mismatch qen roundoff layout layout-png
+.PHONY: tt test pytest signoff model ctrl ctrl-flow negres linearity crossings mismatch qen startup roundoff layout layout-png
 
 # typical-corner benches and their table
 tt: layout
@@ -106,6 +106,24 @@ qen.ss_1v9_m40c := --corner ss_cold --at vdd=1.9 --at temp=-40
 qen: layout
 	@$(foreach case,$(QEN_CASES),$(call record_sim,$(RECORD_RUNS)/qen/$(case),qen $(qen.$(case)) -j 1) &&) true
 	$(PYTHON) -m yucan.records qen $(RECORD_RUNS)/qen $(QEN_CASES) --record runs/qen_settling.csv
+
+# NR tail reference after supply ramps of 10 ns and 1 us, on the schematic: the locked corners, tt at both ends of
+# the temperature range and the crossings of supply and passives
+STARTUP_CASES := tt ss_hot ss_cold ff_cold tt_m40c tt_85c ff_cap_high ss_cap_low ff_1v7_85c ss_1v9_m40c
+startup.tt := --corner tt
+startup.ss_hot := --corner ss_hot
+startup.ss_cold := --corner ss_cold
+startup.ff_cold := --corner ff_cold
+startup.tt_m40c := --corner tt --at temp=-40
+startup.tt_85c := --corner tt --at temp=85
+startup.ff_cap_high := --corner ff_cold_cap_high
+startup.ss_cap_low := --corner ss_hot_cap_low
+startup.ff_1v7_85c := --corner ff_cold --at vdd=1.7 --at temp=85
+startup.ss_1v9_m40c := --corner ss_cold --at vdd=1.9 --at temp=-40
+
+startup:
+	@$(foreach case,$(STARTUP_CASES),$(call record_sim,$(RECORD_RUNS)/startup/$(case),startup $(startup.$(case)) --schematic --samples 0 -j 1) &&) true
+	$(PYTHON) -m yucan.records startup $(RECORD_RUNS)/startup $(STARTUP_CASES) --record runs/startup.csv
 
 # WLAN figures with +1 pA and -1 pA into the L1 branch at the trimmed point
 ROUNDOFF_CORNERS := tt,ff_cold

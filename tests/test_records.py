@@ -189,6 +189,34 @@ def test_qen_records_each_case_and_a_failed_one(tmp_path):
     assert rows[1]["status"] == "failed: qen ss_hot: ngspice: timestep too small; see x/run.log"
 
 
+def startup_values(where, fast_ua, slow_ua):
+    return [["record_startup_fast", where, fast_ua, "uA", "schematic"], ["record_startup_fast_settle", where, "108.2", "ns", "schematic"],
+            ["record_startup_slow", where, slow_ua, "uA", "schematic"], ["record_startup_slow_settle", where, "1017", "ns", "schematic"],
+            ["record_startup_release", where, "27.1", "mV", "schematic"]]
+
+
+def test_startup_records_each_case_and_a_failed_one(tmp_path):
+    write_case(tmp_path, "ss_cold", "signoff sim records/yucan_records.toml startup --corner ss_cold --schematic -j 1 --out x/ss_cold",
+               runs={("startup", "ss_cold"): ""}, values=startup_values("ss_cold", "65.0", "65.1"))
+    write_case(tmp_path, "tt", "signoff sim records/yucan_records.toml startup --corner tt --schematic -j 1 --out x/tt",
+               ["startup tt: ngspice: Error: the tail reference has not started 1 us after the 10 ns ramp"],
+               {("startup", "tt"): ""}, values=[])
+    record = tmp_path / "startup.csv"
+    assert records.startup(tmp_path, ["ss_cold", "tt"], record) == 1
+    lines, rows = read_record(record)
+    assert float(rows[0]["startup_fast_ua"]) == 65.0 and float(rows[0]["startup_slow_ua"]) == 65.1
+    assert float(rows[0]["startup_slow_ns"]) == 1017 and float(rows[0]["startup_release_mv"]) == 27.1
+    assert rows[1]["status"].startswith("failed: startup tt: ngspice: Error: the tail reference has not started")
+    assert any("from the schematic" in line for line in lines)
+
+
+def test_startup_record_of_the_extracted_netlist_fails(tmp_path):
+    # the run says it simulated the configured netlist, but its table says schematic
+    write_case(tmp_path, "tt", "signoff sim records/yucan_records.toml startup --corner tt -j 1 --out x/tt",
+               runs={("startup", "tt"): ""}, values=startup_values("tt", "100.3", "100.3"))
+    assert records.startup(tmp_path, ["tt"], tmp_path / "startup.csv") == 1
+
+
 # ROUND-OFF AND NR CELL TABLES
 
 def test_roundoff_record_holds_both_corners_and_a_failed_one(tmp_path):

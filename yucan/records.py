@@ -41,7 +41,11 @@ MISMATCH_FIGURES = {
              ("code_wimax", "one"), ("vtune_wimax_v", "one")],
     "kick": [("ring_wlan_mv", "greatest"), ("ring_wimax_mv", "greatest")],
 }
-QEN_FIGURES = {"qen": [("qen_settle_ns", "one"), ("qen_off_ua", "one")]}
+DECK_FIGURES = {
+    "qen": [("qen_settle_ns", "one"), ("qen_off_ua", "one")],
+    "startup": [("startup_fast_ua", "one"), ("startup_fast_ns", "one"), ("startup_slow_ua", "one"),
+                ("startup_slow_ns", "one"), ("startup_release_mv", "one")],
+}
 
 
 # READING A RUN OF SIGNOFF SIM
@@ -386,9 +390,10 @@ def mismatch(folder, samples, record):
     return failed
 
 
-# QEN SETTLING
+# QEN SETTLING AND START-UP
 
-def qen(folder, names, record):
+def deck_cases(folder, names, bench):
+    """The cases of one deck bench, each a row: its figures, or why it gave none."""
     rows_of_config = config_rows()
     cases = read_cases(folder, names)
     table, failed = [], 0
@@ -397,10 +402,14 @@ def qen(folder, names, record):
             table.append({"case": name, "status": f"failed: {case}"})
             failed += 1
             continue
-        values, status = bench_figures(case, "qen", QEN_FIGURES["qen"], rows_of_config)
+        values, status = bench_figures(case, bench, DECK_FIGURES[bench], rows_of_config)
         failed += status != "ran"
         table.append({"case": name, "conditions": case.conditions, "status": status} | values)
+    return cases, table, failed
 
+
+def qen(folder, names, record):
+    cases, table, failed = deck_cases(folder, names, "qen")
     comments = [generator_line("qen", "signoff sim records/yucan_records.toml qen, once for each case below")]
     comments += [f"# {case.name}: {case.command}" for case in cases if isinstance(case, Case)]
     comments += ["# QEN steps from 0 to VDD at 20 ns through the board's 1 kohm pin resistor with a 100 ps edge, at code 3.",
@@ -409,6 +418,23 @@ def qen(folder, names, record):
     write_csv(record, comments, ["case", "conditions", "status", "qen_settle_ns", "qen_off_ua"], table)
     for row in table:
         shown = f"{row['qen_settle_ns']:.3g} ns, off {row['qen_off_ua']:.3g} uA" if row["status"] == "ran" else row["status"]
+        print(f"{row['case']:14s} {shown}")
+    return failed
+
+
+def startup(folder, names, record):
+    cases, table, failed = deck_cases(folder, names, "startup")
+    figures = [figure for figure, _ in DECK_FIGURES["startup"]]
+    comments = [generator_line("startup", "signoff sim records/yucan_records.toml startup --schematic, once for each case below")]
+    comments += [f"# {case.name}: {case.command}" for case in cases if isinstance(case, Case)]
+    comments += ["# VDD and IREF ramp together from zero, in 10 ns (fast) and in 1 us (slow), at code 3 with QEN high.",
+                 "# startup_*_ua: the tail diode's drain current (ITAIL), mean over the last 100 ns of the run.",
+                 "# startup_*_ns: from the start of the ramp until that current stays within 1% of its final value.",
+                 "# startup_release_mv: the start-up node at the end of the slow run."]
+    write_csv(record, comments, ["case", "conditions", "status", *figures], table)
+    for row in table:
+        shown = (f"{row['startup_fast_ua']:.4g} uA, {row['startup_fast_ns']:.3g} ns and {row['startup_slow_ns']:.4g} ns"
+                 if row["status"] == "ran" else row["status"])
         print(f"{row['case']:14s} {shown}")
     return failed
 
@@ -575,7 +601,7 @@ def plot_negres(path, case, tables, failed):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m yucan.records")
     commands = parser.add_subparsers(dest="target", required=True)
-    for name in ("crossings", "qen"):
+    for name in ("crossings", "qen", "startup"):
         command = commands.add_parser(name)
         command.add_argument("folder", help="the folder that holds one --out folder and one log for each case")
         command.add_argument("cases", nargs="+")
@@ -598,6 +624,7 @@ def main(arguments=None):
         failed = {
             "crossings": lambda: crossings(given.folder, given.cases, given.record),
             "qen": lambda: qen(given.folder, given.cases, given.record),
+            "startup": lambda: startup(given.folder, given.cases, given.record),
             "mismatch": lambda: mismatch(given.folder, given.samples, given.record),
             "roundoff": lambda: roundoff_record(given.folder, given.record),
             "linearity": lambda: linearity_record(given.folder, given.record),
