@@ -11,6 +11,9 @@ vport1 rfsrc 0 dc 0
 let supply = @vsupply[dc]
 let reference = @iiref[dc]
 save @m.xdut.xcore.xnegres.xref.msky130_fd_pr__nfet_01v8[id] xdut.xcore.xbias.start
+save @m.xdut.xcore.xbias.xpt.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xbias.xpt.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xbias.xpm.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xbias.xpm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xbias.xnw.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xnw.msky130_fd_pr__nfet_01v8[vdsat]
 
 * FAST RAMP
 * Both sources start from 0 V and 0 A, so the operating point before the ramp is the unpowered core. IREF comes
@@ -50,5 +53,20 @@ let startup_release_mv = start_final*1e3
 print startup_slow_ua
 print startup_slow_ns
 print startup_release_mv
+
+* HEADROOM
+* drain-source voltage beyond saturation of the devices that are not diodes, once settled
+let xpt_margin = abs(@m.xdut.xcore.xbias.xpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xpt.msky130_fd_pr__pfet_01v8[vdsat])
+let xpm_margin = abs(@m.xdut.xcore.xbias.xpm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xpm.msky130_fd_pr__pfet_01v8[vdsat])
+let xnw_margin = abs(@m.xdut.xcore.xbias.xnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xbias.xnw.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran xpt_final avg xpt_margin from=1.9u to=2u
+meas tran xpm_final avg xpm_margin from=1.9u to=2u
+meas tran xnw_final avg xnw_margin from=1.9u to=2u
+let headroom_xpt_mv = xpt_final*1e3
+let headroom_xpm_mv = xpm_final*1e3
+let headroom_xnw_mv = xnw_final*1e3
+print headroom_xpt_mv
+print headroom_xpm_mv
+print headroom_xnw_mv
 .endc
 .end

@@ -9,7 +9,7 @@ xp3 IBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 
 * TAIL REFERENCE
 * The NR tail follows absolute temperature, as the coils' loss does. The 8:1 nfet pair runs near weak inversion,
 * so the poly sets the current with little process spread, but the slope of that current is about 0.8 of T alone.
-* One tall finger each, as the legs of the tail row are; 1.25 V at ss_cold still leaves xnw 0.35 V
+* one tall finger each, so the row stays narrow; 1.26 V at ss_cold leaves xnw 0.33 V beyond saturation
 xpr pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpm ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * 23 uA at tt; 2 um long against DIBL, since the two drains sit 0.1 to 0.4 V apart
@@ -26,7 +26,7 @@ xrt ITAIL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=56
 * IREF holds start high while the reference is off, so xsi pulls pgate down. Once ngate is up, xsn takes start
 * to about 30 mV. xsi returns to VSS, not to ngate, because pgate sits below ngate at ss_cold and a start-up
 * into ngate held the reference off there.
-* about 1 uA
+* 1.4 uA
 xsp start IREF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sinks several times that at the lowest ngate
 xsn start ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6

@@ -192,7 +192,8 @@ def test_qen_records_each_case_and_a_failed_one(tmp_path):
 def startup_values(where, fast_ua, slow_ua):
     return [["record_startup_fast", where, fast_ua, "uA", "schematic"], ["record_startup_fast_settle", where, "108.2", "ns", "schematic"],
             ["record_startup_slow", where, slow_ua, "uA", "schematic"], ["record_startup_slow_settle", where, "1017", "ns", "schematic"],
-            ["record_startup_release", where, "27.1", "mV", "schematic"]]
+            ["record_startup_release", where, "27.1", "mV", "schematic"], ["record_headroom_xpt", where, "440", "mV", "schematic"],
+            ["record_headroom_xpm", where, "820", "mV", "schematic"], ["record_headroom_xnw", where, "330", "mV", "schematic"]]
 
 
 def test_startup_records_each_case_and_a_failed_one(tmp_path):
@@ -206,6 +207,7 @@ def test_startup_records_each_case_and_a_failed_one(tmp_path):
     lines, rows = read_record(record)
     assert float(rows[0]["startup_fast_ua"]) == 65.0 and float(rows[0]["startup_slow_ua"]) == 65.1
     assert float(rows[0]["startup_slow_ns"]) == 1017 and float(rows[0]["startup_release_mv"]) == 27.1
+    assert [float(rows[0][f"headroom_{name}_mv"]) for name in ("xpt", "xpm", "xnw")] == [440, 820, 330]
     assert rows[1]["status"].startswith("failed: startup tt: ngspice: Error: the tail reference has not started")
     assert any("from the schematic" in line for line in lines)
 

@@ -34,6 +34,9 @@ def test_startup_deck_measures_known_ramps(tmp_path):
     assert figures["startup_fast_ns"] == [pytest.approx(settle_ns(10.0), rel=0.01)]
     assert figures["startup_slow_ns"] == [pytest.approx(settle_ns(1000.0), rel=0.002)]
     assert figures["startup_release_mv"] == [pytest.approx(30.0, rel=1e-3)]
+    assert figures["headroom_xpt_mv"] == [pytest.approx(700.0, rel=1e-3)]
+    assert figures["headroom_xpm_mv"] == [pytest.approx(900.0, rel=1e-3)]
+    assert figures["headroom_xnw_mv"] == [pytest.approx(400.0, rel=1e-3)]
 
 
 def test_reference_that_never_starts_fails_the_run(tmp_path):

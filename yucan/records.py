@@ -44,7 +44,8 @@ MISMATCH_FIGURES = {
 DECK_FIGURES = {
     "qen": [("qen_settle_ns", "one"), ("qen_off_ua", "one")],
     "startup": [("startup_fast_ua", "one"), ("startup_fast_ns", "one"), ("startup_slow_ua", "one"),
-                ("startup_slow_ns", "one"), ("startup_release_mv", "one")],
+                ("startup_slow_ns", "one"), ("startup_release_mv", "one"), ("headroom_xpt_mv", "one"),
+                ("headroom_xpm_mv", "one"), ("headroom_xnw_mv", "one")],
 }
 
 
@@ -430,7 +431,8 @@ def startup(folder, names, record):
     comments += ["# VDD and IREF ramp together from zero, in 10 ns (fast) and in 1 us (slow), at code 3 with QEN high.",
                  "# startup_*_ua: the tail diode's drain current (ITAIL), mean over the last 100 ns of the run.",
                  "# startup_*_ns: from the start of the ramp until that current stays within 1% of its final value.",
-                 "# startup_release_mv: the start-up node at the end of the slow run."]
+                 "# startup_release_mv: the start-up node at the end of the slow run.",
+                 "# headroom_*_mv: drain-source voltage beyond saturation of xpt, xpm and xnw at the end of the slow run."]
     write_csv(record, comments, ["case", "conditions", "status", *figures], table)
     for row in table:
         shown = (f"{row['startup_fast_ua']:.4g} uA, {row['startup_fast_ns']:.3g} ns and {row['startup_slow_ns']:.4g} ns"
