@@ -17,7 +17,7 @@ xnu ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.3 as=9.3 pd=6
 xnw pgate ngate rtop VSS sky130_fd_pr__nfet_01v8 w=256 l=2 nf=8 ad=37 as=37 pd=179 ps=179
 * 85 mV at tt
 xrr rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
-* Six units go into ITAIL, and xrt takes the tail diode's Vgs over 56 kohm back out (36 uA at tt). That share
+* Six units go into ITAIL, and xrt (26 kohm) takes the tail diode's Vgs back out, 36 uA at tt. That share
 * falls as the chip warms, which brings the slope to T/300 K.
 xpt ITAIL pgate VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=6 ad=17.4 as=17.4 pd=84 ps=84
 xrt ITAIL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=56

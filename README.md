@@ -39,7 +39,7 @@ the notch. The five coils are lumped models outside the core (cells/yucan.spice)
 | IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode |
 | VTUNE | input | notch and tank varactors through an on-chip divider, 0 to VDD; the trim keeps it inside 10% to 90% |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
-| CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of IREF: 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt (operating point of the extracted core, supply current less its QEN = 0 value) |
+| CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of the tail reference (100 uA at 27 C, rising as absolute temperature): 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt (operating point of the extracted core, supply current less its QEN = 0 value) |
 | QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen` on the schematic of an earlier cut), 0 turns it fully off |
 
 BAND, CODE1, CODE0 and QEN come from yucan_ctrl (rtl/yucan_ctrl.sv), which registers them on a 100 MHz clock
