@@ -87,6 +87,10 @@ DRC error and LVS matches. The tail row sets the width of the core, which grows 
 
 ## Open points
 
+- IREF no longer sets the tail, but the benches still scale IREF where they mean the tail: the kick bench's
+  20% more tail (rows ring_wlan and ring_wimax, and the margin probes), the reference sweep of `make negres`,
+  and the crossings with 20% less reference current. Until they add the extra current at ITAIL instead, those
+  cases run at the nominal tail.
 - ITAIL on the extracted core is not measured yet: the bench reads device currents by name, which needs the
   schematic.
 - The poly corner remains in the current. A reference that takes IREF times the ratio of two poly currents
