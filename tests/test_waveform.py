@@ -27,6 +27,16 @@ def test_ringing_uses_the_time_weighted_mean():
     assert waveform.ringing(time, values) == pytest.approx(1e-3, rel=0.02)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ringing_reads_the_larger_swing_on_either_side(sign):
+    # Half-waves of 1 mV on one side and 3 mV on the other pull the mean 2/pi mV towards the larger side, so
+    # the larger swing reads 3 - 2/pi mV and the smaller 1 + 2/pi mV.
+    time = np.linspace(0, 10 / 2.5e9, 10001)
+    tone = np.sin(2 * np.pi * 2.5e9 * time)
+    values = 0.9 + sign * np.where(tone > 0, 1e-3, 3e-3) * tone
+    assert waveform.ringing(time, values) == pytest.approx(3e-3 - 2e-3 / np.pi, rel=1e-3)
+
+
 def test_ringing_of_a_quiet_output_is_zero():
     time = np.linspace(0, 1e-9, 100)
     assert waveform.ringing(time, np.full(100, 0.9)) == pytest.approx(0, abs=1e-15)
