@@ -150,8 +150,8 @@ def test_curves_bench_on_a_stand_in(tmp_path, run_bench):
     trimmed = read_csv(tmp_path / curves.TRIMMED)
     assert [row["band"] for row in trimmed] == list(BANDS)
     assert float(trimmed[1]["rejection_db"]) == pytest.approx(found["rejection_wimax_db"], abs=1e-4)
-    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["final.sp", "kick_full.sp", "noise_sweep.sp", "sweep1.sp",
-                                                                   "sweep2.sp", "sweep3.sp"]
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["check1.sp", "check1_k.sp", "final.sp", "kick_full.sp",
+                                                                   "noise_sweep.sp", "sweep1.sp", "sweep2.sp", "sweep3.sp"]
 
 
 def test_curves_bench_fails_on_a_broken_circuit(run_bench):

@@ -1,12 +1,11 @@
 import csv
-import dataclasses
 import math
 import os
 import sys
 
 import numpy as np
 
-from yucan import board, crossing, kick, rf, search, spice, trim, waveform
+from yucan import board, crossing, kick, margin, rf, search, spice, trim, waveform
 from yucan.bands import BANDS, CENTRE_HZ, CODES, PASSBAND_HZ
 from yucan.errors import YucanError
 
@@ -140,13 +139,13 @@ def noise_session(setting, choices):
 
 
 def kick_session(setting, iref, choices):
-    rig = dataclasses.replace(setting, includes=tuple(path for path in setting.includes if path.name != "dut.spice"))
+    rig = trim.rig(setting)
     commands, outputs = ["save rfout"], []
     for band in BANDS:
         outputs.append(f"kick_full_{band}.txt")
         case = (band, CODES[-1], choices[band].vtune, kick.HIGH_TAIL)
         commands += full_kick_commands(case, iref, setting.vdd, outputs[-1])
-    trim.run_session(rig, "kick_full", kick.RIG + [board.FAST_SOLVER], commands, outputs)
+    trim.run_session(rig, "kick_full", margin.RIG + [board.FAST_SOLVER], commands, outputs)
 
     found = {}
     for band, output in zip(BANDS, outputs):
@@ -188,7 +187,7 @@ def main():
 
         # Trim and its final runs, as the trim bench makes them
         measure = trim.centre_sweep(setting)
-        choices = search.trim(measure, setting.vdd)
+        choices = trim.choose(setting, measure)
         trim.final_runs(setting, choices)
         finals = final_tables(setting, choices)
 

@@ -109,7 +109,7 @@ def pins_at(time, pins, vdd, at):
 def main():
     try:
         setting = trim.setting_from(os.environ)
-        choices = search.trim(trim.centre_sweep(setting), setting.vdd)
+        choices = trim.choose(setting)
         vvp = compile_logic(setting.folder)
 
         # One run: WLAN, the band request, WiMAX

@@ -1,17 +1,10 @@
 import os
 import sys
 
-from yucan import board, margin, search, spice, trim, waveform
+from yucan import board, margin, spice, trim, waveform
 from yucan.bands import BANDS, CODES
 from yucan.errors import YucanError
 
-# The core and its coils are placed here by hand, so that the kick can reach the notch node.
-RIG = [
-    "vport1 rfsrc 0 dc 0",
-    "xcore rfin rfout vdd vss iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
-    "xcoils lga gate source tank notch l1a l1b vrf vrn vss coils",
-    "ikick 0 notch dc 0 pulse(0 1m 2n 10p 10p 100p 1)",
-]
 TRANSIENT = "tran 10p 220n 200n 10p"
 HIGH_TAIL = 1.2
 MARGIN_STEP_MV = 100
@@ -100,10 +93,8 @@ def main():
     try:
         setting = trim.setting_from(os.environ)
         iref = float(os.environ["SIGNOFF_IREF"])
-        choices = search.trim(trim.centre_sweep(setting), setting.vdd)
-
-        rig = trim.Setting(setting.folder, tuple(path for path in setting.includes if path.name != "dut.spice"),
-                           setting.vdd, setting.corner)
+        choices = trim.choose(setting)
+        rig = trim.rig(setting)
 
         # Margin probes first, so that the kicks can go where the margin is least
         probed, probes = margin_cases(choices, setting.vdd), []
@@ -111,7 +102,7 @@ def main():
         for number, case in enumerate(probed):
             probes.append(f"margin{number}.txt")
             commands += margin_commands(case, iref, setting.vdd, probes[-1])
-        trim.run_session(rig, "probe", RIG + [board.FAST_SOLVER], commands, probes)
+        trim.run_session(rig, "probe", margin.RIG + [board.FAST_SOLVER], commands, probes)
         margins = read_margins(setting.folder, probed, probes)
         weakest = {band: case for band, (case, _) in weakest_cases(margins).items()}
 
@@ -120,7 +111,7 @@ def main():
         for number, case in enumerate(chosen):
             outputs.append(f"kick{number}.txt")
             commands += kick_commands(case, iref, setting.vdd, outputs[-1])
-        trim.run_session(rig, "kick", RIG + [board.FAST_SOLVER], commands, outputs)
+        trim.run_session(rig, "kick", margin.RIG + [board.FAST_SOLVER], commands, outputs)
 
         rings = []
         for case, output in zip(chosen, outputs):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yucan import board, fit, search, spice, trim, waveform
+from yucan import board, fit, spice, trim, waveform
 from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, CODES, other
 from yucan.errors import YucanError
 
@@ -309,10 +309,8 @@ def run_plain(setting, name, lines, commands, outputs):
 
 def characterise(setting, cmix):
     """Trim the transistors, run the block benches at each band's trimmed point, fit, and compile the model."""
-    choices = search.trim(trim.centre_sweep(setting), setting.vdd)
-
-    rig = trim.Setting(setting.folder, tuple(path for path in setting.includes if path.name != "dut.spice"),
-                       setting.vdd, setting.corner)
+    choices = trim.choose(setting)
+    rig = trim.rig(setting)
     points = [point for band in BANDS for point in block_points(choices[band], band, setting.vdd)]
     trim.run_session(rig, "blocks", RIG + [board.FAST_SOLVER], block_commands(points, setting.vdd), ["blocks.txt"])
     trim.run_session(rig, "bias", RIG + [board.FAST_SOLVER], bias_commands(choices, setting.vdd),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yucan import board, crossing, margin, search, spice, trim
+from yucan import board, crossing, margin, spice, trim
 from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, CODES, other
 from yucan.errors import YucanError
 
@@ -268,7 +268,7 @@ def characterise(setting, environment):
     folder = setting.folder
 
     # Trimmed VTUNE of each band, where the need is taken
-    choices = search.trim(trim.centre_sweep(setting), setting.vdd)
+    choices = trim.choose(setting)
     trimmed = {band: choices[band].vtune for band in BANDS}
     vtunes = {band: sorted({*vtune_grid(setting.vdd), trimmed[band]}) for band in BANDS}
 

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from yucan import board, crossing, rf, search, trim
+from yucan import board, crossing, rf, trim
 from yucan.errors import YucanError
 
 BAND = "wlan"
@@ -55,7 +55,7 @@ def write_table(path, table):
 def main():
     try:
         setting = crossing.setting_from(os.environ)
-        choice = search.trim(trim.centre_sweep(setting), setting.vdd)[BAND]
+        choice = trim.choose(setting)[BAND]
         found = {name: centres(setting, f"roundoff_{name}", picoamps, choice) for name, picoamps in PROBES_PA.items()}
         table = rows(choice, found)
         if not all(math.isfinite(row[name]) for row in table for name in ("s21_2g45_db", "s21_2g6_db", "rejection_db")):

@@ -6,12 +6,16 @@ from yucan.errors import YucanError
 from yucan.rf import rejection_db
 
 MIN_S21_DB = 10.0
+MIN_K = 1.0
 COARSE_STEP_MV = 100
 FINE_STEP_MV = 25
 FINE_SPAN_MV = 100
 
 # The trim keeps VTUNE inside 10% to 90% of the supply, so that the notch keeps tuning range for drift.
 WINDOW = (0.1, 0.9)
+
+# Candidates of each band that the stability check may pass over before the trim gives up
+CHECK_LIMIT = 16
 
 
 @dataclass(frozen=True)
@@ -25,19 +29,28 @@ class Score:
 
 
 @dataclass(frozen=True)
+class Stability:
+    k: float | None  # least Rollett K of the sweep; None where the margin alone failed the point
+    siemens: float   # net conductance of the notch node at its resonance
+    hz: float
+
+
+@dataclass(frozen=True)
 class Choice:
     code: int
     vtune: float
     s21_db: float
     rejection_db: float
     gain_met: bool
+    stability: Stability | None = None
+    passed_over: tuple = ()  # (code, vtune, rejection_db, Stability) of better candidates that were not stable
 
 
-def trim(measure, vdd):
+def trim(measure, vdd, check):
     """Choose CODE and VTUNE for each band.
 
     measure takes a list of points (band, code, vtune in volts) and returns, for each, the pair
-    (S21 at 2.45 GHz, S21 at 2.6 GHz) in dB.
+    (S21 at 2.45 GHz, S21 at 2.6 GHz) in dB. check takes a list of points and returns a Stability for each.
     """
     low_mv, high_mv = (round(share * vdd * 1000) for share in WINDOW)
     first_mv = -(-low_mv // COARSE_STEP_MV) * COARSE_STEP_MV
@@ -56,14 +69,59 @@ def trim(measure, vdd):
                     fine.append((band, code, mv))
     scores |= score(measure, fine)
 
-    # Choice
+    return guarded(scores, check)
+
+
+def guarded(scores, check):
+    """The best candidate of each band that is stable, checked one a band at a time down the ranking."""
+    ranked = {band: ranking(scores, band)[:CHECK_LIMIT] for band in BANDS}
+    accepted, passed_over = {}, {band: [] for band in BANDS}
+    while len(accepted) < len(BANDS):
+        pending = [band for band in BANDS if band not in accepted]
+        for band in pending:
+            if len(passed_over[band]) == len(ranked[band]):
+                raise YucanError(unstable_message(band, passed_over[band]))
+        keys = [ranked[band][len(passed_over[band])] for band in pending]
+
+        found = list(check([(band, code, mv / 1000) for band, code, mv in keys]))
+        if len(found) != len(keys):
+            raise YucanError(f"the stability check returned {len(found)} results for {len(keys)} points")
+        for key, stability in zip(keys, found):
+            if is_stable(key, stability):
+                accepted[key[0]] = (key, stability)
+            else:
+                passed_over[key[0]].append((key, stability))
+
     choices = {}
     for band in BANDS:
-        key = best(scores, band)
-        _, code, mv = key
-        found = scores[key]
-        choices[band] = Choice(code, mv / 1000, found.s21_db, found.rejection_db, found.gain_met)
+        (_, code, mv), stability = accepted[band]
+        found = scores[(band, code, mv)]
+        over = tuple((key[1], key[2] / 1000, scores[key].rejection_db, passed) for key, passed in passed_over[band])
+        choices[band] = Choice(code, mv / 1000, found.s21_db, found.rejection_db, found.gain_met, stability, over)
     return choices
+
+
+def is_stable(key, stability):
+    """K above MIN_K and a positive margin. A check that gives no number for either cannot decide, and fails."""
+    band, code, mv = key
+    where = f"{band}, code {code}, VTUNE {mv} mV"
+    if not isinstance(stability, Stability):
+        raise YucanError(f"the stability check gave no result at {where}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (stability.siemens, stability.hz)):
+        raise YucanError(f"the stability check gave no notch-node margin at {where}")
+    if stability.siemens <= 0:
+        return False
+    if not isinstance(stability.k, (int, float)) or math.isnan(stability.k):
+        raise YucanError(f"the stability check gave no Rollett K at {where}")
+    return stability.k > MIN_K
+
+
+def unstable_message(band, passed_over):
+    (_, code, mv), stability = passed_over[0]
+    k = "not run" if stability.k is None else f"{stability.k:.3g}"
+    return (f"{band}: none of the {len(passed_over)} points of highest rejection is stable (K above {MIN_K:g} and a "
+            f"positive notch-node margin); the best, code {code} at VTUNE {mv} mV, has a margin of "
+            f"{1000 * stability.siemens:.3g} mS at {stability.hz / 1e9:.4g} GHz and K {k}")
 
 
 def score(measure, points):
@@ -82,10 +140,14 @@ def score(measure, points):
     return scores
 
 
-def best(scores, band, code=None):
-    """The point of highest rejection among those with enough S21, or among all when none has it.
+def ranking(scores, band, code=None):
+    """Points of highest rejection first, those with enough S21 ahead of the rest.
 
     Ties go to the lower code, then the lower VTUNE.
     """
     keys = sorted(key for key in scores if key[0] == band and code in (None, key[1]))
-    return max(keys, key=lambda key: (scores[key].gain_met, scores[key].rejection_db))
+    return sorted(keys, key=lambda key: (scores[key].gain_met, scores[key].rejection_db), reverse=True)
+
+
+def best(scores, band, code=None):
+    return ranking(scores, band, code)[0]

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 import os
@@ -5,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from yucan import board, rf, search, spice
+from yucan import board, margin, rf, search, spice
 from yucan.bands import BANDS, CENTRE_HZ, CODES, PASSBAND_HZ, other
 from yucan.errors import YucanError
 
@@ -54,6 +55,11 @@ def upper_levels(stand_in):
     return [Path(stand_in).resolve()] + [path for path in files if not path.is_relative_to(ROOT / "cells")]
 
 
+def rig(setting):
+    """The setting of a rig, which places the core and its coils itself in place of benches/dut.spice."""
+    return dataclasses.replace(setting, includes=tuple(path for path in setting.includes if path.name != "dut.spice"))
+
+
 # SESSIONS
 
 def run_session(setting, name, lines, commands, outputs):
@@ -77,6 +83,53 @@ def centre_sweep(setting):
         return board.read_centres(setting.folder / output, len(points))
 
     return measure
+
+
+def stability_check(setting):
+    """The trim's check of a list of points: the notch-node margin on the kick's rig, then K where it is positive.
+
+    The tail is left at the board's own reference current, as the trimmed point runs.
+    """
+    count = itertools.count(1)
+
+    def check(points):
+        name = f"check{next(count)}"
+        probes = [f"{name}_margin{number}.txt" for number in range(len(points))]
+        commands = [f"save {margin.NODE}"]
+        for (band, code, vtune), output in zip(points, probes):
+            commands += board.pin_commands(band, code, vtune, setting.vdd) + margin.probe_commands(output)
+        run_session(rig(setting), name, margin.RIG + [board.FAST_SOLVER], commands, probes)
+
+        resonances = []
+        for point, output in zip(points, probes):
+            least = margin.least(margin.resonances(*margin.read_probe(setting.folder / output)))
+            if least is None:
+                band, code, vtune = point
+                raise YucanError(f"no resonance of the notch node from {margin.LOW_HZ:g} to {margin.HIGH_HZ:g} Hz at "
+                                 f"{band}, code {code}, VTUNE {vtune:.3f} V, so its margin is unknown")
+            resonances.append(least)
+
+        held = [number for number, least in enumerate(resonances) if least.siemens > 0]
+        least_k = {}
+        if held:
+            commands, outputs = ["save rfin rfout"], []
+            for number in held:
+                commands += board.pin_commands(*points[number], setting.vdd) + board.sparameter_commands(f"{name}_k{number}")
+                outputs += [f"{name}_k{number}_port1.txt", f"{name}_k{number}_port2.txt"]
+            run_session(setting, f"{name}_k", [board.PORT1_SOURCE, board.FAST_SOLVER], commands, outputs)
+            for number in held:
+                _, parameters = board.read_s_parameters(setting.folder / f"{name}_k{number}")
+                least_k[number] = rf.least_k(*parameters)
+
+        return [search.Stability(least_k.get(number), least.siemens, least.hz) for number, least in enumerate(resonances)]
+
+    return check
+
+
+def choose(setting, measure=None):
+    """CODE and VTUNE of each band, the stable point of highest rejection, as every bench takes them."""
+    measure = centre_sweep(setting) if measure is None else measure
+    return search.trim(measure, setting.vdd, stability_check(setting))
 
 
 def final_runs(setting, choices):
@@ -120,13 +173,30 @@ def figures(setting, choices):
     named += [(f"kmin_{band}", k) for band in BANDS for k in kmin[band]]
     named += [(f"vtune_{band}_v", choices[band].vtune) for band in BANDS]
     named += [(f"code_{band}", choices[band].code) for band in BANDS]
+    named += [(f"margin_{band}_ms", 1000 * choices[band].stability.siemens) for band in BANDS]
     return named
+
+
+def check_lines(choices):
+    lines = []
+    for band in BANDS:
+        choice = choices[band]
+        for code, vtune, rejection, stability in choice.passed_over:
+            lines.append(f"{band}: passed over code {code} vtune {vtune:.3f} V ({rejection:.2f} dB): {stability_text(stability)}")
+        lines.append(f"{band}: chose code {choice.code} vtune {choice.vtune:.3f} V ({choice.rejection_db:.2f} dB): "
+                     f"{stability_text(choice.stability)}")
+    return lines
+
+
+def stability_text(stability):
+    k = "K not run" if stability.k is None else f"K {stability.k:.4g}"
+    return f"margin {1000 * stability.siemens:.4f} mS at {stability.hz / 1e9:.4f} GHz, {k}"
 
 
 def main():
     try:
         setting = setting_from(os.environ)
-        choices = search.trim(centre_sweep(setting), setting.vdd)
+        choices = choose(setting)
         final_runs(setting, choices)
         named = figures(setting, choices)
         garbled = [name for name, value in named if not math.isfinite(value)]
@@ -139,6 +209,8 @@ def main():
     for band in BANDS:
         if not choices[band].gain_met:
             print(f"note: in {band} mode no point reaches {search.MIN_S21_DB:g} dB of S21; the trim took the highest rejection", file=sys.stderr)
+    for line in check_lines(choices):
+        print(line)
     for name, value in named:
         print(f"{name} = {value:.6g}")
     return 0
