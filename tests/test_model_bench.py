@@ -1,6 +1,9 @@
 import pytest
 
+from yucan import model
 from yucan.bands import BANDS
+from yucan.errors import YucanError
+from yucan.search import Choice
 
 
 def figures_of(stdout):
@@ -20,6 +23,8 @@ def test_model_bench_recovers_a_network_of_its_own_form(tmp_path, run_bench):
     figures = figures_of(done.stdout)
     for band in BANDS:
         assert figures[f"rejection_error_{band}_db"] < 0.05
+        compared = [line for line in done.stdout.splitlines() if line.startswith(f"{band} code ")]
+        assert len(compared) == 5 and sum("(outside the fit)" in line for line in compared) == 4
     parameters = parameters_of(tmp_path)
 
     expected = {"rin": 8, "lin": 7e-9, "cin": 3e-12, "cgs": 0.6e-12, "ls": 0.5e-9, "rs": 0.3, "gm": 40e-3, "a2": 1.5,
@@ -46,3 +51,33 @@ def test_model_bench_fails_on_a_broken_circuit(run_bench):
     assert done.returncode != 0
     assert "yucan.model failed" in done.stderr
     assert "rejection_error" not in done.stdout
+
+
+# COMPARED POINTS
+
+@pytest.mark.parametrize("code, vtune, expected", [
+    (3, 1.175, [(3, 1.175), (3, 1.075), (3, 1.275), (2, 1.075), (2, 1.275)]),
+    (0, 0.5, [(0, 0.5), (0, 0.4), (0, 0.6), (1, 0.4), (1, 0.6)]),
+    # 0.9 V is on the fit's VTUNE grid at the trimmed code, so that point is dropped, and not at the code below
+    (2, 1.0, [(2, 1.0), (2, 1.1), (1, 0.9), (1, 1.1)]),
+])
+def test_compared_points_lie_outside_the_fit(code, vtune, expected):
+    choice = Choice(code, vtune, 15.0, 10.0, True)
+    points = model.compare_points(choice, "wlan", 1.8)
+    assert [(found, at) for _, found, at in points] == [(found, pytest.approx(at)) for found, at in expected]
+    fitted = model.block_points(choice, "wlan", 1.8)
+    assert not [point for point in points[1:] if any(point[1] == code and abs(point[2] - at) < 1e-6 for _, code, at in fitted)]
+
+
+@pytest.mark.parametrize("errors", [(0.2, -0.9), (-0.9, 0.2)])
+def test_worst_error_of_each_band_in_either_order(errors):
+    rows = [("wlan", 3, 1.0 + number / 10, 10.0, 10.0 + error) for number, error in enumerate(errors)]
+    rows += [("wimax", 2, 0.5, 20.0, 20.4), ("wimax", 2, 0.6, 20.0, 19.7)]
+    worst = model.worst_errors(rows)
+    assert worst["wlan"][4] - worst["wlan"][3] == pytest.approx(-0.9)
+    assert worst["wimax"][4] - worst["wimax"][3] == pytest.approx(0.4)
+
+
+def test_worst_error_needs_both_bands():
+    with pytest.raises(YucanError, match="no compared point in wimax"):
+        model.worst_errors([("wlan", 3, 1.0, 10.0, 10.1)])

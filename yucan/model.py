@@ -39,6 +39,10 @@ SHIFTS_V = (-0.2, -0.1, 0.0, 0.1, 0.2)
 SHIFT_HZ = 2.525e9
 SECOND_LOAD_OHMS = 100.0
 
+# The model's rejection is also compared away from the points of its fit: VTUNE this far either side of the
+# trim, at the trimmed code and at the code below it (code 1 where the trim took code 0).
+COMPARE_STEP_V = 0.1
+
 # The series branch's loss is held at 10 mohm or above, as for a passive branch. A coupling that the model has
 # no element for can fit a negative loss there (-1.8 ohm in WiMAX at ff_cold with Ld on VRN), and the model's
 # transient then grew without bound.
@@ -63,6 +67,32 @@ def block_points(choice, band, vdd):
     points = [(band, choice.code, vtune) for vtune in grid if abs(vtune - choice.vtune) > 1e-6]
     points += [(band, code, choice.vtune) for code in CODES]
     return points
+
+
+def compare_points(choice, band, vdd):
+    """The trimmed point, then the points off the fit's own set at which the model's rejection is compared."""
+    fitted = block_points(choice, band, vdd)
+    neighbour = choice.code - 1 if choice.code > CODES[0] else choice.code + 1
+    points = [(band, choice.code, choice.vtune)]
+    for code in (choice.code, neighbour):
+        for step in (-COMPARE_STEP_V, COMPARE_STEP_V):
+            vtune = round(choice.vtune + step, 6)
+            if 0 <= vtune <= vdd and not any(point[1] == code and abs(point[2] - vtune) < 1e-6 for point in fitted):
+                points.append((band, code, vtune))
+    return points
+
+
+def worst_errors(rows):
+    """The row of largest error in each band, from (band, code, vtune, transistors dB, model dB) rows."""
+    worst = {}
+    for row in rows:
+        band = row[0]
+        if band not in worst or abs(row[4] - row[3]) > abs(worst[band][4] - worst[band][3]):
+            worst[band] = row
+    missing = [band for band in BANDS if band not in worst]
+    if missing:
+        raise YucanError("no compared point in " + ", ".join(missing))
+    return worst
 
 
 def drive_commands(drive):
@@ -256,23 +286,29 @@ def tone_pair(band):
     return CENTRE_HZ[band] - TONE_SPACING_HZ / 2, CENTRE_HZ[band] + TONE_SPACING_HZ / 2
 
 
-def run_model(setting, osdi, choices, cmix):
-    """Rejection of the model at each band's trimmed point, then its two-tone run."""
+def run_model(setting, osdi, points, cmix):
+    """Rejection of the model at each point (band, code, vtune)."""
     commands = [f"pre_osdi {osdi}", "save rfout", "set appendwrite"]
-    for band in BANDS:
-        commands += board.pin_commands(band, choices[band].code, choices[band].vtune, setting.vdd)
-        commands += board.centre_commands("model_centres.txt")
+    for point in points:
+        commands += board.pin_commands(*point, setting.vdd) + board.centre_commands("model_centres.txt")
     run_plain(setting, "model_ac", model_lines(cmix, setting.vdd), commands, ["model_centres.txt"])
-    centres = board.read_centres(setting.folder / "model_centres.txt", len(BANDS))
+    return rejections(points, board.read_centres(setting.folder / "model_centres.txt", len(points)))
 
-    rejection = {}
-    for row, band in zip(centres, BANDS):
-        passed, rejected = row[BANDS.index(band)], row[BANDS.index(other(band))]
-        rejection[band] = float(passed - rejected)
 
-    iip3 = {band: two_tone(setting, osdi, band, choices[band].code, choices[band].vtune, cmix, f"model_tones_{band}")
-            for band in BANDS}
-    return rejection, iip3
+def rejections(points, centres):
+    """Rejection in dB at each point, from its row of S21 at the two band centres."""
+    found = []
+    for (band, *_), row in zip(points, centres, strict=True):
+        found.append(float(row[BANDS.index(band)] - row[BANDS.index(other(band))]))
+    return found
+
+
+def compare(setting, osdi, choices, cmix):
+    """(band, code, vtune, transistors dB, model dB) at every compared point of both bands."""
+    points = [point for band in BANDS for point in compare_points(choices[band], band, setting.vdd)]
+    transistors = rejections(points, trim.centre_sweep(setting, "compare")(points))
+    model = run_model(setting, osdi, points, cmix)
+    return [(*point, found, modelled) for point, found, modelled in zip(points, transistors, model)]
 
 
 def two_tone(setting, osdi, band, code, vtune, cmix, name):
@@ -334,23 +370,28 @@ def main():
         setting = trim.setting_from(os.environ)
         cmix = float(os.environ["SIGNOFF_CMIX"])
         choices, spreads, osdi = characterise(setting, cmix)
-        model_rejection, iip3 = run_model(setting, osdi, choices, cmix)
-        errors = {band: abs(model_rejection[band] - choices[band].rejection_db) for band in BANDS}
-        if not all(math.isfinite(value) for value in [*errors.values(), *iip3.values()]):
+        rows = compare(setting, osdi, choices, cmix)
+        worst = worst_errors(rows)
+        iip3 = {band: two_tone(setting, osdi, band, choices[band].code, choices[band].vtune, cmix, f"model_tones_{band}")
+                for band in BANDS}
+        if not all(math.isfinite(value) for value in [*(row[3] for row in rows), *(row[4] for row in rows), *iip3.values()]):
             raise YucanError("a model figure is not a finite number")
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.model failed: {error}", file=sys.stderr)
         return 1
 
     for band in BANDS:
+        print(f"{band}: the notch's response to RF follows the tank's within {100 * spreads[band]:.1f}%")
+    for band, code, vtune, found, modelled in rows:
         choice = choices[band]
-        print(f"{band}: code {choice.code}, VTUNE {choice.vtune:.3f} V, rejection {choice.rejection_db:.2f} dB on "
-              f"transistors, {model_rejection[band]:.2f} dB on the model; the notch's response to RF follows the "
-              f"tank's within {100 * spreads[band]:.1f}%")
+        where = "trimmed" if (code, vtune) == (choice.code, choice.vtune) else "outside the fit"
+        print(f"{band} code {code} vtune {vtune:.3f} V ({where}): rejection {found:.2f} dB on transistors, "
+              f"{modelled:.2f} dB on the model, {modelled - found:+.2f} dB")
     for band in BANDS:
-        print(f"rejection_error_{band}_db = {errors[band]:.6g}")
+        print(f"rejection_error_{band}_db = {abs(worst[band][4] - worst[band][3]):.6g}")
     for band in BANDS:
-        print(f"model_rejection_{band}_db = {model_rejection[band]:.6g}")
+        trimmed = next(row for row in rows if row[:3] == (band, choices[band].code, choices[band].vtune))
+        print(f"model_rejection_{band}_db = {trimmed[4]:.6g}")
     for band in BANDS:
         print(f"iip3_{band}_dbm = {iip3[band]:.6g}")
     return 0

@@ -70,11 +70,11 @@ def run_session(setting, name, lines, commands, outputs):
     spice.run_ngspice(deck)
 
 
-def centre_sweep(setting):
+def centre_sweep(setting, stem="sweep"):
     count = itertools.count(1)
 
     def measure(points):
-        name = f"sweep{next(count)}"
+        name = f"{stem}{next(count)}"
         output = f"{name}.txt"
         commands = ["save rfout", "set appendwrite"]
         for band, code, vtune in points:
