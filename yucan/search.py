@@ -73,7 +73,7 @@ def trim(measure, vdd, check):
 
 
 def guarded(scores, check):
-    """The best candidate of each band that is stable, checked one a band at a time down the ranking."""
+    """The best stable candidate of each band. Each round checks the next candidate of every band still open."""
     ranked = {band: ranking(scores, band)[:CHECK_LIMIT] for band in BANDS}
     accepted, passed_over = {}, {band: [] for band in BANDS}
     while len(accepted) < len(BANDS):

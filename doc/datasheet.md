@@ -156,7 +156,12 @@ VTUNE, the notch's series branch and node with their capacitance against VTUNE, 
 against CODE in each band, and the follower. The model bench fits it at each corner to block benches on the
 extracted core at the trimmed point (the tank and notch nodes driven with current, the input pair's gate swept
 in DC, the follower's gain against its input level and into two loads), and compares its rejection with the
-transistors'.
+transistors'. The trimmed point is one of the fit's own points, so the model is also compared where it was
+not fitted, with VTUNE 100 mV either side of the trim at the trimmed code and at the code below it (code 1
+where the trim took code 0). A point that falls on the fit's VTUNE grid is left out. The row holds the worst
+of the compared points. At tt on the extracted core (model bench, `signoff sim` at one corner) the worst is
+0.21 dB in WLAN (code 3, 0.15 V) and 0.31 dB in WiMAX (code 3, 1.275 V), against 0.20 and 0.29 dB at the
+trimmed points. The table below comes from the earlier comparison at the trimmed point alone.
 
 | Figure (model bench, same run as Results) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
