@@ -46,7 +46,10 @@ through 100 ohm.
 VTUNE and CODE are trimmed for each band at the tile's own corner, and the tile stores the two pairs. The
 trim sweeps S21 at 2.45 GHz and 2.6 GHz only, on a 100 mV grid of VTUNE from 10% to 90% of VDD for every code,
 then refines to 25 mV within 100 mV of each code's best point. It takes the point of highest rejection whose
-passed-centre S21 is at least 10 dB. Keeping VTUNE inside 10% to 90% leaves tuning range for drift. The
+passed-centre S21 is at least 10 dB and at which the network is stable. Stable means Rollett K above 1 from
+1 to 6 GHz and a positive net conductance of the notch node at its resonance, probed as in the kick bench with
+the tail at its normal current. The candidates are checked in order of rejection, at most 16 in each band, and
+the trim fails when none of them is stable. Keeping VTUNE inside 10% to 90% leaves tuning range for drift. The
 trimmed points of the extracted core are:
 
 | Corner | WLAN code, VTUNE | WiMAX code, VTUNE |
@@ -54,6 +57,9 @@ trimmed points of the extracted core are:
 | tt | 3, 0.250 V | 3, 1.175 V |
 | ss_hot | 3, 1.325 V | 3, 1.525 V |
 | ff_cold | 1, 0.950 V | 2, 0.750 V |
+
+At tt the trim bench on the extracted core (`signoff sim`, one corner) finds the trimmed points stable with
+margins of 2.08 mS (WLAN) and 2.91 mS (WiMAX), so the check passed over no candidate there.
 
 ## Control logic
 
@@ -150,7 +156,12 @@ VTUNE, the notch's series branch and node with their capacitance against VTUNE, 
 against CODE in each band, and the follower. The model bench fits it at each corner to block benches on the
 extracted core at the trimmed point (the tank and notch nodes driven with current, the input pair's gate swept
 in DC, the follower's gain against its input level and into two loads), and compares its rejection with the
-transistors'.
+transistors'. The trimmed point is one of the fit's own points, so the model is also compared where it was
+not fitted, with VTUNE 100 mV either side of the trim at the trimmed code and at the code below it (code 1
+where the trim took code 0). A point that falls on the fit's VTUNE grid is left out. The row holds the worst
+of the compared points. At tt on the extracted core (model bench, `signoff sim` at one corner) the worst is
+0.21 dB in WLAN (code 3, 0.15 V) and 0.31 dB in WiMAX (code 3, 1.275 V), against 0.20 and 0.29 dB at the
+trimmed points. The table below comes from the earlier comparison at the trimmed point alone.
 
 | Figure (model bench, same run as Results) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
