@@ -97,10 +97,10 @@ def test_worst_in_band_is_the_greatest_inside(values):
 # KICK
 
 def test_full_kick_keeps_the_kick_and_the_whole_record():
-    commands = curves.full_kick_commands(("wimax", 3, 0.75, kick.HIGH_TAIL), 1e-4, 1.8, "kick.txt")
+    commands = curves.full_kick_commands(("wimax", 3, 0.75, kick.HIGH_TAIL), {3: 1e-3}, 1.8, "kick.txt")
     assert curves.FULL_TRANSIENT in commands and kick.TRANSIENT not in commands
     assert commands.index(curves.FULL_TRANSIENT) < commands.index("wrdata kick.txt v(rfout)")
-    assert "alter iiref dc=0.00012" in commands
+    assert "alter itailhigh dc=0.0002" in commands
     assert commands[:4] == board.pin_commands("wimax", 3, 0.75, 1.8)
 
 
@@ -151,7 +151,7 @@ def test_curves_bench_on_a_stand_in(tmp_path, run_bench):
     assert [row["band"] for row in trimmed] == list(BANDS)
     assert float(trimmed[1]["rejection_db"]) == pytest.approx(found["rejection_wimax_db"], abs=1e-4)
     assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["check1.sp", "check1_k.sp", "final.sp", "kick_full.sp",
-                                                                   "noise_sweep.sp", "sweep1.sp", "sweep2.sp", "sweep3.sp"]
+                                                                   "noise_sweep.sp", "sweep1.sp", "sweep2.sp", "sweep3.sp", "tail.sp"]
 
 
 def test_curves_bench_fails_on_a_broken_circuit(run_bench):

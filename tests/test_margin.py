@@ -212,11 +212,16 @@ def test_band_without_any_resonance_raises():
 
 # PROBE RUN IN NGSPICE
 
+# A tail of 1 mA a code step and 50 uA more, as the stand-ins have it
+TAILS = {code: 1e-3 * code + 50e-6 for code in range(4)}
+
+
 def stand_in_answer(case):
-    # tests/cases/probe_tank.spice: 1 nH, 4 pF + 0.5 pF in WiMAX - 1 pF * VTUNE / 1.8 V, 7 mS - 2 mS * code * scale
+    # tests/cases/probe_tank.spice: 1 nH, 4 pF + 0.5 pF in WiMAX - 1 pF * VTUNE / 1.8 V, 7 mS - 2 mS * code
+    # - 2 mS for each mA that the rig draws out of the NR source, which is the tail above its code
     band, code, vtune, scale = case
     farad = 4e-12 + 0.5e-12 * (band == "wimax") - 1e-12 * vtune / 1.8
-    return resonant_hz(1e-9, farad), 7e-3 - 2e-3 * code * scale
+    return resonant_hz(1e-9, farad), 7e-3 - 2e-3 * code - 2 * (scale - 1) * TAILS[code]
 
 
 def test_bench_commands_probe_the_notch_node(run_network):
@@ -225,7 +230,7 @@ def test_bench_commands_probe_the_notch_node(run_network):
     outputs = [f"margin{number}.txt" for number in range(len(chosen))]
     commands = ["save rfout", f"save {margin.NODE}"]
     for case, output in zip(chosen, outputs):
-        commands += kick.margin_commands(case, 100e-6, 1.8, output)
+        commands += kick.margin_commands(case, TAILS, 1.8, output)
     folder = run_network(["probe_tank.spice"], commands, lines=())
 
     margins = kick.read_margins(folder, chosen, outputs)
@@ -236,15 +241,15 @@ def test_bench_commands_probe_the_notch_node(run_network):
         assert resonance.siemens == pytest.approx(siemens, rel=0, abs=1e-9), case
 
     figures = dict(line.split(" = ") for line in kick.margin_lines(margins) if " = " in line)
-    assert float(figures["margin_wlan_ms"]) == pytest.approx(-0.2, abs=1e-6)
-    assert float(figures["margin_wimax_ms"]) == pytest.approx(2.2, abs=1e-6)
+    assert float(figures["margin_wlan_ms"]) == pytest.approx(-0.22, abs=1e-6)
+    assert float(figures["margin_wimax_ms"]) == pytest.approx(2.18, abs=1e-6)
 
 
 # KICK BENCH ON A STAND-IN
 
 def test_kick_bench_prints_the_margin_beside_the_rings(tmp_path, run_bench):
-    # tests/cases/standin_kick.spice: 7 mS + 1 mS in WiMAX - 2 mS * code * scale - 0.5 mS * VTUNE / 1.8 V, so the
-    # least is at code 3, VTUNE = VDD and the tail 20% high, with 3.5 pF in WiMAX and 3 pF in WLAN.
+    # tests/cases/standin_kick.spice: 7 mS + 1 mS in WiMAX - 2 mS * (code + 0.05) * scale + 0.1 mS - 0.5 mS * VTUNE
+    # / 1.8 V, so the least is at code 3, VTUNE = VDD and the tail 20% high, with 3.5 pF in WiMAX and 3 pF in WLAN.
     done = run_bench("yucan.kick", "standin_kick.spice")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
@@ -257,8 +262,10 @@ def test_kick_bench_prints_the_margin_beside_the_rings(tmp_path, run_bench):
     assert sum(line.startswith("margin wimax code ") for line in lines) == 4 * 19 + 1
 
     figures = dict(line.split(" = ") for line in lines if line.startswith("margin_"))
-    assert float(figures["margin_wlan_ms"]) == pytest.approx(-0.7, abs=1e-6)
-    assert float(figures["margin_wimax_ms"]) == pytest.approx(0.3, abs=1e-6)
+    assert float(figures["margin_wlan_ms"]) == pytest.approx(-0.72, abs=1e-5)
+    assert float(figures["margin_wimax_ms"]) == pytest.approx(0.28, abs=1e-5)
+    tails = [line for line in lines if line.startswith("tail code ")]
+    assert tails[0].startswith("tail code 0: 0.05 mA") and tails[3].startswith("tail code 3: 3.05 mA, 0.61 mA more")
     assert f"margin wlan worst: code 3 vtune 1.800 V tail x1.2, {resonant_hz(1e-9, 3e-12) / 1e9:.4f} GHz" in lines
     assert f"margin wimax worst: code 3 vtune 1.800 V tail x1.2, {resonant_hz(1e-9, 3.5e-12) / 1e9:.4f} GHz" in lines
 
@@ -266,3 +273,35 @@ def test_kick_bench_prints_the_margin_beside_the_rings(tmp_path, run_bench):
     assert sorted(path.name for path in tmp_path.glob("*.sp") if path.stem in ("probe", "kick")) == ["kick.sp", "probe.sp"]
     assert (tmp_path / "probe.sp").read_text().count("\nac lin ") == 2 * (4 * 19 + 1)
     assert (tmp_path / "kick.sp").read_text().count("\ntran ") == len(rings)
+
+
+# TAIL ABOVE ITS CODE
+
+def write_supply(path, rows):
+    path.write_text("".join(f" {level:.6e}  {current:.6e}\n" for level, current in rows))
+
+
+def test_tails_are_the_supply_current_that_qen_turns_on(tmp_path):
+    # supply current is negative out of the source; QEN low first, then high, for codes 0 to 3
+    rows = []
+    for code, tail in enumerate((1.4e-3, 2.6e-3, 3.2e-3, 4.4e-3)):
+        rows += [(0.0, -8e-3), (1.8, -8e-3 - tail)]
+    write_supply(tmp_path / "tail.txt", rows)
+    tails = kick.read_tails(tmp_path / "tail.txt", 1.8)
+    assert [tails[code] for code in range(4)] == pytest.approx([1.4e-3, 2.6e-3, 3.2e-3, 4.4e-3], rel=1e-6)
+    assert kick.tail_command(tails, 3, 1.2) == "alter itailhigh dc=0.00088"
+    assert kick.tail_command(tails, 1, 1.0) == "alter itailhigh dc=0"
+
+
+def test_tails_refuse_a_code_that_draws_nothing_or_a_short_record(tmp_path):
+    rows = [(0.0, -8e-3), (1.8, -9e-3)] * 4
+    rows[5] = (1.8, -7e-3)
+    write_supply(tmp_path / "tail.txt", rows)
+    with pytest.raises(YucanError, match="code 2 draws no current"):
+        kick.read_tails(tmp_path / "tail.txt", 1.8)
+    write_supply(tmp_path / "short.txt", rows[:6])
+    with pytest.raises(YucanError, match="QEN low and high"):
+        kick.read_tails(tmp_path / "short.txt", 1.8)
+    write_supply(tmp_path / "levels.txt", [(1.8, -9e-3), (0.0, -8e-3)] * 4)
+    with pytest.raises(YucanError, match="QEN low and high"):
+        kick.read_tails(tmp_path / "levels.txt", 1.8)

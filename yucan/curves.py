@@ -99,8 +99,8 @@ def worst_in_band(frequency, values, band_hz):
 
 # KICK
 
-def full_kick_commands(case, iref, vdd, output):
-    commands = kick.kick_commands(case, iref, vdd, output)
+def full_kick_commands(case, tails, vdd, output):
+    commands = kick.kick_commands(case, tails, vdd, output)
     if commands.count(kick.TRANSIENT) != 1:
         raise YucanError(f"the kick commands hold no single line {kick.TRANSIENT!r} to replace")
     return [FULL_TRANSIENT if line == kick.TRANSIENT else line for line in commands]
@@ -138,13 +138,14 @@ def noise_session(setting, choices):
     return found
 
 
-def kick_session(setting, iref, choices):
+def kick_session(setting, choices):
     rig = trim.rig(setting)
+    tails = kick.measure_tails(setting)
     commands, outputs = ["save rfout"], []
     for band in BANDS:
         outputs.append(f"kick_full_{band}.txt")
         case = (band, CODES[-1], choices[band].vtune, kick.HIGH_TAIL)
-        commands += full_kick_commands(case, iref, setting.vdd, outputs[-1])
+        commands += full_kick_commands(case, tails, setting.vdd, outputs[-1])
     trim.run_session(rig, "kick_full", margin.RIG + [board.FAST_SOLVER], commands, outputs)
 
     found = {}
@@ -180,10 +181,6 @@ def final_tables(setting, choices):
 def main():
     try:
         setting = crossing.setting_from(os.environ)
-        try:
-            iref = float(os.environ["SIGNOFF_IREF"])
-        except (KeyError, ValueError):
-            raise YucanError(f"SIGNOFF_IREF is not a number: {os.environ.get('SIGNOFF_IREF')!r}") from None
 
         # Trim and its final runs, as the trim bench makes them
         measure = trim.centre_sweep(setting)
@@ -193,7 +190,7 @@ def main():
 
         rejections = vtune_session(setting, measure, choices)
         noises = noise_session(setting, choices)
-        kicks = kick_session(setting, iref, choices)
+        kicks = kick_session(setting, choices)
 
         named, trimmed = [], []
         for band in BANDS:

@@ -11,7 +11,7 @@ MARGIN_STEP_MV = 100
 
 
 def cases(choices, weakest):
-    """(band, code, vtune, reference scale) for every kick.
+    """(band, code, vtune, tail scale) for every kick.
 
     In each band: the top code at 20% more tail current at the trimmed VTUNE, the case of least stability margin
     (from the probes, every code at 20% more tail and VTUNE across its range), and the trimmed point itself.
@@ -23,16 +23,50 @@ def cases(choices, weakest):
     return list(dict.fromkeys(found))
 
 
-def kick_commands(case, iref, vdd, output):
+def kick_commands(case, tails, vdd, output):
     band, code, vtune, scale = case
-    return board.pin_commands(band, code, vtune, vdd) + [f"alter iiref dc={scale * iref:.6g}", TRANSIENT,
+    return board.pin_commands(band, code, vtune, vdd) + [tail_command(tails, code, scale), TRANSIENT,
                                                          f"wrdata {output} v(rfout)", "destroy all"]
+
+
+# TAIL ABOVE ITS CODE
+
+def tail_commands(vdd, output):
+    """The NR tail of each code, as the supply current with QEN high less that with QEN low."""
+    commands = ["save vsupply#branch", "set appendwrite"]
+    for code in CODES:
+        commands += board.pin_commands(BANDS[0], code, vdd / 2, vdd)
+        commands += [f"dc vqenpin 0 {vdd:.6g} {vdd:.6g}", f"wrdata {output} i(vsupply)", "destroy all"]
+    return commands
+
+
+def read_tails(path, vdd):
+    """{code: tail current in amperes} from the supply currents of tail_commands."""
+    levels, (supply,) = spice.read_wrdata(path, 1, complex_values=False)
+    if len(levels) != 2 * len(CODES) or not all(abs(levels - [0, vdd] * len(CODES)) < 1e-6):
+        raise YucanError(f"{path}: expected QEN low and high for each of the {len(CODES)} codes")
+    tails = {}
+    for code in CODES:
+        off, on = supply[2 * code:2 * code + 2]
+        tails[code] = float(off - on)
+        if not tails[code] > 0:
+            raise YucanError(f"{path}: the tail of code {code} draws no current ({1000 * tails[code]:.4g} mA)")
+    return tails
+
+
+def tail_command(tails, code, scale):
+    return f"alter {margin.TAIL_SINK} dc={(scale - 1) * tails[code]:.6g}"
+
+
+def measure_tails(setting):
+    trim.run_session(trim.rig(setting), "tail", margin.RIG, tail_commands(setting.vdd, "tail.txt"), ["tail.txt"])
+    return read_tails(setting.folder / "tail.txt", setting.vdd)
 
 
 # STABILITY MARGIN
 
 def margin_cases(choices, vdd):
-    """(band, code, vtune, reference scale) for every probe of the notch node.
+    """(band, code, vtune, tail scale) for every probe of the notch node.
 
     Every code at 20% more tail current on a 100 mV grid of VTUNE that ends at VDD, and the trimmed point itself.
     """
@@ -48,9 +82,9 @@ def margin_cases(choices, vdd):
     return list(dict.fromkeys(found))
 
 
-def margin_commands(case, iref, vdd, output):
+def margin_commands(case, tails, vdd, output):
     band, code, vtune, scale = case
-    return board.pin_commands(band, code, vtune, vdd) + [f"alter iiref dc={scale * iref:.6g}"] + margin.probe_commands(output)
+    return board.pin_commands(band, code, vtune, vdd) + [tail_command(tails, code, scale)] + margin.probe_commands(output)
 
 
 def read_margins(folder, chosen, outputs):
@@ -92,16 +126,16 @@ def margin_lines(margins):
 def main():
     try:
         setting = trim.setting_from(os.environ)
-        iref = float(os.environ["SIGNOFF_IREF"])
         choices = trim.choose(setting)
         rig = trim.rig(setting)
+        tails = measure_tails(setting)
 
         # Margin probes first, so that the kicks can go where the margin is least
         probed, probes = margin_cases(choices, setting.vdd), []
         commands = [f"save {margin.NODE}"]
         for number, case in enumerate(probed):
             probes.append(f"margin{number}.txt")
-            commands += margin_commands(case, iref, setting.vdd, probes[-1])
+            commands += margin_commands(case, tails, setting.vdd, probes[-1])
         trim.run_session(rig, "probe", margin.RIG + [board.FAST_SOLVER], commands, probes)
         margins = read_margins(setting.folder, probed, probes)
         weakest = {band: case for band, (case, _) in weakest_cases(margins).items()}
@@ -110,7 +144,7 @@ def main():
         commands, outputs = ["save rfout"], []
         for number, case in enumerate(chosen):
             outputs.append(f"kick{number}.txt")
-            commands += kick_commands(case, iref, setting.vdd, outputs[-1])
+            commands += kick_commands(case, tails, setting.vdd, outputs[-1])
         trim.run_session(rig, "kick", margin.RIG + [board.FAST_SOLVER], commands, outputs)
 
         rings = []
@@ -122,6 +156,8 @@ def main():
         print(f"yucan.kick failed: {error}", file=sys.stderr)
         return 1
 
+    for code, amperes in tails.items():
+        print(f"tail code {code}: {1000 * amperes:.4g} mA, {1000 * (HIGH_TAIL - 1) * amperes:.4g} mA more in the high cases")
     for (band, code, vtune, scale), ring in rings:
         print(f"kick {band} code {code} vtune {vtune:.3f} V tail x{scale:g}: {ring:.3g} mV")
     for (band, *_), ring in rings:

@@ -9,11 +9,17 @@ PROBE = "ikick"
 NODE = "notch"
 
 # The core and its coils are placed here by hand, so that the kick and the probe can reach the notch node.
+# The tail reference follows temperature and not IREF, so a tail above its code is made by drawing more current
+# out of the NR source. The net keeps the name that the layout gives it in the extracted core.
+TAIL_SINK = "itailhigh"
+TAIL_NODE = "xcore.xnegres_src"
+
 RIG = [
     "vport1 rfsrc 0 dc 0",
     "xcore rfin rfout vdd vss iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
     "xcoils lga gate source tank notch l1a l1b vrf vrn vss coils",
     f"{PROBE} 0 {NODE} dc 0 pulse(0 1m 2n 10p 10p 100p 1)",
+    f"{TAIL_SINK} {TAIL_NODE} 0 dc 0",
 ]
 LOW_HZ, HIGH_HZ = 1e9, 6e9
 POINTS = 1001

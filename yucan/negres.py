@@ -21,15 +21,18 @@ COLUMNS = ["band", "sweep", "code", "reference_ua", "tail_ma", "gneg_notch_ms", 
            "code0_ma", "code1_ma", "code2_ma", "code3_ma", "need_ms", "threshold_ms"]
 
 # The cell with its own bias block and drivers. Its gate sits on VRN through the AC source, as L2 holds the notch
-# node, and its drain returns to VRD through an ammeter.
+# node, and its drain returns to VRD through an ammeter. The bias block's tail reference follows temperature, not
+# IREF, so it drives a resistor here and the bench feeds the cell's tail diode itself, to sweep it.
 FIXTURE = [
     "vcellsupply cellvdd 0 dc {vdd}",
     "icelliref celliref 0 dc {iref}",
+    "rcellreference cellreference 0 5k",
+    "icelltail cellvdd cellitail dc {iref}",
     "vcellband cellband 0 dc 0",
     "vcellcode1 cellcode1 0 dc 0",
     "vcellcode0 cellcode0 0 dc 0",
     "vcellqen cellqen 0 dc {vdd}",
-    "xcellbias cellvdd 0 celliref cellvg1 cellvcas cellitail cellibuf cellvrf cellvrn cellvrd bias",
+    "xcellbias cellvdd 0 celliref cellvg1 cellvcas cellreference cellibuf cellvrf cellvrn cellvrd bias",
     "xcelldrivers cellvdd 0 cellband cellcode1 cellcode0 cellqen cellbandt cellbandb cellcode1t cellcode0t cellqenb drivers",
     "vcellgate cellgate cellvrn dc 0 ac 1",
     "vcelldrain cellvrd celldrain dc 0",
@@ -86,17 +89,17 @@ def cell_commands(band, vdd, iref):
 
     # Tail against reference
     commands += code_commands(SWEEP_CODE, vdd)
-    commands += [f"dc icelliref {references[0]:.6g} {references[-1]:.6g} {step:.6g}", f"wrdata tail_{band}.txt i(vcelldrain)",
+    commands += [f"dc icelltail {references[0]:.6g} {references[-1]:.6g} {step:.6g}", f"wrdata tail_{band}.txt i(vcelldrain)",
                  "destroy all"]
     for reference in references:
-        commands += [f"alter icelliref dc={reference:.6g}", board.CENTRES, f"wrdata gneg_{band}.txt v(cellgate) i(vcellgate)",
+        commands += [f"alter icelltail dc={reference:.6g}", board.CENTRES, f"wrdata gneg_{band}.txt v(cellgate) i(vcellgate)",
                      "destroy all"]
 
     # Each code at the corner's reference
-    commands.append(f"alter icelliref dc={iref:.6g}")
+    commands.append(f"alter icelltail dc={iref:.6g}")
     for code in CODES:
         commands += code_commands(code, vdd)
-        commands += [f"dc icelliref {iref:.6g} {iref:.6g} {iref:.6g}", f"wrdata codetail_{band}.txt i(vcelldrain)", "destroy all"]
+        commands += [f"dc icelltail {iref:.6g} {iref:.6g} {iref:.6g}", f"wrdata codetail_{band}.txt i(vcelldrain)", "destroy all"]
         commands += [board.CENTRES, f"wrdata codegneg_{band}.txt v(cellgate) i(vcellgate)", "destroy all"]
     return commands
 
@@ -226,10 +229,10 @@ def description(environment, trimmed, needs, thresholds):
     lines = [
         f"Corner {environment.get('SIGNOFF_CORNER', 'unnamed')}: {conditions}.",
         "The NR cell runs with its own bias block and drivers, its gate on VRN through the AC source and its drain on VRD.",
-        "band: wlan or wimax. sweep: tail (code 3, unit reference swept) or code (each code at the corner's iref).",
-        "reference_ua: unit reference current into the bias block. tail_ma: DC drain current of the NR device.",
+        "band: wlan or wimax. sweep: tail (code 3, the tail diode's reference swept by the bench) or code (each code with a reference of iref into the tail diode).",
+        "reference_ua: reference current that the bench feeds into the tail diode. tail_ma: DC drain current of the NR device.",
         "gneg_notch_ms: -Re(Yin) of the NR cell at the band's notch frequency. gneg_other_ms: the same at the other band's centre.",
-        "code0_ma to code3_ma: tail current of each code at the corner's iref.",
+        "code0_ma to code3_ma: tail current of each code with a reference of iref into the tail diode.",
         "need_ms: what the cell must cancel for the deepest notch at the trimmed VTUNE and the notch frequency. It is Re(Y) of "
         "the notch node with the tank shorted and QEN = 0 (whole circuit), less the cell's own Re(Yin) with QEN = 0, since "
         "G_neg is the whole cell's. That is the node's own loss plus the branch's series loss referred to the node, "

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from yucan import board, kick, margin, search, trim
+from yucan import board, kick, margin, trim
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
@@ -41,23 +41,23 @@ def window_rows(choices, margins):
 
 def bench():
     setting = trim.setting_from(os.environ)
-    iref = float(os.environ["SIGNOFF_IREF"])
-    choices = search.trim(trim.centre_sweep(setting), setting.vdd)
+    choices = trim.choose(setting)
+    tails = kick.measure_tails(setting)
 
-    rig = trim.Setting(setting.folder, tuple(path for path in setting.includes if path.name != "dut.spice"),
-                       setting.vdd, setting.corner)
     probed, probes = kick.margin_cases(choices, setting.vdd), []
     commands = [f"save {margin.NODE}"]
     for number, case in enumerate(probed):
         probes.append(f"margin{number}.txt")
-        commands += kick.margin_commands(case, iref, setting.vdd, probes[-1])
-    trim.run_session(rig, "probe", kick.RIG + [board.FAST_SOLVER], commands, probes)
+        commands += kick.margin_commands(case, tails, setting.vdd, probes[-1])
+    trim.run_session(trim.rig(setting), "probe", margin.RIG + [board.FAST_SOLVER], commands, probes)
     rows = window_rows(choices, kick.read_margins(setting.folder, probed, probes))
 
     with open(setting.folder / OUTPUT, "w", newline="") as stream:
         writer = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
+    for code, amperes in tails.items():
+        print(f"tail code {code}: {1000 * amperes:.4g} mA")
     for row in rows:
         band = row["band"]
         print(f"window_rejection_{band}_db = {row['rejection_db']:.6g}")
@@ -85,6 +85,13 @@ def read_corner(path):
     return rows
 
 
+def short(text):
+    try:
+        return f"{float(text):.6g}"
+    except ValueError:
+        return text
+
+
 def gather(folder, step, change, record):
     """Add one step to the record: both bands at each locked corner, or the reason that a corner has no figures."""
     new, failed = [], 0
@@ -96,7 +103,7 @@ def gather(folder, step, change, record):
             failed += 1
             continue
         new += [{"step": step, "change": change, "corner": corner, "status": "ran"}
-                | {name: row[name] for name in COLUMNS[:-1]} for row in rows]
+                | {name: short(row[name]) for name in COLUMNS[:-1]} for row in rows]
 
     record = Path(record)
     comments, kept = [], []

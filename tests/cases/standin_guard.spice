@@ -24,6 +24,7 @@ rtank TANK VSS 1k
 rl1a L1A VSS 1k
 rl1b L1B VSS 1k
 rvrf VRF VSS 1k
+rnrsource xnegres_src VSS 1k
 .ends
 
 .subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VRN VSS

@@ -1,7 +1,8 @@
 * STAND-IN YUCAN FOR THE KICK BENCH
 * The trim's stand-in at the top, and a core whose notch node is a tank of L2 (1 nH) and a capacitance that
-* steps with BAND and falls with VTUNE. The conductance of the node falls by 2 mS for each code step, scaled by
-* the reference current over 100 uA, and by 0.5 mS over the range of VTUNE, and is 1 mS higher in WiMAX.
+* steps with BAND and falls with VTUNE. The NR tail is 1 mA a code step and 50 uA more, and the conductance of
+* the node falls by 2 mS for each mA of it above those 50 uA, by 0.5 mS over the range of VTUNE, and is 1 mS
+* higher in WiMAX. A current drawn out of the NR source adds to the tail.
 .subckt yucan rfin rfout vdd vss iref vtune band code1 code0 qen
 rin rfin vss 50
 gamplifier tank vss rfin vss 150m
@@ -16,7 +17,10 @@ rreference vdd iref 10k
 rin RFIN VSS 50
 rreference VDD IREF 10k
 cnotch NOTCH VSS c='4p + 0.5p*v(BAND)/1.8 - 1p*v(VTUNE)/1.8'
-rnotch NOTCH VSS r='1 / (7m + 1m*v(BAND)/1.8 - 2m*(2*v(CODE1) + v(CODE0))/1.8*(v(VDD) - v(IREF)) - 0.5m*v(VTUNE)/1.8)'
+vdevice VDD nrdrain dc 0
+rdevice nrdrain xnegres_src 1
+blegs xnegres_src VSS i = '(1m*(2*v(CODE1) + v(CODE0))/1.8 + 50u)*v(QEN)/1.8'
+bnotch NOTCH VSS i = 'v(NOTCH)*(7m + 1m*v(BAND)/1.8 - 2m*(i(vdevice)/1m - 0.05) - 0.5m*v(VTUNE)/1.8)'
 gbuffer RFOUT VSS NOTCH VSS 10m
 vreturn VRN VSS dc 0
 rlga LGA VSS 1k

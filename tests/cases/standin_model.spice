@@ -27,6 +27,7 @@ rnotch NOTCH VSS r='1 / (4m - 1m*(2*v(CODE1) + v(CODE0))/v(VDD))'
 vnotch VRN VSS dc 0
 bfollow follow VSS v = 0.8 * (v(TANK) + 0.5 * v(TANK) * v(TANK) * v(TANK))
 rout follow RFOUT 20
+rnrsource xnegres_src VSS 1k
 .ends
 
 .subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VRN VSS
