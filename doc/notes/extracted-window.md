@@ -6,7 +6,7 @@ The schematic met every locked row at every corner (runs/signoff_schematic.md). 
 
 ## Cause
 
-The drawn core adds capacitance that the estimated wire loads missed: 1.07 pF on NOTCH (0.25 pF of it to VSS, the rest to the branch nodes and the NR source) and 0.78 pF on TANK, against 40 fF and 30 fF estimated. The extracted netlist also simulates every finger as a device of its own, with up to 20% more gate capacitance, and C2, Cb, the tank capacitor and the varactors are all gate oxide. The NR cell's peak rose with its Cb and Cgs, while the fixed, corner-steady share of the notch capacitance fell once C2 was cut back to recentre the notch. The stability window between the WLAN need at ff_cold and the WLAN margin at ss_cold closed by about 1 mS.
+The drawn core adds capacitance that the estimated wire loads missed: 1.07 pF on NOTCH (0.25 pF of it to VSS, the rest to the branch nodes and the NR source) and 0.78 pF on TANK, against 40 fF and 30 fF estimated. The extracted netlist simulates every finger as a device of its own, but the MOS capacitors carry the same gate capacitance as their schematic instances (0.98 to 1.00 of it, device by device); an earlier version of this note said up to 20% more, which was wrong. The 1.07 pF on NOTCH costs nothing once C2 and Cb are regrown for it, since most of it is in parallel with the Cbb bank. What did cost depth and margin were two small couplings across the switched branches (doc/notes/branch-node-coupling.md) and Ca's MIM corner (doc/notes/corner-steady-ca.md). The stability window between the WLAN need at ff_cold and the WLAN margin at ss_cold closed by about 1 mS.
 
 ## Attempts
 
@@ -28,6 +28,8 @@ Each row is a trim at the four locked corners and at ff, 1.7 V, 85 C (`signoff s
 
 Between steps 3 and 4 the layout was changed so that the tank plane no longer covers the input nets (doc/notes/tank-input-coupling.md), which restored S11 in WiMAX.
 
-## Where it stands
+## Where it stood
 
 The core is kept at step 11, which with step 10 is the only one with a positive margin at every corner, because a notch that oscillates with its tail 20% high is worse than a shallow one. WiMAX holds every row. WLAN rejection is 6.4 to 9.8 dB at the locked corners (the whole run's figures are in the README) and stays in signoff/pending. WLAN drifts further over the corners than WiMAX, so its trim needs the varactor range that lets the notch node reach above the band at ss_cold. The layout levers left are the notch plane's 0.25 pF to VSS and the MIM coupling on the branch nodes. The circuit lever left is a tail current that falls at the cold corners, where the NR cell's gm per milliampere is highest.
+
+The redesign that followed (Ca in gate oxide, the branch bias resistors beside their nodes, a larger pair, a WLAN step in gate oxide and a tail reference that follows temperature) is recorded step by step in runs/window.csv.
