@@ -48,12 +48,13 @@ xr2w c2step VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=25 ad=18 as=18 pd=68 ps=68
 
 * VTUNE DIVIDER
-* VTF = 0.40 VDD + 0.25 VTUNE, 0.72 V to 1.17 V at 1.8 V. The varactor turns from inversion to depletion
+* VTF = 0.37 VDD + 0.31 VTUNE, 0.66 V to 1.22 V at 1.8 V. The varactor turns from inversion to depletion
 * between about 0.8 V and 1.3 V, so the divider spreads that step over the pin's range and keeps the notch
 * node from reaching the frequencies above the band where the negative conductance outruns the coil loss.
-xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrvh VDD VTF VSS sky130_fd_pr__res_high_po w=0.35 l=47
-xrvl VTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53
+* A slope of 0.25 left the WiMAX trims of ss_hot, ss_cold and ff_cold on the edges of the trim's window.
+xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrvh VDD VTF VSS sky130_fd_pr__res_high_po w=0.35 l=51
+xrvl VTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=58
 xcvt1 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt2 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvt3 VTF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
