@@ -1498,6 +1498,8 @@ def floorplan(devices):
         mos('xnegres.xqoff', d=down, s=up, g=down, b=down),
         GroupItem([MosItem(take(n), low) for n in drivers if devices[n].model.startswith('pfet')], 0.6, nwell=True),
         GroupItem([MosItem(take(n), low) for n in drivers if devices[n].model.startswith('nfet')], 0.6),
+        bank('xdrivers.xcbb', 3, (up,), (down,)),
+        bank('xdrivers.xcbt', 2, (up,), (down,)),
         mirror(pmirror, 'VDD', {d.name: low for d in pmirror}, 'bias'),
         mirror(reference_p, 'VDD', {d.name: low for d in reference_p}, 'reference_p'),
         mirror(reference_n, 'VSS', {d.name: low for d in reference_n}, 'reference_n'),
