@@ -27,21 +27,29 @@ STEP_S = 10e-12
 
 # SEQUENCE
 # The clock rises at 5 ns and every 10 ns after, so the reset release and the band request sit midway between
-# edges, where the logic cannot race them. The band request follows the first window with the tile's VTUNE
-# step. The logic drops the tail at 105 ns, flips BAND at 185 ns and brings the tail back at 265 ns, and the
-# second window starts 110 ns later. VTF is still settling then (its divider and filter take about 150 ns),
-# which costs the WiMAX figure about 1 dB at tt against its value at 850 ns.
+# edges, where the logic cannot race them. The tail comes on at the first edge after the release.
 CLOCK_HZ = 100e6
 RELEASE_S = 10e-9
-FIRST_WINDOW_S = 80e-9
-REQUEST_S = 100e-9
-SECOND_WINDOW_S = 375e-9
+REQUEST_S = 20e-9
 EDGE_S = 100e-12
-STOP_S = SECOND_WINDOW_S + WINDOW_S
+TAIL_ON_S = RELEASE_S + 5e-9
+WAIT_CYCLES = 8  # yucan_ctrl's tail-off cycles on each side of the flip
+TAIL_BACK_S = REQUEST_S + 5e-9 + 2 * WAIT_CYCLES / CLOCK_HZ
+TAIL_SETTLE_S = 55e-9
+
+# Two transients, each from its own operating point. VTF, the varactors' node behind the VTUNE divider and its
+# MIM, settles with a time constant of 220 ns at tt and 270 ns at ss_cold, so a VTUNE step inside one run
+# would need about 1 us more at 10 ps. The tile therefore sets VTUNE for the new band ahead of its
+# request, and the second run starts with VTF settled at that value.
+FIRST_WINDOW_S = TAIL_ON_S + TAIL_SETTLE_S
+SECOND_WINDOW_S = TAIL_BACK_S + TAIL_SETTLE_S
+FIRST_STOP_S = FIRST_WINDOW_S + WINDOW_S
+SECOND_STOP_S = SECOND_WINDOW_S + WINDOW_S
+SAVED = "rfout band code1 code0 qen"
 
 
-def logic_lines(vvp, choices, vdd, first, second):
-    """yucan_ctrl through d_cosim on the board's pin resistors, its requests, and the tile's VTUNE step."""
+def logic_lines(vvp, choices, vdd, first, second, vtune):
+    """yucan_ctrl through d_cosim on the board's pin resistors, its requests, and the tile's VTUNE."""
     high = f"{vdd:.6g}"
 
     def request(name, before, after):
@@ -51,7 +59,6 @@ def logic_lines(vvp, choices, vdd, first, second):
                 f"{REQUEST_S + EDGE_S:.6g} {after * vdd:.6g})")
 
     code_before, code_after = choices[first].code, choices[second].code
-    vtune_before, vtune_after = choices[first].vtune, choices[second].vtune
     return [
         "aclock 0 clock clock",
         f".model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.6g} {CLOCK_HZ:.6g}] rise_delay=1e-12 fall_delay=1e-12",
@@ -66,8 +73,7 @@ def logic_lines(vvp, choices, vdd, first, second):
         f'.model control d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
         "apins [band_q code1_q code0_q qen_q] [bandpin code1pin code0pin qenpin] pin",
         f".model pin dac_bridge out_low=0 out_high={high} out_undef={vdd / 2:.6g} t_rise={EDGE_S:.6g} t_fall={EDGE_S:.6g}",
-        f"vtunepin vtunepin 0 pwl(0 {vtune_before:.6g} {REQUEST_S:.6g} {vtune_before:.6g} "
-        f"{REQUEST_S + 1e-9:.6g} {vtune_after:.6g})",
+        f"vtunepin vtunepin 0 dc {vtune:.6g}",
     ]
 
 
@@ -106,26 +112,47 @@ def pins_at(time, pins, vdd, at):
     return band, 2 * code1 + code0, qen
 
 
+def read_points(path):
+    """The number of time points that one transient took, as its control block wrote it."""
+    path = Path(path)
+    if not path.is_file():
+        raise YucanError(f"{path}: ngspice wrote no count of time points")
+    words = path.read_text(errors="replace").split()
+    if len(words) != 3 or words[:2] != ["points", "="] or not words[2].isdigit():
+        raise YucanError(f"{path}: not a count of time points: {' '.join(words)[:80]!r}")
+    return int(words[2])
+
+
+def transient(setting, name, lines, stop):
+    """One two-tone run through the logic: time, RFOUT, the four pins and its number of time points."""
+    output, count = f"{name}.txt", f"{name}_points.txt"
+    commands = [f"save {SAVED}", f"tran {STEP_S:.6g} {stop:.6g} 0 {STEP_S:.6g}", "let points = length(time)",
+                f'echo "points = $&points" > {count}', f"linearize {SAVED}",
+                f"wrdata {output} " + " ".join(f"v({node})" for node in SAVED.split()), "destroy all"]
+    lines = TONES + lines + [board.FAST_SOLVER]
+    trim.run_session(setting, name, lines, commands, [output, count])
+    time, values = spice.read_wrdata(setting.folder / output, 5, complex_values=False)
+    return time, values[0], values[1:], read_points(setting.folder / count)
+
+
 def main():
     try:
         setting = trim.setting_from(os.environ)
         choices = search.trim(trim.centre_sweep(setting), setting.vdd)
         vvp = compile_logic(setting.folder)
-
-        # One run: WLAN, the band request, WiMAX
-        first, second = BANDS
         includes = tuple(path for path in setting.includes if path.name != PINS)
         run = trim.Setting(setting.folder, includes, setting.vdd, setting.corner)
-        commands = ["save rfout band code1 code0 qen", f"tran {STEP_S:.6g} {STOP_S:.6g} 0 {STEP_S:.6g}",
-                    "linearize rfout band code1 code0 qen", "wrdata band_change.txt v(rfout) v(band) v(code1) v(code0) v(qen)",
-                    "destroy all"]
-        lines = TONES + logic_lines(vvp, choices, setting.vdd, first, second) + [board.FAST_SOLVER]
-        trim.run_session(run, "band_change", lines, commands, ["band_change.txt"])
-        time, values = spice.read_wrdata(setting.folder / "band_change.txt", 5, complex_values=False)
-        rfout, pins = values[0], values[1:]
 
-        figures = []
-        for band, start in ((first, FIRST_WINDOW_S), (second, SECOND_WINDOW_S)):
+        # RUNS
+        # The first band alone, then the band request with VTUNE already at the second band's value
+        first, second = BANDS
+        plan = [(first, f"{first}_window", FIRST_WINDOW_S, FIRST_STOP_S),
+                (second, "band_change", SECOND_WINDOW_S, SECOND_STOP_S)]
+        figures, points = [], 0
+        for band, name, start, stop in plan:
+            lines = logic_lines(vvp, choices, setting.vdd, first, band, choices[band].vtune)
+            time, rfout, pins, count = transient(run, name, lines, stop)
+            points += count
             found = pins_at(time, pins, setting.vdd, start + WINDOW_S / 2)
             expected = (BAND_PIN[band], choices[band].code, 1)
             if found != expected:
@@ -141,6 +168,7 @@ def main():
         print(f"{band}: code {choices[band].code}, VTUNE {choices[band].vtune:.3f} V, selectivity {value:.2f} dB")
     for _, value in figures:
         print(f"selectivity_db = {value:.6g}")
+    print(f"time_points = {points}")
     return 0
 
 

@@ -116,9 +116,10 @@ commit 3c23b74, on the extracted core. Each band is at its trimmed point. The fi
 Over five fixed-seed mismatch samples at tt, rejection lies between 7.37 and 7.45 dB (WLAN) and 20.36 and
 20.42 dB (WiMAX), and ringing stays below 2.2e-8 mV. Over 30 samples (`make mismatch`, runs/mismatch.csv)
 the ranges are 7.32 to 7.46 dB and 20.23 to 20.51 dB, with ringing below 4e-8 mV. WLAN rejection and the WLAN selectivity miss the
-specification at every corner (see Open items). The selectivity is measured in WLAN before the band change
-and in WiMAX 110 ns after the tail returns, with VTF still settling, which puts the WiMAX figure about 1 dB
-below its settled value at tt.
+specification at every corner (see Open items). The selectivity in this table was measured in WLAN before
+the band change and in WiMAX 110 ns after the tail returns, with VTF still settling, which puts the WiMAX
+figure about 1 dB below its settled value at tt. The bench now starts the band-change run with VTUNE at the
+WiMAX value, and gave 19.68 dB at tt and 20.68 dB at ss_cold that way (Band-change transient, VTUNE settling).
 
 The crossings come from `make crossings` on the extracted core (runs/crossings.csv). The figures are WLAN /
 WiMAX, with the trim and the kick repeated at each case.

@@ -1,7 +1,8 @@
 # Band-change transient
 
-The function bench runs yucan_ctrl through d_cosim on the extracted core and changes band in the middle of
-one transient. Three things went wrong on the way, each seen in signoff sim of the function bench at tt.
+The function bench runs yucan_ctrl through d_cosim on the extracted core. It measures WLAN in one transient
+and changes band in the middle of a second one, which starts with VTUNE already at the WiMAX value. Three
+things went wrong on the way, each seen in signoff sim of the function bench.
 
 ## Time reversal in the Icarus shim
 
@@ -19,10 +20,40 @@ bench keeps 10 ps, which agrees with the trim's AC figure within 0.14 dB (7.30 d
 
 ## VTUNE settling
 
-The tile steps VTUNE with the band request, from 0.25 V to 1.175 V at tt. VTF, the varactors' node, sits
-behind the VTUNE divider (about 16 kohm) and its 9 pF of MIM, so it settles with about 150 ns. A run to
-920 ns, with the request at 125 ns and the tail back at 290 ns, showed WiMAX selectivity of 18.45 dB at
-350 ns, 18.68 dB at 400 ns, 19.12 dB at 500 ns and 19.69 dB at 850 ns. That run cost 9 minutes at tt, so the
-bench now measures 110 ns after the tail returns (from 375 ns, 18.66 dB at tt in make datasheet) and reports a WiMAX figure
-about 1 dB below its settled value. The filter is left as it is, because a band
-change is a rare event for the tile and the notch is stable at every VTUNE while VTF moves.
+The tile steps VTUNE from the WLAN trim to the WiMAX trim, 0.25 V to 1.175 V at tt. VTF, the varactors' node,
+sits behind the VTUNE divider and its 9 pF of MIM, and the varactors add to that. We saved
+v(xdut.xcore.vtf) in signoff sim of the function bench at faa726f, extended to 1.5 us (760 ns at ff_cold), with the request
+and the VTUNE step at 100 ns and the tail back at 265 ns (extracted core). An exponential fitted from 130 ns
+after the step on stays within 2 mV of the 20 ns means of VTF.
+
+| Corner | VTUNE (V) | VTF step (mV) | Time constant (ns) | VTF error 275 ns after the step (mV) | Within 6 mV after |
+|---|---|---|---|---|---|
+| tt | 0.25 to 1.175 | +233 | 221 | 65 | 0.8 us |
+| ss_cold | 0.35 to 1.00 | +166 | 273 | 58 | 0.9 us |
+| ff_cold | 0.95 to 0.75 | -47 | 116 | 5 | 0.3 us |
+
+The WiMAX selectivity follows VTF. The earlier bench read it from 375 ns, 110 ns after the tail returns,
+and gave 18.66 dB at tt and 18.81 dB at ss_cold. In the 1.5 us runs the 20 ns window from 1.47 us gave
+19.75 dB and 20.80 dB. At ff_cold the figure stays at 17.2 dB throughout, because VTF moves little there.
+
+Waiting for VTF inside one transient costs about 1 us at 10 ps steps, 2.5 times the earlier run. The tile
+may set VTUNE for a new band ahead of its request, so the bench now runs two transients, each from its own
+operating point:
+
+- WLAN: the reset is released at 10 ns, the tail comes on at 15 ns, and the window runs from 70 to 90 ns.
+- Band change: VTUNE is at the WiMAX value from the start, the request comes at 20 ns with the WLAN tail on,
+  the logic drops the tail at 25 ns, flips BAND at 105 ns and brings the tail back at 185 ns, and the
+  window runs from 240 to 260 ns.
+
+Each window starts 55 ns after the tail comes on. In the WLAN run a window from 65 ns instead of 70 ns
+read 0.005 dB lower at ss_cold. After the band change the WiMAX figure wobbles by about 0.02 dB with a
+20 ns period and creeps up by 0.03 dB between 240 and 400 ns (tt, band-change run extended to 440 ns), so
+the bench reads it 0.07 dB (tt) and 0.12 dB (ss_cold) below the 1.5 us values.
+
+| signoff sim of this bench, extracted core | WLAN (dB) | WiMAX (dB) | Time points | Wall time |
+|---|---|---|---|---|
+| tt | 7.30 | 19.68 | 35072 | 3.8 min |
+| ss_cold | 8.39 | 20.68 | 35074 | 4.3 min |
+
+Both were run side by side with `-j 1`, with a load average of about 8 on the machine. The earlier bench
+took 39557 points and 2.8 min at tt with the machine nearly idle.
