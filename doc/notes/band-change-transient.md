@@ -52,8 +52,12 @@ the bench reads it 0.07 dB (tt) and 0.12 dB (ss_cold) below the 1.5 us values.
 
 | signoff sim of this bench, extracted core | WLAN (dB) | WiMAX (dB) | Time points | Wall time |
 |---|---|---|---|---|
-| tt | 7.30 | 19.68 | 35072 | 3.8 min |
-| ss_cold | 8.39 | 20.68 | 35074 | 4.3 min |
+| tt | 7.30 | 19.68 | 35072 | 2.4 min |
+| ss_hot | 7.47 | 18.02 | 35083 | 2.4 min |
+| ss_cold | 8.39 | 20.68 | 35074 | 3.2 min |
+| ff_cold | 6.20 | 17.17 | 35074 | 2.7 min |
 
-Both were run side by side with `-j 1`, with a load average of about 8 on the machine. The earlier bench
-took 39557 points and 2.8 min at tt with the machine nearly idle.
+Each was run with `-j 1` at a load average of 2 to 4 on the 8-core machine, tt and ss_cold one after the
+other and ss_hot beside ff_cold. Side by side at a load average of about 8, tt took 3.9 min and ss_cold
+4.3 min. The earlier bench took 39557 points and 2.8 min at tt with the machine nearly idle, and its WiMAX
+figure at ss_hot was 17.5 dB in the datasheet run (fresh clone of 3c23b74).
