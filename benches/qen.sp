@@ -1,4 +1,4 @@
-* YUCAN QEN step: NR tail current settling at code 3
+* YUCAN QEN step: NR tail settling at code 3
 .include cells.spice
 .include board.spice
 .include pins.spice
@@ -9,21 +9,23 @@ vport1 rfsrc 0 dc 0
 
 .control
 let supply = @vsupply[dc]
-* QEN rises at 20 ns through the board's 1 kohm pin resistor, with a 100 ps edge
+* QEN rises at 20 ns through the board's 1 kohm pin resistor, with a 100 ps edge. The extracted core renumbers
+* its devices, so the tail is read as the step in the supply current.
 alter @vqenpin[pulse] = [ 0 $&supply 20n 100p 100p 10u 20u ]
-save @m.xdut.xcore.xnegres.xnr.msky130_fd_pr__nfet_01v8_lvt[id]
+save vsupply#branch
 tran 10p 2u 0 50p
-let tail = @m.xdut.xcore.xnegres.xnr.msky130_fd_pr__nfet_01v8_lvt[id]
+let drawn = -i(vsupply)
 
 * QEN LOW
-meas tran tail_off avg tail from=10n to=20n
-let qen_off_ua = tail_off*1e6
-print qen_off_ua
+meas tran drawn_off avg drawn from=10n to=20n
 
 * SETTLING
-* The final value is the mean of the last 200 ns; the tail has settled once it stays within 1% of it.
-meas tran tail_final avg tail from=1.8u to=2u
-let deviation = abs(tail - tail_final)/abs(tail_final)
+* The final value is the mean of the last 200 ns; the tail has settled once the supply current stays within 1%
+* of the step from its QEN-low value.
+meas tran drawn_final avg drawn from=1.8u to=2u
+let qen_tail_ma = (drawn_final - drawn_off)*1000
+print qen_tail_ma
+let deviation = abs(drawn - drawn_final)/abs(drawn_final - drawn_off)
 meas tran settled when deviation=0.01 cross=last
 let qen_settle_ns = (settled - 20n)*1e9
 print qen_settle_ns

@@ -8,7 +8,7 @@ from yucan import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-FIGURE = re.compile(r"^(qen_settle_ns|qen_off_ua) = (\S+)$", re.M)
+FIGURE = re.compile(r"^(qen_settle_ns|qen_tail_ma) = (\S+)$", re.M)
 
 
 def test_qen_deck_measures_a_known_settling(tmp_path):
@@ -19,6 +19,7 @@ def test_qen_deck_measures_a_known_settling(tmp_path):
     deck.write_text(f"* qen stand-in\n.include \"{CASES / 'qen_standin.spice'}\"\n{control}\n.end\n")
     figures = {name: float(value) for name, value in FIGURE.findall(spice.run_ngspice(deck).read_text())}
 
-    settle_ns = 10 * math.log(1.8 / (1.9 * (1 - math.sqrt(0.99))))
+    # within 1% of the 1.8 mA step: the overdrive 1.9 V - 1.8 V exp(-t / 10 ns) squared reaches 1.9^2 - 0.01 (1.9^2 - 0.1^2)
+    settle_ns = 10 * math.log(1.8 / (1.9 - math.sqrt(1.9 ** 2 - 0.01 * (1.9 ** 2 - 0.1 ** 2))))
     assert figures["qen_settle_ns"] == pytest.approx(settle_ns, rel=0.01)
-    assert figures["qen_off_ua"] == pytest.approx(5.0, rel=0.01)
+    assert figures["qen_tail_ma"] == pytest.approx(1.8, rel=0.01)

@@ -179,13 +179,13 @@ def test_fewer_samples_than_asked_fails(tmp_path):
 
 def test_qen_records_each_case_and_a_failed_one(tmp_path):
     write_case(tmp_path, "tt", "signoff sim records/yucan_records.toml qen --corner tt -j 1 --out x/tt", runs={("qen", "tt"): ""},
-               values=[["record_qen_settle", "tt", "22.9", "ns", "configured"], ["record_qen_off", "tt", "6e-05", "uA", "configured"]])
+               values=[["record_qen_settle", "tt", "22.9", "ns", "configured"], ["record_qen_tail", "tt", "4.42", "mA", "configured"]])
     write_case(tmp_path, "ss_hot", "signoff sim records/yucan_records.toml qen --corner ss_hot -j 1 --out x/ss_hot",
                ["qen ss_hot: ngspice: timestep too small; see x/run.log"], {("qen", "ss_hot"): ""}, values=[])
     record = tmp_path / "qen.csv"
     assert records.qen(tmp_path, ["tt", "ss_hot"], record) == 1
     rows = read_record(record)[1]
-    assert float(rows[0]["qen_settle_ns"]) == 22.9 and float(rows[0]["qen_off_ua"]) == 6e-5
+    assert float(rows[0]["qen_settle_ns"]) == 22.9 and float(rows[0]["qen_tail_ma"]) == 4.42
     assert rows[1]["status"] == "failed: qen ss_hot: ngspice: timestep too small; see x/run.log"
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yucan import board, rf, search, spice, trim, waveform
+from yucan import board, rf, spice, trim, waveform
 from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, other
 from yucan.errors import YucanError
 

@@ -42,7 +42,7 @@ MISMATCH_FIGURES = {
     "kick": [("ring_wlan_mv", "greatest"), ("ring_wimax_mv", "greatest")],
 }
 DECK_FIGURES = {
-    "qen": [("qen_settle_ns", "one"), ("qen_off_ua", "one")],
+    "qen": [("qen_settle_ns", "one"), ("qen_tail_ma", "one")],
     "startup": [("startup_fast_ua", "one"), ("startup_fast_ns", "one"), ("startup_slow_ua", "one"),
                 ("startup_slow_ns", "one"), ("startup_release_mv", "one"), ("headroom_xpt_mv", "one"),
                 ("headroom_xpm_mv", "one"), ("headroom_xnw_mv", "one")],
@@ -414,11 +414,11 @@ def qen(folder, names, record):
     comments = [generator_line("qen", "signoff sim records/yucan_records.toml qen, once for each case below")]
     comments += [f"# {case.name}: {case.command}" for case in cases if isinstance(case, Case)]
     comments += ["# QEN steps from 0 to VDD at 20 ns through the board's 1 kohm pin resistor with a 100 ps edge, at code 3.",
-                 "# qen_settle_ns: from the step until the NR device's drain current stays within 1% of its mean over 1.8 to 2 us.",
-                 "# qen_off_ua: the NR device's drain current with QEN low (mean over 10 to 20 ns)."]
-    write_csv(record, comments, ["case", "conditions", "status", "qen_settle_ns", "qen_off_ua"], table)
+                 "# qen_settle_ns: from the step until the supply current stays within 1% of the step from its QEN-low value to its mean over 1.8 to 2 us.",
+                 "# qen_tail_ma: that step, the NR tail at code 3."]
+    write_csv(record, comments, ["case", "conditions", "status", "qen_settle_ns", "qen_tail_ma"], table)
     for row in table:
-        shown = f"{row['qen_settle_ns']:.3g} ns, off {row['qen_off_ua']:.3g} uA" if row["status"] == "ran" else row["status"]
+        shown = f"{row['qen_settle_ns']:.3g} ns, tail {row['qen_tail_ma']:.3g} mA" if row["status"] == "ran" else row["status"]
         print(f"{row['case']:14s} {shown}")
     return failed
 

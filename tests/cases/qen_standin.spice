@@ -1,7 +1,7 @@
 * STAND-IN FOR THE QEN DECK
 * The NR device is a square-law nfet (K = 0.5 mA/V^2, threshold 0.5 V) in saturation. Its gate is 0.6 V above QEN
 * filtered by the pin's 1 kohm and 10 pF, so the tail is 5 uA with QEN low and 1.805 mA with QEN high, and settles
-* to 1% at 10 ns * ln(1.8 / (1.9 * (1 - sqrt(0.99)))) = 52.42 ns after the step.
+* to within 1% of its 1.8 mA step 52.44 ns after the step. The supply current is the tail alone.
 .model squarelaw nmos level=1 vto=0.5 kp=100u lambda=0
 vsupply vdd 0 dc 1.8
 vqenpin qenpin 0 dc 0
