@@ -263,11 +263,121 @@ Findings from the drawn core
      - The extracted notch node carries 1.07 pF of wiring and the gate-oxide devices simulate finger by
        finger, which shifted the notch and raised the NR peak against the loss.
      - serious
-     - Retuned in eleven recorded steps. The margin is kept positive and WLAN rejection is left short.
-     - rejection and ring rows; doc/notes/extracted-window.md; signoff/pending.
+     - Retuned in eleven recorded steps, which kept the margin positive and left WLAN rejection short.
+       Closed by the redesign of G1 below.
+     - rejection and ring rows; doc/notes/extracted-window.md; runs/window.csv.
    * - L3
      - With the coils' metal temperature coefficient the coil loss falls 26% at -40 C, and the earlier
        schematic cut over-cancelled it and rang at ss_cold.
      - serious
      - None yet. The NR bound needs a tail that follows the coil metal.
      - ``make crossings`` (runs/crossings.csv); signoff/pending.
+
+Third review: the drawn and extracted core
+------------------------------------------
+
+The landed core was run again outside CI, with what-if edits of its extracted netlist. Figures in the fix column
+come from the extracted core: the window bench (``make window``, runs/window.csv, the trim's search and the
+kick's margin probes at the four locked corners) and ``signoff sim`` of single benches, each named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - WLAN rejection missed at every locked corner (7.44, 7.90, 9.83 and 6.42 dB), with only +0.12 mS of
+       margin at ss_cold. Couplings across the switched branches, Ca's MIM corner and a tail that did not
+       follow temperature closed the window between need and threshold.
+     - serious
+     - Ca is gate oxide in series with a MIM ten times larger (1% over the corners), the pair is larger, the
+       branch bias resistors stand beside their nodes (wa to wb 72 to 37 fF, la to lb gone), the band lines
+       are held at RF (G11), the WLAN notch step is gate oxide, the VTUNE slope is 0.31 and the tail follows
+       temperature (G3). Step 7 of runs/window.csv: WLAN 20.2, 13.7, 15.4 and 30.3 dB, WiMAX 29.4, 18.4,
+       21.7 and 29.6 dB (tt, ss_hot, ss_cold, ff_cold), least margin 0.41 mS (WiMAX, ff_cold). A VTF leg for
+       WLAN alone was not built: after the WLAN step moved into gate oxide the WLAN trims sat inside the
+       window with 3.2 mS or more of margin. The ss trims sit at the top of the window (1.5 to 1.525 V),
+       so they have no headroom upward; C1 in gate oxide, tried to narrow that spread, detuned the tank.
+     - rejection, ring and margin rows at every corner; runs/window.csv; doc/notes/corner-steady-ca.md,
+       branch-node-coupling.md, band-line-coupling.md, c1-gate-oxide.md.
+   * - G2
+     - The trim maximised AC rejection with no stability guard, and with the coils' metal coefficient it
+       chose a point where K was -0.87.
+     - serious
+     - The search takes the best point that is stable: a positive notch-node margin at the point, then K
+       above 1 from 1 to 6 GHz, walking down the ranking at most 16 candidates a band, and the bench fails
+       when none is stable. The trim prints the chosen point's margin. Every bench takes the same guarded
+       choice.
+     - tests/test_search.py and tests/test_trim_bench.py (a stand-in whose best point is unstable in each
+       band).
+   * - G3
+     - With the coils' metal coefficient the cold corners oscillated, because the tail was a plain mirror
+       of IREF while the coil loss falls 26% at -40 C and the cell's gm per mA is highest cold.
+     - serious
+     - The tail reference is an 8:1 nfet pair with a poly resistor, which follows absolute temperature and
+       starts from IREF (doc/notes/tail-reference.md). It still follows the poly corner (about 1/R). The
+       kick's high tail is now drawn out of the NR source, set from each code's measured tail, because
+       IREF no longer sets it.
+     - ``make crossings`` (coil cases, runs/crossings.csv); ``make startup`` (runs/startup.csv).
+   * - G4
+     - The function bench ran 395 ns at 10 ps and timed out at every corner in a loaded CI run.
+     - serious
+     - Two transients, a WLAN run and a band-change run with VTUNE set ahead of the request, 35,072 to
+       35,083 time points, counted and printed; 2.4 to 3.2 min a corner on this machine. WiMAX is read after
+       VTF has settled.
+     - function rows; doc/notes/band-change-transient.md; runs/ci_wall_time.txt.
+   * - G5
+     - The layout script is a schematic-driven placer and router, and two mirrors are not matched.
+     - serious
+     - Not in this change: the script is rewritten next, and only the branch bias resistors and the new
+       devices were placed here.
+     - signoff/pending.
+   * - G6
+     - The model's rejection was compared only at the point to which it was fitted.
+     - serious
+     - Compared also at the trimmed VTUNE plus and minus 100 mV, at the trimmed code and the one below it;
+       the row holds the worst.
+     - model rows; tests/test_model_bench.py.
+   * - G7
+     - The caught circuit faults both edit the coil file, and the Cb-step fault no longer applied.
+     - minor
+     - The Cb-step fault is mended and rebuilt through the layout (build = "make layout"). A test checks
+       that every fault patch applies and that a fault on a drawn cell rebuilds the layout.
+     - tests/test_fault_patches.py; the faults check of signoff/yucan.toml.
+   * - G8
+     - The records read signoff's log lines and the crossings patch the trim at run time.
+     - minor
+     - Not in this change (the records are rebuilt with the layout rewrite).
+     - signoff/pending.
+   * - G9
+     - yucan_ctrl's slack comes from a script of the project's own, not from the flow's reports.
+     - minor
+     - Not in this change.
+     - signoff/pending.
+   * - G10
+     - Documents quote figures without their runs, and some review rows are stale.
+     - minor
+     - The figures of this change name their runs. The older rows are brought up to date with the layout
+       rewrite.
+     - signoff/pending.
+   * - G11
+     - BANDB drives about 580 um of switch gate from a 1 um inverter, so the gate line may couple the
+       branch nodes at RF.
+     - minor, found serious
+     - Holding BANDB and BANDT at RF ground in a what-if raised WLAN rejection at tt from 15.8 to 20.4 dB
+       after a new trim. MIM banks of 11 pF on BANDB and 3.6 pF on BANDT, with inverters four times wider.
+     - step 7 of runs/window.csv; doc/notes/band-line-coupling.md.
+   * - G12
+     - .ci/run installs Python packages into the system Python, which a stock Debian host refuses.
+     - minor
+     - Not in this change.
+     - signoff/pending.
+   * - G13
+     - Ringing read as the largest swing above the mean passed the tests.
+     - minor
+     - A test on a waveform whose larger swing is below the mean, and on the same waveform flipped.
+     - tests/test_waveform.py.
