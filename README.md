@@ -4,8 +4,10 @@ YUCAN is a 2.4 to 2.7 GHz receive LNA for a shared WLAN/WiMAX front end in SKY13
 cascode drives a tuned load, and a third-order notch on that load passes one band and rejects the adjacent one.
 BAND switches the notch between its two forms (pole below zero for WLAN, pole above zero for WiMAX), VTUNE trims
 it with MOS varactors, and a Colpitts-type negative-resistance cell cancels most of its coil loss. The largest
-negative conductance of that cell is set by its capacitors, not by its tail current, so a tail that drifts high
-cannot make the block oscillate. A source follower drives the mixer.
+negative conductance of that cell is set by its capacitors (Ca, Cb, both gate oxide, so the peak holds over the
+corners), and its tail follows absolute temperature, as the coil loss and the cell's gm per mA do. What bounds the
+cancellation is the notch node's margin at the top of VTUNE with the tail 20% above its code: the cell's negative
+conductance rises with frequency while L2's loss falls. A source follower drives the mixer.
 
 ```
                  Cin      Lg                                 Ld (to VRF)
@@ -25,7 +27,8 @@ layout/yucan_core.py with the PDK's device generators. Ld, L2 and the NR drain r
 (VRF, VRN and VRD: MIM banks to VSS fed from VDD through poly), so the supply impedance of the tile does not move
 the notch. The five coils are lumped models outside the core (cells/yucan.spice), an ideal L in series with
 2*pi*2.5 GHz*L/8, so their Q is 8 at 2.5 GHz, and each carries the resistance of the drawn straps that it feeds
-(cells/straps.spice, written by the layout script).
+(cells/straps.spice, written by the layout script). The band lines BANDB and BANDT carry MIM banks to VSS, since
+every band switch hangs its gate on them and a swing there couples the tank side of the notch to the notch side.
 
 ![yucan_core](doc/layout.png)
 
@@ -36,10 +39,10 @@ the notch. The five coils are lumped models outside the core (cells/yucan.spice)
 | RFIN | input | 50 ohm antenna port, AC-coupled |
 | RFOUT | output | drives 50 ohm in parallel with the mixer's 0.5 pF, AC-coupled |
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V); the benches feed it through 0.5 nH, and 0 to 1 nH was run at tt |
-| IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode |
+| IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode; biases the input pair and the buffer, and starts the NR tail reference |
 | VTUNE | input | notch and tank varactors through an on-chip divider, 0 to VDD; the trim keeps it inside 10% to 90% |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
-| CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of the tail reference (100 uA at 27 C, rising as absolute temperature): 1.41, 2.59, 3.18 and 4.36 mA for codes 0 to 3 at tt (operating point of the extracted core, supply current less its QEN = 0 value) |
+| CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of the tail reference (100 uA at 27 C, rising as absolute temperature): 1.43, 2.63, 3.22 and 4.42 mA for codes 0 to 3 at tt and 0.92 to 2.87 mA at ss_cold (`make window` on the extracted core, supply current less its QEN = 0 value) |
 | QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen` on the schematic of an earlier cut), 0 turns it fully off |
 
 BAND, CODE1, CODE0 and QEN come from yucan_ctrl (rtl/yucan_ctrl.sv), which registers them on a 100 MHz clock
