@@ -77,7 +77,7 @@ def test_sequence_keeps_the_logic_timing():
     assert function.FIRST_WINDOW_S == pytest.approx(function.TAIL_ON_S + function.TAIL_SETTLE_S)
     assert function.SECOND_WINDOW_S == pytest.approx(function.TAIL_BACK_S + function.TAIL_SETTLE_S)
     assert function.REQUEST_S > function.TAIL_ON_S
-    assert function.SECOND_STOP_S == pytest.approx(260e-9)
+    assert function.SECOND_STOP_S == pytest.approx(305e-9)
 
 
 def test_vtune_holds_one_value_through_each_run():

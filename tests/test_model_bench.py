@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from yucan import model
@@ -81,3 +82,15 @@ def test_worst_error_of_each_band_in_either_order(errors):
 def test_worst_error_needs_both_bands():
     with pytest.raises(YucanError, match="no compared point in wimax"):
         model.worst_errors([("wlan", 3, 1.0, 10.0, 10.1)])
+
+
+def test_series_branch_keeps_its_reactance_when_its_inductance_is_held():
+    omega = 2 * np.pi * np.mean(model.BLOCK_HZ)
+    rb, lb, cb = model.held_branch(7.0, 0.0, 0.8e-12)
+    assert rb == 7.0 and lb == pytest.approx(7.0 * 25e-12)
+    assert omega * lb - 1 / (omega * cb) == pytest.approx(-1 / (omega * 0.8e-12), rel=1e-9)
+    assert cb < 0.8e-12
+    # a branch with enough inductance, and a loss under the floor
+    assert model.held_branch(30.0, 12e-9, 4e-12) == (30.0, 12e-9, 4e-12)
+    rb, lb, _ = model.held_branch(-2.0, 1e-9, 4e-12)
+    assert rb == model.BRANCH_LEAST_OHMS and lb == 1e-9

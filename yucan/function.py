@@ -35,7 +35,9 @@ EDGE_S = 100e-12
 TAIL_ON_S = RELEASE_S + 5e-9
 WAIT_CYCLES = 8  # yucan_ctrl's tail-off cycles on each side of the flip
 TAIL_BACK_S = REQUEST_S + 5e-9 + 2 * WAIT_CYCLES / CLOCK_HZ
-TAIL_SETTLE_S = 55e-9
+# The tail settles to 1% of its step in 64 to 85 ns over the locked corners (runs/qen_settling.csv), and the
+# deep notch follows it, so each window waits 100 ns
+TAIL_SETTLE_S = 100e-9
 
 # Two transients, each from its own operating point. VTF, the varactors' node behind the VTUNE divider and its
 # MIM, settles with a time constant of 220 ns at tt and 270 ns at ss_cold, so a VTUNE step inside one run

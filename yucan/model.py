@@ -48,6 +48,12 @@ COMPARE_STEP_V = 0.1
 # transient then grew without bound.
 BRANCH_LEAST_OHMS = 0.01
 
+# The series branch keeps an inductance of at least its loss times 25 ps, with its capacitance moved so that its
+# reactance at the middle of the block sweep is unchanged. With none, the branch current that OpenVAF keeps as an
+# unknown of its own had nothing to hold its derivative, and the tone transient stopped at its first step (WiMAX
+# at ss_hot and ss_cold); a few pH gave a time constant under a picosecond, which stopped it as well.
+BRANCH_LEAST_SECONDS = 25e-12
+
 # Two tones 1 MHz apart about the passed band's centre, each at -30 dBm available from 50 ohm. Every tone and
 # product is a multiple of 0.5 MHz, so a 2 us window holds whole cycles of each.
 TONE_DBM = -30.0
@@ -143,6 +149,17 @@ def read_blocks(path, points):
 
 # FIT
 
+def held_branch(rb, lb, cb):
+    """The series branch's R, L and C with R and the time constant L/R held at their least."""
+    rb = max(rb, BRANCH_LEAST_OHMS)
+    least = rb * BRANCH_LEAST_SECONDS
+    if lb < least:
+        middle = 2 * np.pi * np.mean(BLOCK_HZ)
+        cb = 1 / (1 / cb + middle ** 2 * (least - lb))
+        lb = least
+    return rb, lb, cb
+
+
 def node_admittances(record):
     """Tank shunt, series branch and notch shunt admittances of one point, from its tank and notch drives."""
     tank_drive, notch_drive = record["tank"], record["notch"]
@@ -181,8 +198,7 @@ def fit_band(band, choice, records, gate, shifts, second_load, cmix):
         parameters[f"ct{power}"] = value
 
     # Series branch
-    rb, lb, cb = fit.series_rlc(BLOCK_HZ, 1 / branch)
-    parameters |= {"rb": max(rb, BRANCH_LEAST_OHMS), "lb": lb, "cb": cb}
+    parameters |= dict(zip(("rb", "lb", "cb"), held_branch(*fit.series_rlc(BLOCK_HZ, 1 / branch))))
 
     # Notch node: coil from the trimmed point, C and G against VTUNE at the trimmed code
     _, _, l2, r2 = fit.shunt_with_coil(BLOCK_HZ, notch_shunt)

@@ -40,12 +40,12 @@ Waiting for VTF inside one transient costs about 1 us at 10 ps steps, 2.5 times 
 may set VTUNE for a new band ahead of its request, so the bench now runs two transients, each from its own
 operating point:
 
-- WLAN: the reset is released at 10 ns, the tail comes on at 15 ns, and the window runs from 70 to 90 ns.
+- WLAN: the reset is released at 10 ns, the tail comes on at 15 ns, and the window runs from 115 to 135 ns.
 - Band change: VTUNE is at the WiMAX value from the start, the request comes at 20 ns with the WLAN tail on,
   the logic drops the tail at 25 ns, flips BAND at 105 ns and brings the tail back at 185 ns, and the
-  window runs from 240 to 260 ns.
+  window runs from 285 to 305 ns.
 
-Each window starts 55 ns after the tail comes on. In the WLAN run a window from 65 ns instead of 70 ns
+Each window started 55 ns after the tail came on in the runs below, on the core of commit faa726f. In the WLAN run a window from 65 ns instead of 70 ns
 read 0.005 dB lower at ss_cold. After the band change the WiMAX figure wobbles by about 0.02 dB with a
 20 ns period and creeps up by 0.03 dB between 240 and 400 ns (tt, band-change run extended to 440 ns), so
 the bench reads it 0.07 dB (tt) and 0.12 dB (ss_cold) below the 1.5 us values.
@@ -61,3 +61,22 @@ Each was run with `-j 1` at a load average of 2 to 4 on the 8-core machine, tt a
 other and ss_hot beside ff_cold. Side by side at a load average of about 8, tt took 3.9 min and ss_cold
 4.3 min. The earlier bench took 39557 points and 2.8 min at tt with the machine nearly idle, and its WiMAX
 figure at ss_hot was 17.5 dB in the datasheet run (fresh clone of 3c23b74).
+
+## The deeper notch
+
+On the redesigned core (step 7 of runs/window.csv) the notch is deep and narrow, and the transient reads less
+than the trim's AC figure. In the whole `signoff run signoff/yucan.toml` on the working tree of commit 217ecf8
+the WLAN selectivity was 11.23 dB at tt, 7.69 dB at ss_hot, 9.99 dB at ss_cold and 12.53 dB at ff_cold, against
+a trimmed rejection of 20.24, 13.69, 15.44 and 30.26 dB. Two causes were tried, each with `signoff sim` of this
+bench at tt and ss_hot:
+
+| Change | WLAN at tt (dB) | WLAN at ss_hot (dB) | Time points |
+|---|---|---|---|
+| none (55 ns wait, 10 ps) | 11.23 | 7.69 | 35074 |
+| 5 ps steps | 12.66 | 8.63 | 70066 |
+| 300 ns wait | 13.05 | 9.22 | 84722 |
+
+The tail settles to 1% in 64 to 85 ns (`make qen`, runs/qen_settling.csv), so a 55 ns wait read the notch
+before its cancellation had settled, and the trapezoidal rule at 10 ps moves the notch by about 6 MHz, which a
+deep notch feels. The bench now waits 100 ns, past the slowest settling, and keeps 10 ps, since 5 ps doubles the
+run. The rest of the gap to the AC figure was not found, and the function row stays short at the ss corners.
