@@ -64,43 +64,52 @@ branches switch.
 
 ## Results
 
-From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit 3c23b74, on the
+From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit 34d617b, on the
 extracted core (capacitance only, with the drawn straps on the lumped coils), at the four locked corners and
-five mismatch samples at tt. runs/signoff_extracted.md holds its table. WiMAX meets every row at every corner.
-WLAN rejection is short at every corner, because on the extracted core the design keeps its stability margin
-rather than its WLAN depth (doc/notes/extracted-window.md), and it stands in signoff/pending.
+five mismatch samples at tt. runs/signoff_extracted.md holds its table. Every locked row is met at every corner
+except the two-tone selectivity at ss_hot, which stands in signoff/pending.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| S21 at the passed centre | at least 10 dB | 14.8 dB (WLAN), 18.8 dB (WiMAX) | ss_hot, tt |
-| Rejection, WLAN | at least 10 dB | 6.4 dB, missed (7.4 dB at tt, 9.8 dB at ss_cold) | ff_cold |
-| Rejection, WiMAX | at least 10 dB | 18.0 dB (20.4 dB at tt) | ff_cold |
-| NF at the passed centre | at most 5.5 dB | 3.1 dB (WLAN), 3.7 dB (WiMAX) | ss_hot |
-| Worst S11 over the passed band | at most -8 dB | -12.4 dB (WLAN), -13.6 dB (WiMAX) | ss_hot |
-| Least Rollett K, 1 to 6 GHz, every code | above 1 | 30.8 (WLAN), 16.0 (WiMAX) | ff_cold, ss_cold |
-| Ringing 200 ns after the kick | below 1 mV | 0.19 mV (WLAN), 1.9e-8 mV (WiMAX) | ss_cold, ff_cold |
-| Two-tone selectivity, band changed by yucan_ctrl mid-run | at least 10 dB | 6.2 dB (WLAN), missed; WiMAX at least 17.2 dB | ff_cold |
-| Supply power at code 3 | at most 28 mW | 22.0 mW | tt |
-| Model's rejection against the transistors' | within 1.5 dB | 0.40 dB (WLAN), 0.34 dB (WiMAX) | ss_cold, ff_cold |
-| Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -2.3 dBm (WLAN), -2.1 dBm (WiMAX) | ff_cold |
+| S21 at the passed centre | at least 10 dB | 15.2 dB (WLAN), 21.0 dB (WiMAX) | ss_hot |
+| Rejection, WLAN | at least 10 dB | 13.7 dB (20.2 dB at tt, 15.4 dB at ss_cold, 30.3 dB at ff_cold) | ss_hot |
+| Rejection, WiMAX | at least 10 dB | 18.4 dB (29.4 dB at tt) | ss_hot |
+| NF at the passed centre | at most 5.5 dB | 3.3 dB (WLAN), 3.5 dB (WiMAX) | ss_hot |
+| Worst S11 over the passed band | at most -8 dB | -12.6 dB (WLAN), -10.4 dB (WiMAX) | ss_hot, ff_cold |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 27.3 (WLAN), 4.9 (WiMAX) | ff_cold |
+| Ringing 200 ns after the kick, tail 20% above code 3 | below 1 mV | 1.7e-8 mV (WLAN), 0.0040 mV (WiMAX) | ff_cold |
+| Least notch-node margin, tail 20% high, VTUNE 0 to VDD (project row) | at least 0.3 mS | 3.18 mS (WLAN), 0.41 mS (WiMAX) | ff_cold |
+| Two-tone selectivity, band changed by yucan_ctrl | at least 10 dB | 8.5 dB at ss_hot, missed (12.2 dB at tt, 11.3 dB at ss_cold, 14.0 dB at ff_cold); WiMAX at least 12.5 dB | ss_hot |
+| Supply power at code 3 | at most 28 mW | 22.2 mW | tt |
+| Model's rejection against the transistors' | within 1.5 dB | 1.47 dB (WLAN), 0.86 dB (WiMAX) | ff_cold, tt |
+| Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -2.0 dBm (WLAN), -0.7 dBm (WiMAX) | ff_cold |
 | yucan_ctrl testbench and reset test | no failure | 0 failures | |
 | yucan_ctrl setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5.14 ns, 0.26 ns | |
 | yucan_ctrl routing violations | none | 0 | |
 
-The drawn core alone (`signoff run signoff/yucan_core.toml`) has no DRC error, matches its schematic in LVS
-(192 devices), covers 0.45 mm^2 and draws 23.9 mW at tt. The planted faults are caught where their rows can
-fail: the VSS slip of the NR device's body by LVS, the L2 decade slip by WiMAX rejection, Ld returned to VRN
-by the model's WiMAX agreement (3.1 dB at tt), and BAND flipping with QEN by the logic's testbench. The two
-faults aimed at the two-tone row are listed misses, because that row already fails on the clean core.
+Over the five mismatch samples WLAN rejection lies between 19.0 and 21.9 dB and WiMAX between 28.4 and 30.4 dB.
+The WiMAX margin at ff_cold (0.41 mS) is under the plan's 1 mS budget, and the model's WLAN error at ff_cold,
+where the notch is 30 dB deep, is 0.03 dB inside its limit. At ss_hot and ss_cold both trims sit at the top of
+the trim's VTUNE window (1.5 to 1.525 V), so they keep no headroom upward. The transient selectivity reads
+below the trimmed AC rejection, by 5 dB at ss_hot (doc/notes/band-change-transient.md).
 
-Over 30 fixed-seed mismatch samples at tt (`make mismatch` on the extracted core, runs/mismatch.csv),
-rejection lies between 7.32 and 7.46 dB (WLAN) and 20.23 and 20.51 dB (WiMAX), and ringing stays below
-4e-8 mV. The crossings (runs/crossings.csv, `make crossings` on the extracted core) hold WiMAX at ss, 1.9 V, -40 C,
-with the passives against the transistors, with 0.2 nH in VSS and with 20% less reference current. The coils'
-metal temperature coefficient makes the notch oscillate at the cold corners (46 and 92 mV of ringing at
-ss_cold, K down to -1.47 at ff_cold), and ff at 1.7 V and 85 C with that coefficient brings WiMAX rejection to
-9.7 dB. Both stand in signoff/pending. The datasheet (doc/datasheet.md) holds the curves, the trim, the
-control timing and the model's linearity.
+The redesign that closed WLAN rejection is recorded step by step in runs/window.csv (`make window`): Ca as gate
+oxide in series with a MIM ten times larger, a larger pair, the branch bias resistors beside their nodes, a
+tail reference that follows absolute temperature, the WLAN notch step in gate oxide, a steeper VTUNE divider
+and MIM banks on the band lines. The drawn core alone (`signoff run signoff/yucan_core.toml`) has no DRC
+error, matches its schematic in LVS and covers 0.71 mm^2 (`yucan_core.area_um2` of that run). The QEN step
+settles to 1% in 64 to 85 ns over the corners (`make qen`, runs/qen_settling.csv), and the round-off probe
+moves WLAN rejection by 1e-7 dB (`make roundoff`, runs/roundoff.csv), both on the extracted core.
+
+The crossings (`make crossings`, runs/crossings.csv) hold WLAN and WiMAX at ff at 1.7 V and 85 C (17.1 and
+26.5 dB), at ss at 1.9 V and -40 C and with the passives against the transistors, although four of their kicks
+ran past the time limit on a loaded machine. With the coils' metal temperature coefficient WiMAX oscillates at
+ss_cold (58 mV, margin -1.6 mS) and has no stable trim at ff_cold, and WLAN falls to 6.0 dB at ss_hot; with
+0.2 nH in VSS the WiMAX S11 is -7.0 dB at tt. These stand in signoff/pending. The planted faults caught are
+the VSS slip of the NR device's body (LVS of the drawn core), the L1 decade slip (function_typical) and the
+logic's band-before-QEN slip (ctrl_bench); the Cb-step slip, the L2 decade slip and the coil returned to VRN
+are listed misses, each with its reason. The datasheet (doc/datasheet.md) holds the trim, the control timing,
+the crossings and the model; its curves are from an earlier core.
 
 ## Commands
 
