@@ -3,7 +3,7 @@
 * BAND
 * Every band switch hangs its gate on BANDB or BANDT, so a swing there couples the tank-side switch nodes to the
 * notch-side ones; held only by the inverters, the band lines cost 4.6 dB of WLAN rejection at tt. MIM banks
-* hold them at RF (11 pF is 6 ohm at 2.6 GHz), and the inverters are four times wider to drive them in 5 ns.
+* hold them at RF (11 pF is 6 ohm at 2.6 GHz), and the inverters are four times wider for that load.
 xbn1 BANDB BAND VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbp1 BANDB BAND VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbn2 BANDT BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -51,7 +51,8 @@ xvar VTF NOTCH VTF VSS sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=25 ad=18 as=18 pd=
 * VTF = 0.37 VDD + 0.31 VTUNE, 0.66 V to 1.22 V at 1.8 V. The varactor turns from inversion to depletion
 * between about 0.8 V and 1.3 V, so the divider spreads that step over the pin's range and keeps the notch
 * node from reaching the frequencies above the band where the negative conductance outruns the coil loss.
-* A slope of 0.25 left the WiMAX trims of ss_hot, ss_cold and ff_cold on the edges of the trim's window.
+* A slope of 0.25 left the WiMAX trims of ff_cold and the ss corners at opposite edges of the trim's window. At
+* 0.31 the ss corners still trim at its top.
 xrvt VTUNE VTF VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrvh VDD VTF VSS sky130_fd_pr__res_high_po w=0.35 l=51
 xrvl VTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=58

@@ -87,6 +87,17 @@ def margin_commands(case, tails, vdd, output):
     return board.pin_commands(band, code, vtune, vdd) + [tail_command(tails, code, scale)] + margin.probe_commands(output)
 
 
+def probe_margins(setting, choices, tails):
+    """(case, resonances) for every case of margin_cases, from one probe session on the rig."""
+    probed, probes = margin_cases(choices, setting.vdd), []
+    commands = [f"save {margin.NODE}"]
+    for number, case in enumerate(probed):
+        probes.append(f"margin{number}.txt")
+        commands += margin_commands(case, tails, setting.vdd, probes[-1])
+    trim.run_session(trim.rig(setting), "probe", margin.RIG + [board.FAST_SOLVER], commands, probes)
+    return read_margins(setting.folder, probed, probes)
+
+
 def read_margins(folder, chosen, outputs):
     """(case, resonances) for every probe, with the resonances in rising frequency."""
     return [(case, margin.resonances(*margin.read_probe(folder / output))) for case, output in zip(chosen, outputs)]
@@ -131,13 +142,7 @@ def main():
         tails = measure_tails(setting)
 
         # Margin probes first, so that the kicks can go where the margin is least
-        probed, probes = margin_cases(choices, setting.vdd), []
-        commands = [f"save {margin.NODE}"]
-        for number, case in enumerate(probed):
-            probes.append(f"margin{number}.txt")
-            commands += margin_commands(case, tails, setting.vdd, probes[-1])
-        trim.run_session(rig, "probe", margin.RIG + [board.FAST_SOLVER], commands, probes)
-        margins = read_margins(setting.folder, probed, probes)
+        margins = probe_margins(setting, choices, tails)
         weakest = {band: case for band, (case, _) in weakest_cases(margins).items()}
 
         chosen = cases(choices, weakest)

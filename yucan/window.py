@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from yucan import board, kick, margin, trim
+from yucan import kick, margin, trim
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
@@ -43,14 +43,7 @@ def bench():
     setting = trim.setting_from(os.environ)
     choices = trim.choose(setting)
     tails = kick.measure_tails(setting)
-
-    probed, probes = kick.margin_cases(choices, setting.vdd), []
-    commands = [f"save {margin.NODE}"]
-    for number, case in enumerate(probed):
-        probes.append(f"margin{number}.txt")
-        commands += kick.margin_commands(case, tails, setting.vdd, probes[-1])
-    trim.run_session(trim.rig(setting), "probe", margin.RIG + [board.FAST_SOLVER], commands, probes)
-    rows = window_rows(choices, kick.read_margins(setting.folder, probed, probes))
+    rows = window_rows(choices, kick.probe_margins(setting, choices, tails))
 
     with open(setting.folder / OUTPUT, "w", newline="") as stream:
         writer = csv.DictWriter(stream, COLUMNS, lineterminator="\n")

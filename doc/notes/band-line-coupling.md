@@ -10,4 +10,4 @@ A what-if on the extracted core of commit f451a61 held both band lines at RF gro
 
 ## Fix
 
-MIM banks of 11 pF on BANDB and 3.6 pF on BANDT (cells/drivers.spice), with the band inverters four times wider so that the lines still switch in about 5 ns. Step 7 of runs/window.csv holds the result at the four locked corners. Gate resistors on each switch were not tried: they would leave each gate free to follow its own channel, but the shared line would still need its bank.
+MIM banks of 11 pF on BANDB and 3.6 pF on BANDT (cells/drivers.spice), with the band inverters four times wider for that load. Their edge was not measured on its own; the function bench runs its band change with them at every corner (runs/signoff_extracted.md). Step 7 of runs/window.csv holds the result at the four locked corners. Gate resistors on each switch were not tried: they would leave each gate free to follow its own channel, but the shared line would still need its bank.
