@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan. They
 worked concrete cases by hand and reported eight findings (R1 to R8). A second reading of the plan added
 three cases (C1 to C3). The table keeps each failing case, how serious it is, what was done, and the run or
-test that covers it. Every figure quoted here comes from the schematic with estimated wire loads.
+test that covers it. The failing cases were found on the schematic with estimated wire loads. The fix column
+gives the design as it now stands, and its figures name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +29,16 @@ test that covers it. Every figure quoted here comes from the schematic with esti
      - serious
      - Cb steps with BAND. The step is switched in for WLAN, whose zero carries the series loss of L1. Cb
        and C2 are gate oxide rather than MIM (see A1), which narrows the spread of the peak over the corners
-       from about 27% to about 17%. The bound is checked by the kick at every code across VTUNE. WLAN
-       rejection at the cap-low corner is still short; see signoff/pending.
+       from about 27% to about 17%. Ca is now gate oxide too, in series with a MIM ten times larger (G1).
+       The bound is checked by the kick at every code across VTUNE, and by the margin rows. WLAN rejection is
+       met at every locked corner on the extracted core (runs/signoff_extracted.md).
      - rejection rows at ff_cold; kmin and ring rows at ss_hot and ss_cold.
    * - R3
      - In the WLAN form the series coil L1 is in the path of the zero, and the NR cell cannot cancel its loss.
      - serious
-     - L1 is 9 nH (17.7 ohm) and its two band switches are 160 um each (about 4 ohm each), so the series
-       loss of the WLAN zero is about 26 ohm, inside the 35 ohm budget.
+     - L1 is 9 nH (17.7 ohm) and its two band switches are 200 um each (3.3 ohm at tt, 4.7 ohm at ss_hot),
+       so the series loss of the WLAN zero is about 25 ohm with the drawn straps, inside the 35 ohm budget.
+       WLAN also gets the larger Cb, which lifts the cell's peak for that loss.
      - rejection_wlan at every corner.
    * - R4
      - An input Q near 3 does not fit the NF and S11 budgets with coils of Q = 8.
@@ -58,9 +61,9 @@ test that covers it. Every figure quoted here comes from the schematic with esti
    * - R7
      - Code 0 is the least trim current, not off, so the notch stays Q-enhanced while its branches switch.
      - minor
-     - QEN low opens the tail gate line and grounds it, so the tail carries no current. The control logic
-       that sequences QEN around a band change is not built yet.
-     - signoff/pending (ctrl rows).
+     - QEN low shorts the tail gate behind 1.4 kohm, so the tail carries no current. yucan_ctrl drops QEN
+       for eight cycles, flips BAND, waits eight more and then restores QEN and the code.
+     - ctrl_bench row; function rows (the band change runs through yucan_ctrl in d_cosim).
    * - R8
      - The first CPU estimate did not fit a 30 minute CI.
      - serious
@@ -78,15 +81,16 @@ test that covers it. Every figure quoted here comes from the schematic with esti
    * - C2
      - The load tank has no tuning, so at ff_cold it drifts toward the rejected band.
      - serious
-     - The tank capacitance steps with BAND (12.6% more in WLAN), so the tank follows the passed band. It has
-       no VTUNE varactor yet, and rejection at ff_cold is still short.
-     - rejection rows at ff_cold; signoff/pending.
+     - The tank capacitance steps with BAND (12.6% more in WLAN), and a 60 um varactor and 50 um of gate
+       oxide on the tank sit on the notch's VTUNE node, so one VTUNE centres both. Rejection at ff_cold is
+       met in both bands on the extracted core (runs/signoff_extracted.md).
+     - rejection rows at ff_cold.
    * - C3
      - The coil returns use VDD as RF ground, with no decoupling and no stated supply impedance.
      - serious
-     - Ld and L2 return to VRF, a node of the bias block with 60 pF of MIM to VSS and 30 ohm of poly from
-       VDD, so the supply impedance is kept out of the notch. VDD has 40 pF behind 2.4 ohm to damp the
-       package resonance. Every bench feeds VDD through 0.5 nH, and trim runs at tt with 0, 0.5 and 1 nH
+     - Ld and L2 return to VRF and VRN, nodes of the bias block with 60 pF of MIM each to VSS and 30 ohm of
+       poly from VDD, so the supply impedance is kept out of the notch. The NR drain returns to VRD (E5). VDD
+       has 22 pF behind 2.4 ohm to damp the package resonance. Every bench feeds VDD through 0.5 nH, and trim runs at tt with 0, 0.5 and 1 nH
        gave VTUNE within 75 mV of each other.
      - every bench (benches/board.spice); doc/notes/coil-return-node.md.
    * - A1
@@ -94,8 +98,9 @@ test that covers it. Every figure quoted here comes from the schematic with esti
        conductance 12% with the MIM corner. No varactor range both centred the trim at every corner and kept
        the WLAN node stable at the top of VTUNE.
      - serious
-     - C2 and Cb are nfet_01v8 gate oxide in inversion, which moves less than 1% over the locked corners.
-       The varactor shrank to 150 um and the trim now sits between 0.9 V and 1.3 V at every corner.
+     - C2 and Cb are nfet_01v8 gate oxide in inversion, which moves less than 1% over the locked corners,
+       and Ca followed (G1). The varactor is 125 um behind a VTUNE divider (F1). The trimmed points of each
+       corner are in the datasheet's trim table.
      - rejection and ring rows at every corner; doc/notes/corner-spread-of-the-notch.md.
    * - A2
      - (found in the first whole run) Rollett K fell to 0.24 at 2.66 GHz at ss_cold in WiMAX mode,
@@ -129,7 +134,7 @@ with estimated wire loads unless they say that they come from the extracted core
      - Ld, L2 and the NR drain return to VRF, VRN and VRD. The tail is 14 + 14 CODE0 + 27 CODE1 units. The
        NR device is 0.25 um long, which steadies the peak over the corners. On the schematic WLAN rejection
        rose to 15.8 dB at ff_cold and 12.0 dB at ffx. On the extracted core the drawn capacitance closed the
-       window again, and WLAN rejection is short at every locked corner (signoff/pending).
+       window again (L2), and the redesign of G1 reopened it.
      - rejection rows at every corner; ``make crossings``; doc/notes/corner-spread-of-the-notch.md and
        doc/notes/extracted-window.md.
    * - D2
@@ -179,8 +184,8 @@ with estimated wire loads unless they say that they come from the extracted core
    * - E2
      - Ca at three times Cb loses the peak once the source conductance counts.
      - serious
-     - Ca (18 um MIM plus the NR device's Cgs and the drawn wiring) stays near Cb (gate oxide), with the body
-       tied to the source.
+     - Ca (gate oxide in series with a MIM ten times larger, plus the NR device's Cgs and the drawn wiring)
+       stays near Cb (gate oxide), with the body tied to the source.
      - ``make negres``.
    * - E3
      - A MIM tank drifts from a gate-oxide notch over the corners, and one VTUNE cannot centre both.
@@ -209,7 +214,8 @@ with estimated wire loads unless they say that they come from the extracted core
    * - M2
      - The power budget counted 4 mA of tail at code 3.
      - minor
-     - Code 3 is 48 units of 100 uA, under the 6.4 mA cap at tt. Power at tt is in the README.
+     - Code 3 is 48 units of the tail reference, 4.42 mA at tt (``make window``). Power at tt is in the
+       README.
      - power row.
    * - M3
      - The CPU tally missed the QEN step, the band-flip run and the model fault.
@@ -222,7 +228,7 @@ with estimated wire loads unless they say that they come from the extracted core
      - serious
      - VTUNE drives the varactors through a divider that maps the pin onto the varactor's inversion step,
        so the notch node never reaches its least capacitance. On the schematic the least margin was 1.5 mS at
-       ss_cold. On the extracted core it is 0.15 mS in WLAN, kept positive at the cost of WLAN rejection.
+       ss_cold. On the extracted core the margin is a project row of at least 0.3 mS in each band.
      - kick bench (margin_*_ms); doc/notes/stability-window.md.
    * - F2
      - The kick alone cannot rank stable designs.
@@ -270,7 +276,8 @@ Findings from the drawn core
      - With the coils' metal temperature coefficient the coil loss falls 26% at -40 C, and the earlier
        schematic cut over-cancelled it and rang at ss_cold.
      - serious
-     - None yet. The NR bound needs a tail that follows the coil metal.
+     - The tail now follows absolute temperature (G3). WiMAX still over-cancels at ss_cold with the
+       coefficient, because the reference also follows the poly corner.
      - ``make crossings`` (runs/crossings.csv); signoff/pending.
 
 Third review: the drawn and extracted core
