@@ -19,6 +19,11 @@ def test_worst_slacks_over_both_corners():
     assert slacks == {"setup": 5.1355, "hold": 0.2558}
 
 
+def test_worst_slacks_at_the_other_corners():
+    slacks = ctrl_flow.read_slacks(CASES / "ctrl_timing_fast_setup.log")
+    assert slacks == {"setup": 5.9875, "hold": 0.3120}
+
+
 @pytest.mark.parametrize("name, message", [
     ("ctrl_timing_missing.log", "no timing log"),
     ("ctrl_timing_no_hold.log", "no slack for hold at fast"),
@@ -30,6 +35,57 @@ def test_worst_slacks_over_both_corners():
 def test_bad_timing_log_raises(name, message):
     with pytest.raises(YucanError, match=message):
         ctrl_flow.read_slacks(CASES / name)
+
+
+# AGREEMENT WITH THE FLOW
+
+def test_slacks_read_as_the_flow_reads():
+    assert ctrl_flow.read_flow_slacks(CASES / "ctrl_timing.log") == {"setup": 5.13548, "hold": 0.25355}
+    assert ctrl_flow.read_flow_slacks(CASES / "ctrl_timing_fast_setup.log") == {"setup": 5.98631, "hold": 0.31288}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ctrl_timing_missing.log", "no timing log"),
+    ("ctrl_timing_no_hold.log", "no flow_slack line for setup, hold"),
+    ("ctrl_timing_flow_garbled.log", "garbled line"),
+    ("ctrl_timing_flow_twice.log", "two hold slacks"),
+    ("ctrl_timing_error.log", "reported 1 errors"),
+])
+def test_bad_flow_slacks_raise(name, message):
+    with pytest.raises(YucanError, match=message):
+        ctrl_flow.read_flow_slacks(CASES / name)
+
+
+def test_finish_metrics():
+    assert ctrl_flow.read_finish_metrics(CASES / "ctrl_finish.json") == {"setup": 5.13548, "hold": 0.253546}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ctrl_finish_missing.json", "no finish metrics"),
+    ("ctrl_finish_no_hold.json", "no finish__timing__hold__ws"),
+    ("ctrl_finish_garbled.json", "not a number"),
+    ("ctrl_finish_cut.json", "garbled metrics"),
+    ("ctrl_finish_unconstrained.json", "no timed path"),
+])
+def test_bad_finish_metrics_raise(name, message):
+    with pytest.raises(YucanError, match=message):
+        ctrl_flow.read_finish_metrics(CASES / name)
+
+
+def test_agreement_within_a_picosecond():
+    flow = ctrl_flow.read_finish_metrics(CASES / "ctrl_finish.json")
+    ctrl_flow.compare_with_flow(ctrl_flow.read_flow_slacks(CASES / "ctrl_timing.log"), flow)
+
+
+@pytest.mark.parametrize("script, message", [
+    ({"setup": 5.13548, "hold": 0.25580}, r"hold slack.* \+2\.25 ps"),
+    ({"setup": 5.13548, "hold": 0.25130}, r"hold slack.* -2\.25 ps"),
+    ({"setup": 5.13700, "hold": 0.25355}, r"setup slack.* \+1\.52 ps"),
+    ({"setup": 5.13400, "hold": 0.25355}, r"setup slack.* -1\.48 ps"),
+])
+def test_disagreement_raises(script, message):
+    with pytest.raises(YucanError, match=message):
+        ctrl_flow.compare_with_flow(script, {"setup": 5.13548, "hold": 0.253546})
 
 
 # ROUTING

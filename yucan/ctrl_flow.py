@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -18,9 +19,13 @@ FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 CORNERS = ("slow", "fast")
 KINDS = ("setup", "hold")
 THREADS = 1
+FINISH_METRICS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
+AGREEMENT_NS = 0.0005
 
 CORNER_SLACK = re.compile(r"^corner_slack\b.*$", re.M)
 CORNER_SLACK_FIELDS = re.compile(r"corner_slack (\w+) (\w+) (\S+)")
+FLOW_SLACK = re.compile(r"^flow_slack\b.*$", re.M)
+FLOW_SLACK_FIELDS = re.compile(r"flow_slack (\w+) (\S+)")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.M)
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 VIOLATION = re.compile(r"^violation type: ", re.M)
@@ -55,8 +60,18 @@ def run_flow(folder, environment):
 
 # REPORTS
 
-def read_slacks(path):
-    """Worst setup and hold slack in ns over the slow and fast corners, from the final timing log."""
+def slack_value(path, text, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise YucanError(f"{path}: not a number in {text!r}") from None
+    # OpenSTA gives an unconstrained check a slack of 1e30.
+    if not math.isfinite(number) or abs(number) >= 1e20:
+        raise YucanError(f"{path}: no timed path behind {text!r}")
+    return number
+
+
+def read_timing_log(path):
     path = Path(path)
     if not path.is_file():
         raise YucanError(f"{path}: no timing log")
@@ -64,7 +79,12 @@ def read_slacks(path):
     errors = TOOL_ERROR.findall(text)
     if errors:
         raise YucanError(f"{path}: the timing run reported {len(errors)} errors")
+    return path, text
 
+
+def read_slacks(path):
+    """Worst setup and hold slack in ns over the slow and fast corners, from the final timing log."""
+    path, text = read_timing_log(path)
     slacks = {}
     for line in CORNER_SLACK.findall(text):
         match = CORNER_SLACK_FIELDS.fullmatch(line.strip())
@@ -73,19 +93,61 @@ def read_slacks(path):
         key = (match[1], match[2])
         if key in slacks:
             raise YucanError(f"{path}: two {match[2]} slacks at the {match[1]} corner")
-        try:
-            value = float(match[3])
-        except ValueError:
-            raise YucanError(f"{path}: not a number in {line.strip()!r}") from None
-        # OpenSTA gives an unconstrained check a slack of 1e30.
-        if not math.isfinite(value) or abs(value) >= 1e20:
-            raise YucanError(f"{path}: no timed path behind {line.strip()!r}")
-        slacks[key] = value
+        slacks[key] = slack_value(path, line.strip(), match[3])
 
     missing = [f"{kind} at {corner}" for corner in CORNERS for kind in KINDS if (corner, kind) not in slacks]
     if missing:
         raise YucanError(f"{path}: no slack for " + ", ".join(missing))
     return {kind: min(slacks[corner, kind] for corner in CORNERS) for kind in KINDS}
+
+
+def read_flow_slacks(path):
+    """Worst setup and hold slack in ns that the timing script finds with the SPEF read as the finish step reads it."""
+    path, text = read_timing_log(path)
+    slacks = {}
+    for line in FLOW_SLACK.findall(text):
+        match = FLOW_SLACK_FIELDS.fullmatch(line.strip())
+        if not match or match[1] not in KINDS:
+            raise YucanError(f"{path}: garbled line {line.strip()!r}")
+        if match[1] in slacks:
+            raise YucanError(f"{path}: two {match[1]} slacks read as the flow reads them")
+        slacks[match[1]] = slack_value(path, line.strip(), match[2])
+
+    missing = [kind for kind in KINDS if kind not in slacks]
+    if missing:
+        raise YucanError(f"{path}: no flow_slack line for " + ", ".join(missing))
+    return slacks
+
+
+def read_finish_metrics(path):
+    """Worst setup and hold slack in ns over both corners, from the metrics of the flow's finish step."""
+    path = Path(path)
+    if not path.is_file():
+        raise YucanError(f"{path}: no finish metrics")
+    try:
+        metrics = json.loads(path.read_text(errors="replace"))
+    except json.JSONDecodeError as error:
+        raise YucanError(f"{path}: garbled metrics ({error})") from None
+    if not isinstance(metrics, dict):
+        raise YucanError(f"{path}: garbled metrics (no object at the top)")
+
+    slacks = {}
+    for kind, key in FINISH_METRICS.items():
+        if key not in metrics:
+            raise YucanError(f"{path}: no {key}")
+        if isinstance(metrics[key], bool):
+            raise YucanError(f"{path}: not a number in {key}")
+        slacks[kind] = slack_value(path, f"{key}: {metrics[key]!r}", metrics[key])
+    return slacks
+
+
+def compare_with_flow(script, flow):
+    """Raise unless the timing script, read as the flow reads, gives the flow's own slacks to the picosecond."""
+    for kind in KINDS:
+        difference = script[kind] - flow[kind]
+        if abs(difference) > AGREEMENT_NS:
+            raise YucanError(f"the timing script's {kind} slack, {script[kind]:.5f} ns with the SPEF read as the flow "
+                             f"reads it, is {difference * 1000:+.2f} ps from the flow's own {flow[kind]:.5f} ns")
 
 
 def read_route_violations(log, report):
@@ -117,6 +179,8 @@ def main():
         folder = work_folder(os.environ)
         logs = run_flow(folder, os.environ)
         slacks = read_slacks(logs / "timing.log")
+        flow = read_finish_metrics(logs / "6_report.json")
+        compare_with_flow(read_flow_slacks(logs / "timing.log"), flow)
         violations = read_route_violations(logs / "5_2_route.log", folder / "reports" / STAGE / "5_route_drc.rpt")
     except YucanError as error:
         print(f"yucan.ctrl_flow failed: {error}", file=sys.stderr)
@@ -124,6 +188,9 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {time.monotonic() - started:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU", file=sys.stderr)
+    offsets = {kind: (flow[kind] - slacks[kind]) * 1000 for kind in KINDS}
+    print(f"flow's finish metrics, one SPEF read for both corners: setup {flow['setup']:.5f} ns "
+          f"({offsets['setup']:+.2f} ps), hold {flow['hold']:.5f} ns ({offsets['hold']:+.2f} ps)", file=sys.stderr)
     print(f"setup_slack_ns = {slacks['setup']:.4f}")
     print(f"hold_slack_ns = {slacks['hold']:.4f}")
     print(f"route_violations = {violations}")

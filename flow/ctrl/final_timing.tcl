@@ -36,3 +36,12 @@ foreach corner {slow fast} {
     puts "corner_slack $corner $kind [format %.4f [worst_slack -corner $corner -$side]]"
   }
 }
+
+# AS THE FLOW'S FINISH REPORT
+# The stock finish step reads the SPEF once without -corner, and the fast corner is then timed on other wire loads
+# than the SPEF's (about 2 ps of hold on this block). The SPEF is read that way last, so that the bench can hold
+# these figures against the flow's own metrics and show that both sessions time the same database.
+read_spef $::env(RESULTS_DIR)/6_final.spef
+foreach {kind side} {setup max hold min} {
+  puts "flow_slack $kind [format %.5f [worst_slack -$side]]"
+}
