@@ -1,8 +1,15 @@
+# PYTHON
+# Python packages go into a virtual environment, because pip refuses a distribution's own Python (externally
+# managed). Its bin/ comes first on PATH, so that the benches that signoff starts as python3 run in it too.
+VENV := build/venv
+PYTHON_PACKAGES := pytest numpy matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
+
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff model ctrl ctrl-flow negres linearity crossings mismatch qen startup roundoff window layout layout-png
+.PHONY: tt test pytest signoff model venv ctrl ctrl-flow negres linearity crossings mismatch qen startup roundoff window layout layout-png
 
 # typical-corner benches and their table
 tt: layout
@@ -10,7 +17,7 @@ tt: layout
 	( echo 'Written by make tt (signoff sim at tt, extracted core with the schematic coils and board).'; echo; \
 	  cat build/signoff/yucan.sim.$(subst $(space),+,$(BENCHES))/spec/table.md ) > runs/tt_table.md
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off of the drawn core alone, then of every row on its extraction; SIGNOFF FAIL or ERROR
@@ -19,7 +26,15 @@ signoff: layout
 	signoff run signoff/yucan_core.toml
 	signoff run $(CONFIG)
 
-test: model pytest signoff
+test: venv model pytest signoff
+
+# The environment sees the system's site packages, so that what the host already has is not fetched again.
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
 
 # Verilog-A model, compiled here as a check; the model bench compiles its own copy in each run folder
 MODEL_OSDI := build/model/yucan.osdi

@@ -113,11 +113,15 @@ the crossings and the model; its curves are from an earlier core.
 
 ## Commands
 
-`bash .ci/run` installs what the checks use (Debian packages and Python packages), prints signoff/pending and
-runs `make test`, as CI does.
+`bash .ci/run` installs what the checks use, prints signoff/pending and runs `make test`, as CI does. Debian
+packages are installed with apt-get where a tool is missing (python3-venv too, where `python3 -m venv` cannot
+run). pytest, numpy and matplotlib go into a virtual environment in build/venv (`make venv`), which sees the
+system's site packages, because pip refuses to install into a distribution's own Python. The Makefile puts
+build/venv/bin first on PATH, so that `make` targets and the benches that signoff starts as `python3` run in it.
 
 ```
 make test       # the model's compile, the tests (pytest), the drawn core's own sign-off and every row on its extraction, as CI runs them
+make venv       # build/venv with pytest, numpy and matplotlib (make test and make pytest make it first)
 make layout     # build/layout/yucan_core.gds and cells/straps.spice
 make model      # build/model/yucan.osdi from model/yucan.va with OpenVAF
 make ctrl       # yucan_ctrl's Icarus testbench and reset test
