@@ -356,8 +356,11 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
    * - G9
      - yucan_ctrl's slack comes from a script of the project's own, not from the flow's reports.
      - minor
-     - Not in this change.
-     - signoff/pending.
+     - The flow reports only the worst slack over both corners, so the script stays. Every run holds it,
+       with the SPEF read as the finish step reads it, against the flow's finish metrics within 0.5 ps.
+       The flow's hold figure is 2.25 ps below the per-corner one because of that read
+       (doc/notes/ctrl-timing.md).
+     - ctrl_flow bench; tests/test_ctrl_flow.py.
    * - G10
      - Documents quote figures without their runs, and some review rows are stale.
      - minor
@@ -374,8 +377,9 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
    * - G12
      - .ci/run installs Python packages into the system Python, which a stock Debian host refuses.
      - minor
-     - Not in this change.
-     - signoff/pending.
+     - The packages go into build/venv (make venv, with the system's site packages visible), whose bin/
+       comes first on PATH in .ci/run and the Makefile. python3-venv is installed where venv is missing.
+     - The start of .ci/run with make pytest, under an empty HOME, and make venv with Debian's own Python.
    * - G13
      - Ringing read as the largest swing above the mean passed the tests.
      - minor
