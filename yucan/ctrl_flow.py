@@ -191,8 +191,11 @@ def main():
     offsets = {kind: (flow[kind] - slacks[kind]) * 1000 for kind in KINDS}
     print(f"flow's finish metrics, one SPEF read for both corners: setup {flow['setup']:.5f} ns "
           f"({offsets['setup']:+.2f} ps), hold {flow['hold']:.5f} ns ({offsets['hold']:+.2f} ps)", file=sys.stderr)
-    print(f"setup_slack_ns = {slacks['setup']:.4f}")
-    print(f"hold_slack_ns = {slacks['hold']:.4f}")
+
+    # the rows hold the lower of the two, so the flow's shared SPEF read never makes a figure better
+    worst = {kind: min(slacks[kind], flow[kind]) for kind in KINDS}
+    print(f"setup_slack_ns = {worst['setup']:.4f}")
+    print(f"hold_slack_ns = {worst['hold']:.4f}")
     print(f"route_violations = {violations}")
     return 0
 

@@ -84,7 +84,7 @@ except the two-tone selectivity at ss_hot, which stands in signoff/pending.
 | Model's rejection against the transistors' | within 1.5 dB | 1.47 dB (WLAN), 0.86 dB (WiMAX) | ff_cold, tt |
 | Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -2.0 dBm (WLAN), -0.7 dBm (WiMAX) | ff_cold |
 | yucan_ctrl testbench and reset test | no failure | 0 failures | |
-| yucan_ctrl setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5.14 ns, 0.26 ns | |
+| yucan_ctrl setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5.14 ns, 0.25 ns | |
 | yucan_ctrl routing violations | none | 0 | |
 
 Over the five mismatch samples WLAN rejection lies between 19.0 and 21.9 dB and WiMAX between 28.4 and 30.4 dB.

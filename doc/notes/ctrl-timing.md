@@ -3,7 +3,8 @@
 yucan_ctrl goes through the stock OpenROAD flow with CORNERS = slow fast (sky130_fd_sc_hd ss_100C_1v60 and
 ff_n40C_1v95), a 5% derate in the SDC and HOLD_SLACK_MARGIN of 0.1 ns. The rows ctrl_setup_slack and
 ctrl_hold_slack take the worst slack over both corners from flow/ctrl/final_timing.tcl, which reads the final
-database and its SPEF into each corner by name and prints one setup and one hold slack for each corner.
+database and its SPEF into each corner by name and prints one setup and one hold slack for each corner, or the
+flow's own figure where that is lower.
 
 ## What the flow reports
 
@@ -19,9 +20,11 @@ From one run of `SIGNOFF_DIR=/tmp/ctrlflow-ci-after python3 -m yucan.ctrl_flow` 
 |---|---|---|
 | Timing script, slow corner | 5.1355 | 1.0196 |
 | Timing script, fast corner | 6.9617 | 0.2558 |
-| Timing script, worst (the rows) | 5.1355 | 0.2558 |
+| Timing script, worst | 5.1355 | 0.2558 |
 | Flow's finish metrics | 5.13548 | 0.253546 |
 | Timing script, SPEF read once without -corner | 5.13548 | 0.25355 |
+| Rows, the lower of the script's worst and the flow's | 5.1355 | 0.2535 |
+| Rows (the lower of script and flow) | 5.1355 | 0.2535 |
 
 Setup agrees to 0.02 ps. Hold does not, because the flow's figure is 2.25 ps lower. We traced this to the way
 the finish step reads the SPEF. It reads it once, without -corner, into a session with two corners, and the fast
@@ -42,5 +45,5 @@ comes from its shared SPEF read, not from another database or other constraints.
 The timing script reads the SPEF once more without -corner after its own figures and prints those slacks as
 flow_slack lines. yucan.ctrl_flow fails unless they agree with the flow's finish metrics within 0.5 ps, for setup
 and for hold. That shows in every run that the script times the flow's database and constraints. The bench also
-prints the flow's figures and their offsets from the rows on its error output. The rows keep the per-corner
-figures, which are the ones that a session with one corner gives.
+prints the flow's figures and their offsets from the script's on its error output. Each row takes the lower of
+the script's worst corner and the flow's own figure, so hold reads the flow's 0.2535 ns, not 0.2558 ns.
