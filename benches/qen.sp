@@ -8,6 +8,8 @@
 vport1 rfsrc 0 dc 0
 
 .control
+* every figure also goes to deck_figures.csv, for the post script
+echo "figure,value" > deck_figures.csv
 let supply = @vsupply[dc]
 * QEN rises at 20 ns through the board's 1 kohm pin resistor, with a 100 ps edge. The extracted core renumbers
 * its devices, so the tail is read as the step in the supply current.
@@ -25,9 +27,11 @@ meas tran drawn_off avg drawn from=10n to=20n
 meas tran drawn_final avg drawn from=1.8u to=2u
 let qen_tail_ma = (drawn_final - drawn_off)*1000
 print qen_tail_ma
+echo "qen_tail_ma,$&qen_tail_ma" >> deck_figures.csv
 let deviation = abs(drawn - drawn_final)/abs(drawn_final - drawn_off)
 meas tran settled when deviation=0.01 cross=last
 let qen_settle_ns = (settled - 20n)*1e9
 print qen_settle_ns
+echo "qen_settle_ns,$&qen_settle_ns" >> deck_figures.csv
 .endc
 .end

@@ -8,6 +8,8 @@
 vport1 rfsrc 0 dc 0
 
 .control
+* every figure also goes to deck_figures.csv, for the post script
+echo "figure,value" > deck_figures.csv
 let supply = @vsupply[dc]
 let reference = @iiref[dc]
 save @m.xdut.xcore.xnegres.xref.msky130_fd_pr__nfet_01v8[id] xdut.xcore.xbias.start
@@ -33,7 +35,9 @@ meas tran fast_settled when deviation=0.01 cross=last
 let startup_fast_ua = fast_final*1e6
 let startup_fast_ns = fast_settled*1e9
 print startup_fast_ua
+echo "startup_fast_ua,$&startup_fast_ua" >> deck_figures.csv
 print startup_fast_ns
+echo "startup_fast_ns,$&startup_fast_ns" >> deck_figures.csv
 
 * SLOW RAMP
 alter @vsupply[pwl] = [ 0 0 1u $&supply ]
@@ -51,8 +55,11 @@ let startup_slow_ua = slow_final*1e6
 let startup_slow_ns = slow_settled*1e9
 let startup_release_mv = start_final*1e3
 print startup_slow_ua
+echo "startup_slow_ua,$&startup_slow_ua" >> deck_figures.csv
 print startup_slow_ns
+echo "startup_slow_ns,$&startup_slow_ns" >> deck_figures.csv
 print startup_release_mv
+echo "startup_release_mv,$&startup_release_mv" >> deck_figures.csv
 
 * HEADROOM
 * drain-source voltage beyond saturation of the devices that are not diodes, once settled
@@ -66,7 +73,10 @@ let headroom_xpt_mv = xpt_final*1e3
 let headroom_xpm_mv = xpm_final*1e3
 let headroom_xnw_mv = xnw_final*1e3
 print headroom_xpt_mv
+echo "headroom_xpt_mv,$&headroom_xpt_mv" >> deck_figures.csv
 print headroom_xpm_mv
+echo "headroom_xpm_mv,$&headroom_xpm_mv" >> deck_figures.csv
 print headroom_xnw_mv
+echo "headroom_xnw_mv,$&headroom_xnw_mv" >> deck_figures.csv
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from yucan import board, crossing, kick, margin, rf, search, spice, trim, waveform
+from yucan import board, figures, kick, margin, rf, search, spice, trim, waveform
 from yucan.bands import BANDS, CENTRE_HZ, CODES, PASSBAND_HZ
 from yucan.errors import YucanError
 
@@ -180,7 +180,7 @@ def final_tables(setting, choices):
 
 def main():
     try:
-        setting = crossing.setting_from(os.environ)
+        setting = trim.setting_from(os.environ)
 
         # Trim and its final runs, as the trim bench makes them
         measure = trim.centre_sweep(setting)
@@ -218,8 +218,10 @@ def main():
         if garbled:
             raise YucanError("not a finite number: " + ", ".join(garbled))
         write_table(setting.folder / TRIMMED, TRIMMED_COLUMNS, trimmed)
+        figures.write(os.environ, "curves", named)
     except YucanError as error:
         print(f"yucan.curves failed: {error}", file=sys.stderr)
+        figures.write_failure(os.environ, "curves", str(error))
         return 1
 
     for name, value in named:

@@ -1,7 +1,7 @@
 import os
 import sys
 
-from yucan import board, margin, spice, trim, waveform
+from yucan import board, figures, margin, spice, trim, waveform
 from yucan.bands import BANDS, CODES
 from yucan.errors import YucanError
 
@@ -127,11 +127,11 @@ def margin_lines(margins):
         more = f" (least of {len(found)} resonances)" if len(found) > 1 else ""
         lines.append(f"{where}: {least.hz / 1e9:.4f} GHz, {1000 * least.siemens:.4f} mS{more}")
 
-    figures = []
+    printed = []
     for band, ((_, code, vtune, scale), least) in weakest_cases(margins).items():
         lines.append(f"margin {band} worst: code {code} vtune {vtune:.3f} V tail x{scale:g}, {least.hz / 1e9:.4f} GHz")
-        figures.append(f"margin_{band}_ms = {1000 * least.siemens:.6g}")
-    return lines + figures
+        printed.append(f"margin_{band}_ms = {1000 * least.siemens:.6g}")
+    return lines + printed
 
 
 def main():
@@ -157,8 +157,12 @@ def main():
             time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
             rings.append((case, 1000 * waveform.ringing(time, rfout)))
         lines = margin_lines(margins)
+        named = [(f"ring_{band}_mv", ring) for (band, *_), ring in rings]
+        named += [(f"margin_{band}_ms", 1000 * least.siemens) for band, (_, least) in weakest_cases(margins).items()]
+        figures.write(os.environ, "kick", named)
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.kick failed: {error}", file=sys.stderr)
+        figures.write_failure(os.environ, "kick", str(error))
         return 1
 
     for code, amperes in tails.items():

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from yucan import board, model, spice, trim, waveform
+from yucan import board, figures, model, spice, trim, waveform
 from yucan.bands import BANDS, CENTRE_HZ
 from yucan.errors import YucanError
 
@@ -98,6 +98,7 @@ def main():
         choices, _, osdi = model.characterise(setting, cmix)
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.linearity failed: {error}", file=sys.stderr)
+        figures.write_failure(os.environ, "linearity", str(error))
         return 1
 
     rows = [point_row(setting, osdi, band, choices[band].code, round(share * setting.vdd, 3), cmix)
@@ -116,13 +117,23 @@ def main():
             continue
         print(f"{where}: gain {row['gain_db']:.2f} dB, 1 dB {row['departure']} at {row['p1db_dbm']:.2f} dBm, "
               f"IIP3 {row['iip3_dbm']:.2f} dBm")
+    named = []
     for band in BANDS:
         found = [row for row in ran if row["band"] == band]
         if found:
-            print(f"p1db_{band}_dbm = {min(row['p1db_dbm'] for row in found):.6g}")
-            print(f"iip3_{band}_dbm = {min(row['iip3_dbm'] for row in found):.6g}")
-    if len(ran) < len(rows):
-        print(f"yucan.linearity failed: {len(rows) - len(ran)} of {len(rows)} points did not run", file=sys.stderr)
+            named += [(f"p1db_{band}_dbm", min(row["p1db_dbm"] for row in found)),
+                      (f"iip3_{band}_dbm", min(row["iip3_dbm"] for row in found))]
+    for name, value in named:
+        print(f"{name} = {value:.6g}")
+
+    status = "ran" if len(ran) == len(rows) else f"failed: {len(rows) - len(ran)} of {len(rows)} points did not run"
+    try:
+        figures.write(os.environ, "linearity", named, status)
+    except YucanError as error:
+        print(f"yucan.linearity failed: {error}", file=sys.stderr)
+        return 1
+    if status != "ran":
+        print(f"yucan.linearity {status}", file=sys.stderr)
         return 1
     return 0
 

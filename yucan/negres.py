@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yucan import board, crossing, margin, spice, trim
+from yucan import board, figures, margin, spice, trim
 from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, CODES, other
 from yucan.errors import YucanError
 
@@ -290,7 +290,7 @@ def characterise(setting, environment):
         outputs += [f"notch_{band}.txt", f"tank_{band}.txt"]
     trim.run_session(setting, "probe", PROBES, commands, outputs)
 
-    rows, needs, thresholds, figures = [], {}, {}, []
+    rows, needs, thresholds, named = [], {}, {}, []
     for band in BANDS:
         tail = read_tail(folder / f"tail_{band}.txt", references)
         gneg = read_gneg(folder / f"gneg_{band}.txt", len(references))
@@ -314,28 +314,30 @@ def characterise(setting, environment):
         rows += table_rows(band, references, tail, gneg, code_tail, needs[band], thresholds[band])
         rows += code_rows(band, iref, code_tail, code_gneg, needs[band], thresholds[band])
         notch = BANDS.index(other(band))
-        figures.append((f"gneg_peak_{band}_ms", 1e3 * float(np.max(gneg[:, notch]))))
-        figures += [(f"gneg_code{code}_{band}_ms", 1e3 * float(code_gneg[code][notch])) for code in CODES]
-        figures += [(f"need_{band}_ms", 1e3 * needs[band].siemens), (f"threshold_{band}_ms", 1e3 * thresholds[band].siemens)]
+        named.append((f"gneg_peak_{band}_ms", 1e3 * float(np.max(gneg[:, notch]))))
+        named += [(f"gneg_code{code}_{band}_ms", 1e3 * float(code_gneg[code][notch])) for code in CODES]
+        named += [(f"need_{band}_ms", 1e3 * needs[band].siemens), (f"threshold_{band}_ms", 1e3 * thresholds[band].siemens)]
         if band == BANDS[0]:
-            figures += [(f"tail_code{code}_ma", 1e3 * code_tail[code]) for code in CODES]
+            named += [(f"tail_code{code}_ma", 1e3 * code_tail[code]) for code in CODES]
 
     write_table(folder / TABLE, description(environment, trimmed, needs, thresholds), rows)
-    return figures
+    return named
 
 
 def main():
     try:
-        setting = crossing.setting_from(os.environ)
-        figures = characterise(setting, os.environ)
-        garbled = [name for name, value in figures if not np.isfinite(value)]
+        setting = trim.setting_from(os.environ)
+        named = characterise(setting, os.environ)
+        garbled = [name for name, value in named if not np.isfinite(value)]
         if garbled:
             raise YucanError("not a finite number: " + ", ".join(garbled))
+        figures.write(os.environ, "negres", named)
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.negres failed: {error}", file=sys.stderr)
+        figures.write_failure(os.environ, "negres", str(error))
         return 1
 
-    for name, value in figures:
+    for name, value in named:
         print(f"{name} = {value:.6g}")
     return 0
 

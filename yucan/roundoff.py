@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from yucan import board, crossing, rf, trim
+from yucan import board, figures, rf, trim
 from yucan.errors import YucanError
 
 BAND = "wlan"
@@ -54,24 +54,27 @@ def write_table(path, table):
 
 def main():
     try:
-        setting = crossing.setting_from(os.environ)
+        setting = trim.setting_from(os.environ)
         choice = trim.choose(setting)[BAND]
         found = {name: centres(setting, f"roundoff_{name}", picoamps, choice) for name, picoamps in PROBES_PA.items()}
         table = rows(choice, found)
         if not all(math.isfinite(row[name]) for row in table for name in ("s21_2g45_db", "s21_2g6_db", "rejection_db")):
             raise YucanError("a figure of the round-off runs is not a finite number")
         write_table(setting.folder / TABLE, table)
+        named = [(f"rejection_{name}_db", table[list(PROBES_PA).index(name)]["rejection_db"]) for name in ("plus", "minus")]
+        named.append(("rejection_change_db", table[-1]["rejection_db"]))
+        figures.write(os.environ, "roundoff", named)
     except YucanError as error:
         print(f"yucan.roundoff failed: {error}", file=sys.stderr)
+        figures.write_failure(os.environ, "roundoff", str(error))
         return 1
 
     print(f"trimmed point: code {choice.code}, VTUNE {choice.vtune:.3f} V")
     for row in table:
         print(f"{row['probe']}: S21 {row['s21_2g45_db']:.4f} dB at 2.45 GHz, {row['s21_2g6_db']:.4f} dB at 2.6 GHz, "
               f"rejection {row['rejection_db']:.4f} dB")
-    for name in ("plus", "minus"):
-        print(f"rejection_{name}_db = {table[list(PROBES_PA).index(name)]['rejection_db']:.6g}")
-    print(f"rejection_change_db = {table[-1]['rejection_db']:.6g}")
+    for name, value in named:
+        print(f"{name} = {value:.6g}")
     return 0
 
 

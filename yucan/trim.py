@@ -9,6 +9,7 @@ from pathlib import Path
 from yucan import board, margin, rf, search, spice
 from yucan.bands import BANDS, CENTRE_HZ, CODES, PASSBAND_HZ, other
 from yucan.errors import YucanError
+from yucan.figures import write as write_figures, write_failure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,6 +19,9 @@ UPPER_LEVELS = ("cells/straps.spice", "cells/yucan.spice", "benches/board.spice"
 
 
 # SETTING
+
+PARAMETERS = "parameters.spice"
+
 
 @dataclass(frozen=True)
 class Setting:
@@ -43,7 +47,45 @@ def setting_from(environment):
     absent = [str(path) for path in includes if not path.is_file()]
     if absent:
         raise YucanError("missing: " + ", ".join(absent))
-    return Setting(folder, tuple(includes), vdd, environment.get("SIGNOFF_CORNER", "unnamed"))
+
+    # The header comes ahead of the board and the coils, and in ngspice the last .param of a name wins, so the
+    # run's own values of the parameters that they default are written again after them.
+    repeated = folder / PARAMETERS
+    repeated.write_text("\n".join(["* parameters of this run that the upper levels default",
+                                    *parameter_lines(environment, defaults(includes[2:]))]) + "\n")
+    return Setting(folder, tuple(includes) + (repeated,), vdd, environment.get("SIGNOFF_CORNER", "unnamed"))
+
+
+def defaults(paths):
+    """Names of the parameters that these files set at the top level, outside any subcircuit."""
+    names, depth = [], 0
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            keyword = words[0].lower() if words else ""
+            if keyword == ".subckt":
+                depth += 1
+            elif keyword == ".ends":
+                depth -= 1
+            elif keyword == ".param" and depth == 0:
+                names += [word.split("=", 1)[0].lower() for word in words[1:] if "=" in word]
+    return list(dict.fromkeys(names))
+
+
+def parameter_lines(environment, names):
+    lines = []
+    for name in names:
+        text = environment.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise YucanError(f"SIGNOFF_{name.upper()} is not a plain number: {text!r}") from None
+        if not math.isfinite(value):
+            raise YucanError(f"SIGNOFF_{name.upper()} is not a finite number: {text!r}")
+        lines.append(f".param {name}={value:.12g}")
+    return lines
 
 
 def upper_levels(stand_in):
@@ -202,8 +244,10 @@ def main():
         garbled = [name for name, value in named if not math.isfinite(value)]
         if garbled:
             raise YucanError("not a finite number: " + ", ".join(garbled))
+        write_figures(os.environ, "trim", named)
     except YucanError as error:
         print(f"yucan.trim failed: {error}", file=sys.stderr)
+        write_failure(os.environ, "trim", str(error))
         return 1
 
     for band in BANDS:

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from yucan import kick, margin, trim
+from yucan import figures, kick, margin, trim
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
@@ -49,12 +49,15 @@ def bench():
         writer = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
+    named = []
+    for row in rows:
+        named += [(f"window_rejection_{row['band']}_db", row["rejection_db"]), (f"window_margin_{row['band']}_ms", row["least_margin_ms"])]
+    figures.write(os.environ, "window", named)
+
     for code, amperes in tails.items():
         print(f"tail code {code}: {1000 * amperes:.4g} mA")
-    for row in rows:
-        band = row["band"]
-        print(f"window_rejection_{band}_db = {row['rejection_db']:.6g}")
-        print(f"window_margin_{band}_ms = {row['least_margin_ms']:.6g}")
+    for name, value in named:
+        print(f"{name} = {value:.6g}")
 
 
 # RECORD
@@ -124,6 +127,7 @@ def main(arguments=None):
             bench()
         except (YucanError, KeyError, ValueError) as error:
             print(f"yucan.window failed: {error}", file=sys.stderr)
+            figures.write_failure(os.environ, "window", str(error))
             return 1
         return 0
 
