@@ -40,19 +40,21 @@ ctrl-flow:
 # NR cell characterisation at the locked corners (runs/negres_*.csv, doc/negres.png)
 negres: layout
 	@$(call record_sim,$(RECORD_RUNS)/negres,negres --corner $(LOCKED) --schematic -j 2)
-	$(PYTHON) -m yucan.records negres $(RECORD_RUNS)/negres --records runs --figure doc/negres.png
+	$(PYTHON) -m yucan.records negres $(RECORD_RUNS)/negres --corners $(LOCKED) --records runs --figure doc/negres.png
 
 empty :=
 space := $(empty) $(empty)
 
 # RECORDS
-# Benches that CI does not run, from their own configuration. Each target writes its record in runs/, failures too.
+# Benches that CI does not run, from their own configuration. Each bench writes figures.csv in its run folder, and
+# yucan.records gathers those into the record in runs/, failures too.
 RECORDS := records/yucan_records.toml
 RECORD_RUNS := build/records
 LOCKED := tt,ss_hot,ss_cold,ff_cold
 
-# $(call record_sim,FOLDER,ARGUMENTS): one signoff sim run, with its command and its output in FOLDER.log
-record_sim = mkdir -p $(dir $(1)) && echo 'signoff sim $(RECORDS) $(2) --out $(1)' | tee $(1).log && \
+# $(call record_sim,FOLDER,ARGUMENTS): one signoff sim run, with its command in FOLDER.command for the record, and the
+# command and signoff's output in FOLDER.log
+record_sim = mkdir -p $(dir $(1)) && echo 'signoff sim $(RECORDS) $(2) --out $(1)' > $(1).command && tee $(1).log < $(1).command && \
 	{ signoff sim $(RECORDS) $(2) --out $(1) >> $(1).log 2>&1 || echo "signoff sim exited with $$?" >> $(1).log; }
 
 # crossings of supply, temperature, passives, coil metal, VSS inductance and reference current
@@ -100,7 +102,7 @@ LINEARITY_CORNERS := tt,ss_hot,ff_cold
 
 linearity: layout
 	@$(call record_sim,$(RECORD_RUNS)/linearity,linearity --corner $(LINEARITY_CORNERS) -j 3)
-	$(PYTHON) -m yucan.records linearity $(RECORD_RUNS)/linearity --record runs/linearity.csv
+	$(PYTHON) -m yucan.records linearity $(RECORD_RUNS)/linearity --corners $(LINEARITY_CORNERS) --record runs/linearity.csv
 
 # NR tail settling after QEN rises; one run a case, so that a failed case leaves the others in spec/values.csv
 QEN_CASES := tt ss_hot ss_cold ff_cold ss_1v9_m40c
@@ -137,7 +139,7 @@ ROUNDOFF_CORNERS := tt,ff_cold
 
 roundoff: layout
 	@$(call record_sim,$(RECORD_RUNS)/roundoff,roundoff --corner $(ROUNDOFF_CORNERS) -j 2)
-	$(PYTHON) -m yucan.records roundoff $(RECORD_RUNS)/roundoff --record runs/roundoff.csv
+	$(PYTHON) -m yucan.records roundoff $(RECORD_RUNS)/roundoff --corners $(ROUNDOFF_CORNERS) --record runs/roundoff.csv
 
 # curves of the datasheet at the typical and extreme corners (doc/datasheet_*.png)
 DATASHEET_CORNERS := tt,ss_hot,ff_cold
@@ -146,7 +148,7 @@ DATASHEET_CORNERS := tt,ss_hot,ff_cold
 datasheet: layout
 	@$(call record_sim,$(RECORD_RUNS)/datasheet,curves --corner $(DATASHEET_CORNERS) -j 3)
 	@$(call record_sim,$(RECORD_RUNS)/band_change,function --corner tt -j 1)
-	$(PYTHON) -m yucan.datasheet $(RECORD_RUNS)/datasheet --out doc --band-change $(RECORD_RUNS)/band_change/spec/function/tt
+	$(PYTHON) -m yucan.datasheet $(RECORD_RUNS)/datasheet --corners $(DATASHEET_CORNERS) --out doc --band-change $(RECORD_RUNS)/band_change
 
 # drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in cells/straps.spice
 layout:

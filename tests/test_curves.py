@@ -4,9 +4,10 @@ import math
 import numpy as np
 import pytest
 
-from yucan import board, curves, datasheet, kick, records
+from yucan import board, curves, datasheet, kick
 from yucan.bands import BANDS, CODES
 from yucan.errors import YucanError
+from yucan.figures import TABLE as FIGURE_TABLE, write as write_run_figures
 from yucan.search import Choice
 
 from conftest import printed_figures as figures
@@ -184,17 +185,23 @@ def write_corner(folder, vtune=(0.9, 1.2)):
                        [(band, 2, trimmed_v, 18.0, 12.0, 2.5, 21.0, 1e-6) for band, trimmed_v in zip(BANDS, vtune)])
 
 
-def write_run(folder, command=COMMAND, corners=CORNERS):
+def write_figures(folder, bench, corner, netlist="extracted"):
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.8"}
+    write_run_figures(environment, bench, [("code_wlan", 2)], kind=netlist)
+
+
+def write_run(folder, command=COMMAND, corners=CORNERS, netlist="extracted"):
     out = folder / "datasheet"
-    (folder / "datasheet.log").write_text(command + "\ncurves tt: code_wlan=2\n")
+    (folder / "datasheet.command").write_text(command + "\n")
     for corner in corners:
         write_corner(out / "spec" / "curves" / corner)
+        write_figures(out / "spec" / "curves" / corner, "curves", corner, netlist)
     return out
 
 
 def test_datasheet_draws_every_curve(tmp_path):
     run = write_run(tmp_path)
-    assert datasheet.main([str(run), "--out", str(tmp_path / "doc")]) == 0
+    assert datasheet.main([str(run), "--corners", ",".join(CORNERS), "--out", str(tmp_path / "doc")]) == 0
     for name in datasheet.FIGURES:
         path = tmp_path / "doc" / name
         assert path.is_file() and 5e3 < path.stat().st_size < 100e3
@@ -202,7 +209,7 @@ def test_datasheet_draws_every_curve(tmp_path):
 
 
 def test_datasheet_names_the_run_and_the_netlist(tmp_path):
-    case, corners = datasheet.read_runs(write_run(tmp_path))
+    case, corners = datasheet.read_runs(write_run(tmp_path), CORNERS)
     assert list(corners) == list(CORNERS)
     assert COMMAND in datasheet.provenance(case) and "extracted core" in datasheet.provenance(case)
     assert corners["ss_hot"].trimmed["wimax"]["vtune_v"] == 1.2 and corners["ss_hot"].trimmed["wlan"]["vtune_v"] == 0.9
@@ -210,9 +217,8 @@ def test_datasheet_names_the_run_and_the_netlist(tmp_path):
 
 def test_datasheet_says_so_for_the_schematic(tmp_path):
     command = COMMAND.replace(" -j 3", " --schematic -j 3")
-    run = write_run(tmp_path, command)
-    (tmp_path / "datasheet.log").write_text(command + "\nNot a sign-off. Schematic of yucan_core; runs in x\n")
-    case, _ = datasheet.read_runs(run)
+    run = write_run(tmp_path, command, netlist="schematic")
+    case, _ = datasheet.read_runs(run, CORNERS)
     assert "schematic" in datasheet.provenance(case) and "extracted" not in datasheet.provenance(case)
 
 
@@ -238,7 +244,7 @@ def garble(path, how):
 def test_datasheet_fails_on_a_bad_table(tmp_path, capsys, how):
     run = write_run(tmp_path)
     garble(run / "spec" / "curves" / "ss_hot" / "nf_wimax.csv", how)
-    assert datasheet.main([str(run), "--out", str(tmp_path / "doc")]) == 1
+    assert datasheet.main([str(run), "--corners", ",".join(CORNERS), "--out", str(tmp_path / "doc")]) == 1
     assert "nf_wimax.csv" in capsys.readouterr().err
     assert not list((tmp_path / "doc").glob("*.png"))
 
@@ -249,38 +255,42 @@ def test_datasheet_fails_on_swapped_bands(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join([lines[0], lines[2], lines[1]]) + "\n")
     with pytest.raises(YucanError, match="one for each band"):
-        datasheet.read_runs(run)
+        datasheet.read_runs(run, CORNERS)
 
 
-@pytest.mark.parametrize("missing", ["corner", "log"])
-def test_datasheet_fails_without_a_corner_or_a_log(tmp_path, missing):
+@pytest.mark.parametrize("missing", ["corner", "command", "figures"])
+def test_datasheet_fails_without_a_corner_its_command_or_its_figures(tmp_path, missing):
     run = write_run(tmp_path, corners=("tt", "ss_hot") if missing == "corner" else CORNERS)
-    if missing == "log":
-        (tmp_path / "datasheet.log").unlink()
-    with pytest.raises(YucanError, match="ff_cold" if missing == "corner" else "log"):
-        datasheet.read_runs(run)
+    if missing == "command":
+        (tmp_path / "datasheet.command").unlink()
+    if missing == "figures":
+        (run / "spec" / "curves" / "ff_cold" / FIGURE_TABLE).unlink()
+    with pytest.raises(YucanError, match={"corner": "ff_cold", "command": "command", "figures": "figures.csv"}[missing]):
+        datasheet.read_runs(run, CORNERS)
 
 
 def test_datasheet_needs_the_typical_corner(tmp_path):
     run = write_run(tmp_path, COMMAND.replace("tt,ss_hot,ff_cold", "ss_hot,ff_cold"), corners=("ss_hot", "ff_cold"))
     with pytest.raises(YucanError, match="no tt corner"):
-        datasheet.read_runs(run)
+        datasheet.read_runs(run, ("ss_hot", "ff_cold"))
 
 
 # BAND CHANGE
 
 def test_band_change_that_is_absent_fails(tmp_path, capsys):
     run = write_run(tmp_path)
-    arguments = [str(run), "--out", str(tmp_path / "doc"), "--band-change", str(run / "spec" / "function" / "tt")]
+    (tmp_path / "band_change.command").write_text(COMMAND.replace("curves", "function") + "\n")
+    write_figures(tmp_path / "band_change" / "spec" / "function" / "tt", "function", "tt")
+    arguments = [str(run), "--corners", ",".join(CORNERS), "--out", str(tmp_path / "doc"), "--band-change", str(tmp_path / "band_change")]
     assert datasheet.main(arguments) == 1
     assert datasheet.BAND_CHANGE in capsys.readouterr().err
     assert not list((tmp_path / "doc").glob("*.png"))
 
 
 def test_band_change_is_drawn_from_its_record(tmp_path):
-    run = write_run(tmp_path)
-    folder = run / "spec" / "function" / "tt"
-    folder.mkdir(parents=True)
+    (tmp_path / "band_change.command").write_text(COMMAND + "\n")
+    folder = tmp_path / "band_change" / "spec" / "function" / "tt"
+    write_figures(folder, "function", "tt")
     time = np.linspace(0, 100e-9, 2001)
     band = np.where(time > 40e-9, 1.8, 0.0)
     qen = np.where((time > 30e-9) & (time < 60e-9), 0.0, 1.8)
@@ -289,17 +299,17 @@ def test_band_change_is_drawn_from_its_record(tmp_path):
     (folder / datasheet.BAND_CHANGE).write_text("".join(
         f" {t:.10e} {a:.10e} {t:.10e} {b:.10e} {t:.10e} {d:.10e} {t:.10e} {d:.10e} {t:.10e} {c:.10e}\n"
         for t, a, b, c, d in zip(time, rfout, band, qen, code)))
-    case, waves = datasheet.read_band_change(folder)
-    assert case.command == COMMAND
+    case, run_folder, waves = datasheet.read_band_change(tmp_path / "band_change")
+    assert case.command == COMMAND and run_folder == folder and "extracted core" in datasheet.provenance(case)
     assert np.array_equal(waves[2], band) and np.array_equal(waves[3], qen)
 
     path = tmp_path / "band_change.png"
-    datasheet.band_change_figure(folder, case, waves, path)
+    datasheet.band_change_figure(case, run_folder, waves, path)
     assert 5e3 < path.stat().st_size < 100e3
 
 
-def test_spec_limits_come_from_the_configuration():
-    rows = records.config_rows()
+def test_spec_limits_come_from_the_locked_limits():
+    rows = datasheet.limit_rows()
     assert datasheet.limit(rows, "rejection_wimax", "min") == 10
     assert datasheet.limit(rows, "nf_wlan", "max") == 5.5
     with pytest.raises(YucanError):

@@ -23,3 +23,8 @@ def test_qen_deck_measures_a_known_settling(tmp_path):
     settle_ns = 10 * math.log(1.8 / (1.9 - math.sqrt(1.9 ** 2 - 0.01 * (1.9 ** 2 - 0.1 ** 2))))
     assert figures["qen_settle_ns"] == pytest.approx(settle_ns, rel=0.01)
     assert figures["qen_tail_ma"] == pytest.approx(1.8, rel=0.01)
+
+    # the same figures in the deck's own table, for the post script
+    written = (tmp_path / "deck_figures.csv").read_text().splitlines()
+    assert written[0] == "figure,value" and [line.split(",")[0] for line in written[1:]] == ["qen_tail_ma", "qen_settle_ns"]
+    assert [float(line.split(",")[1]) for line in written[1:]] == pytest.approx([figures["qen_tail_ma"], figures["qen_settle_ns"]], rel=1e-5)

@@ -2,14 +2,15 @@ import csv
 
 import pytest
 
-from yucan import margin, window
+from yucan import figures, margin, window
 from yucan.errors import YucanError
 from yucan.search import Choice
 
 
-def corner_table(folder, corner, rows):
+def corner_table(folder, corner, rows, netlist="extracted"):
     path = folder / "spec" / "window" / corner / window.OUTPUT
-    path.parent.mkdir(parents=True)
+    environment = {"SIGNOFF_DIR": str(path.parent), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.8"}
+    figures.write(environment, "window", [("window_rejection_wlan_db", 9.0)], kind=netlist)
     with open(path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, window.COLUMNS, lineterminator="\n")
         writer.writeheader()
@@ -75,7 +76,7 @@ def test_a_missing_corner_is_a_failed_row_and_a_step_again_replaces_its_rows(tmp
     rows = read_record(record)
     assert [row["step"] for row in rows].count("1") == 7 and [row["step"] for row in rows].count("2") == 7
     failed = [row for row in rows if row["status"] != "ran"]
-    assert {row["corner"] for row in failed} == {"ff_cold"} and "no window table" in failed[0]["status"]
+    assert {row["corner"] for row in failed} == {"ff_cold"} and failed[0]["status"] == "failed: no run of window at ff_cold"
     assert {row["change"] for row in rows if row["step"] == "1"} == {"first again"}
 
 
@@ -87,3 +88,11 @@ def test_a_garbled_table_fails_its_corner(tmp_path):
     assert window.gather(tmp_path, "1", "garbled", tmp_path / "window.csv") == 1
     with pytest.raises(YucanError, match="least_margin_ms"):
         window.read_corner(tmp_path / "spec" / "window" / "tt" / window.OUTPUT)
+
+
+def test_a_corner_on_the_schematic_fails(tmp_path):
+    for corner in window.CORNERS:
+        corner_table(tmp_path, corner, band_rows(9.0, 20.0), "schematic" if corner == "ss_hot" else "extracted")
+    assert window.gather(tmp_path, "1", "schematic", tmp_path / "window.csv") == 1
+    failed = [row for row in read_record(tmp_path / "window.csv") if row["status"] != "ran"]
+    assert [row["corner"] for row in failed] == ["ss_hot"] and "schematic" in failed[0]["status"]

@@ -9,6 +9,7 @@ import numpy as np
 from yucan import board, rf, spice, trim, waveform
 from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, other
 from yucan.errors import YucanError
+from yucan.figures import write as write_figures, write_failure
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = [ROOT / "rtl/yucan_ctrl_cosim.sv", ROOT / "rtl/yucan_ctrl.sv"]
@@ -162,8 +163,10 @@ def main():
             figures.append((band, selectivity_db(*window(time, rfout, start), band)))
         if not all(math.isfinite(value) for _, value in figures):
             raise YucanError("a selectivity is not a finite number")
+        write_figures(os.environ, "function", [("selectivity_db", value) for _, value in figures] + [("time_points", points)])
     except YucanError as error:
         print(f"yucan.function failed: {error}", file=sys.stderr)
+        write_failure(os.environ, "function", str(error))
         return 1
 
     for band, value in figures:

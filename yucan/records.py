@@ -5,26 +5,18 @@ import re
 import statistics
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from yucan import linearity, negres, roundoff
+from yucan import figures, linearity, negres, roundoff
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "records/yucan_records.toml"
-SCHEMATIC = "from the schematic of the core's leaf cells, with no wiring"
-EXTRACTED = "from the extracted core, with the schematic coils and board"
-
-
-def source(command):
-    return SCHEMATIC if "--schematic" in command else EXTRACTED
+SOURCES = {"extracted": "from the extracted core, with the schematic coils and board",
+           "schematic": "from the schematic of the core's leaf cells, with no wiring"}
 BAND_NAMES = {"wlan": "WLAN", "wimax": "WiMAX"}
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-VERDICT = re.compile(r"^row (\S+), (met|missed|measured|not measured)[^:]*: (.*)$")
+MADE = ("bench", "corner", "conditions", "seed", "netlist", "status")
 
 # Figures of each block bench in runs/crossings.csv, and which of several printed values is kept
 CROSSING_FIGURES = {
@@ -48,138 +40,81 @@ DECK_FIGURES = {
                 ("headroom_xpm_mv", "one"), ("headroom_xnw_mv", "one")],
 }
 
+# An absolute path, which a record gives from build/ on or by its file name alone
+ABSOLUTE = re.compile(r"(?<![\w.$~-])/(?:[\w.+@-]+/)+[\w.+@-]*")
 
-# READING A RUN OF SIGNOFF SIM
+
+def plain(text):
+    """The text without machine paths: a path in the project from its root, any other by its last part."""
+    text = str(text).replace(f"{ROOT}/", "")
+
+    def shorter(match):
+        path = match[0]
+        return path[path.index("/build/") + 1:] if "/build/" in path else Path(path).name
+    return ABSOLUTE.sub(shorter, text)
+
+
+# READING A RUN FOLDER
 
 @dataclass(frozen=True)
-class Case:
-    """One signoff sim run of the record configuration: its --out folder, and its log beside it."""
+class Run:
+    """What one run of a bench wrote into figures.csv in its folder."""
 
-    name: str
     folder: Path
-    log: Path
-    command: str
-    text: str
+    bench: str
+    corner: str
+    conditions: str
+    seed: str
+    netlist: str
+    status: str
+    values: dict  # figure: [values, as printed]
 
     @property
-    def corners(self):
-        found = re.search(r"--corner (\S+)", self.command)
-        if not found:
-            raise YucanError(f"{self.log}: the command names no corner")
-        return found[1].split(",")
-
-    @property
-    def conditions(self):
-        changes = re.findall(r"--at (\S+)", self.command)
-        return " ".join([",".join(self.corners), *changes])
-
-    @property
-    def schematic(self):
-        return "Schematic of" in self.text
-
-    @property
-    def netlist(self):
-        """The netlist that signoff sim says it ran, checked against the command, so that a record says it right."""
-        said_schematic, said_configured = "Schematic of" in self.text, "Configured netlists" in self.text
-        asked_schematic = "--schematic" in self.command
-        if said_schematic == said_configured or said_schematic != asked_schematic:
-            raise YucanError(f"{self.log}: the run does not say which netlist it simulated, or not the one asked for")
-        return "schematic" if said_schematic else "configured"
+    def where(self):
+        return " ".join(part for part in (self.corner, self.conditions) if part)
 
 
-def read_case(folder, name=None):
-    folder = Path(folder)
-    log = folder.with_name(folder.name + ".log")
-    if not log.is_file():
-        raise YucanError(f"{log}: no log of signoff sim")
-    text = log.read_text(errors="replace")
-    command = text.split("\n", 1)[0].strip()
-    if not command.startswith("signoff sim "):
-        raise YucanError(f"{log}: its first line is not the signoff sim command")
-    return Case(name or folder.name, folder, log, command, text)
-
-
-def config_rows(path=CONFIG):
-    """The [[spec]] rows of a configuration and of the files that it includes."""
-    path = Path(path)
+def read_run(folder):
+    path = Path(folder) / figures.TABLE
     if not path.is_file():
-        raise YucanError(f"{path}: no such configuration")
-    table = tomllib.loads(path.read_text())
-    included = table.get("include", [])
-    rows = []
-    for name in [included] if isinstance(included, str) else included:
-        rows += config_rows(ROOT / name)
-    return rows + table.get("spec", [])
-
-
-def printed(path):
-    """{name: [values]} of the lines 'name = number' in a bench's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise YucanError(f"{path}: no log")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise YucanError(f"{path}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise YucanError(f"{path}: not a finite number in {line.strip()!r}")
-        found.setdefault(match[1], []).append(value)
-    return found
-
-
-def table_values(case):
-    """{row: [values]} of the case's spec/values.csv."""
-    path = case.folder / "spec" / "values.csv"
-    if not path.is_file():
-        return {}
-    found = {}
+        raise YucanError(f"{plain(path)}: missing, so the bench gave no figures (it failed or was stopped)")
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise YucanError(f"{path}: not the table that signoff sim writes")
-        for line in reader:
-            if line["netlist"] != case.netlist:
-                raise YucanError(f"{path}: row {line['row']} ran on the {line['netlist']} netlist, which the records do not say")
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise YucanError(f"{path}: not a number for row {line['row']}: {line['value']!r}") from None
-            found.setdefault(line["row"], []).append(value)
-    return found
+        if reader.fieldnames != figures.COLUMNS:
+            raise YucanError(f"{plain(path)}: not the table that yucan.figures writes")
+        lines = list(reader)
+    if not lines:
+        raise YucanError(f"{plain(path)}: no lines")
+
+    values = {}
+    for number, line in enumerate(lines, 2):
+        if None in line or None in line.values():
+            raise YucanError(f"{plain(path)}, line {number}: not {len(figures.COLUMNS)} fields")
+        if any(line[name] != lines[0][name] for name in MADE):
+            raise YucanError(f"{plain(path)}, line {number}: another bench, corner, netlist or status than line 2")
+        if not line["figure"]:
+            if len(lines) > 1 or line["value"]:
+                raise YucanError(f"{plain(path)}, line {number}: a value with no figure")
+            continue
+        try:
+            value = float(line["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise YucanError(f"{plain(path)}, line {number}: not a finite number for {line['figure']}: {line['value']!r}")
+        values.setdefault(line["figure"], []).append(value)
+
+    made = {name: lines[0][name] for name in MADE}
+    if made["status"] != "ran" and not made["status"].startswith("failed: "):
+        raise YucanError(f"{plain(path)}: the status is neither ran nor failed: {made['status']!r}")
+    if made["status"] == "ran" and not values:
+        raise YucanError(f"{plain(path)}: the run says it ran, with no figures")
+    return Run(Path(folder), **made, values=values)
 
 
-def verdicts(case):
-    """{row: (status, detail)} from signoff sim's own lines 'row NAME, STATUS: DETAIL'."""
-    found = {}
-    for line in case.text.splitlines():
-        match = VERDICT.match(line.strip())
-        if match:
-            found[match[1]] = (match[2], match[3])
-    return found
-
-
-def run_folders(case, bench):
-    base = case.folder / "spec" / bench
-    return {path.name: path for path in sorted(base.iterdir()) if path.is_dir()} if base.is_dir() else {}
-
-
-def failure(case, bench, folder=None):
-    """Why a run gave no figures: the bench's own complaint, else signoff's line for it."""
-    for log in [folder / "command.log", folder / "run.log"] if folder is not None else []:
-        if log.is_file():
-            said = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                    if " failed: " in line or line.strip().lower().startswith("error")]
-            if said:
-                return said[-1][:300]
-    said = [line.strip() for line in case.text.splitlines() if line.startswith(f"{bench} ") and ": " in line]
-    if said:
-        return said[0][:300]
-    return f"signoff sim printed nothing for {bench}; see {case.log}"
+def bench_folders(out, bench):
+    """The run folders of one bench under a signoff sim --out folder, whether or not each wrote its figures."""
+    return sorted(path for path in (Path(out) / "spec" / bench).glob("*") if path.is_dir())
 
 
 def pick(values, rule, name):
@@ -194,76 +129,98 @@ def pick(values, rule, name):
     return values[0]
 
 
-# FIGURES OF ONE BENCH IN ONE RUN
-
-def bench_figures(case, bench, wanted, rows, folder=None):
-    """({figure: value}, status) of one bench at one point of a case. A run that fails gives no figures and says why."""
-    if folder is None:
-        folders = run_folders(case, bench)
-        if len(folders) != 1:
-            return {}, "failed: " + (failure(case, bench) if not folders else f"{len(folders)} runs where one was expected")
-        folder = next(iter(folders.values()))
-
+def chosen(run, wanted):
+    """({figure: value}, status) of a run: its figures by the rule of each, or none and why."""
+    if run.status != "ran":
+        return {}, run.status
     try:
-        if is_deck(bench):
-            found = table_values(case)
-            values = {}
-            for figure, _ in wanted:
-                names = [row["name"] for row in rows if row.get("figure") == f"{bench}.{figure}" and not row.get("samples")]
-                if not names:
-                    raise YucanError(f"no row of {CONFIG.name} carries {bench}.{figure}")
-                values[figure] = found.get(names[0], [])
-        else:
-            values = printed(folder / "command.log")
-        if any(not values.get(figure) for figure, _ in wanted):
-            return {}, f"failed: {failure(case, bench, folder)}"
-        figures = {figure: pick(values[figure], rule, figure) for figure, rule in wanted}
+        return {figure: pick(run.values.get(figure, []), rule, figure) for figure, rule in wanted}, "ran"
     except YucanError as error:
         return {}, f"failed: {error}"
 
-    case.netlist
-    return figures, "ran"
+
+# READING A CASE: ONE SIGNOFF SIM RUN OF THE RECORDS
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    folder: Path
+    command: str
 
 
-def is_deck(bench):
-    for entry in tomllib.loads(CONFIG.read_text()).get("bench", []):
-        if entry.get("name") == bench:
-            return "deck" in entry
-    raise YucanError(f"{CONFIG} has no bench {bench}")
+def read_case(folder, name=None):
+    """The --out folder of one signoff sim run, and the command that make wrote beside it."""
+    folder = Path(folder)
+    path = folder.with_name(folder.name + ".command")
+    if not path.is_file():
+        raise YucanError(f"{plain(path)}: missing, so the run is unknown")
+    command = path.read_text().strip()
+    if not command.startswith("signoff sim ") or "\n" in command:
+        raise YucanError(f"{plain(path)}: not one signoff sim command")
+    return Case(name or folder.name, folder, command)
 
 
-def missed(case, bench, rows):
-    """The rows of the specification on this bench that signoff sim reported missed, stretch rows left out."""
-    said = verdicts(case)
-    found = []
-    for row in rows:
-        if row.get("stretch") or not row.get("figure", "").startswith(f"{bench}."):
+def only_run(case, bench):
+    """The one run of a bench in a case, or why there is none."""
+    folders = bench_folders(case.folder, bench)
+    if len(folders) != 1:
+        return None, f"failed: {len(folders)} runs of {bench} in {plain(case.folder)} where one was expected"
+    try:
+        return read_run(folders[0]), ""
+    except YucanError as error:
+        return None, f"failed: {error}"
+
+
+def corner_runs(out, bench, corners):
+    """{corner: (run, reason)} with each corner's one run of a bench under an --out folder, or None and why."""
+    found, lost = {}, []
+    for folder in bench_folders(out, bench):
+        try:
+            run = read_run(folder)
+        except YucanError as error:
+            lost.append(str(error))
             continue
-        status, detail = said.get(row["name"], ("", ""))
-        if status == "missed":
-            limited = row.get("corners")
-            note = f" (limited at {', '.join(limited)} only)" if limited and not set(case.corners) <= set(limited) else ""
-            found.append(f"{row['name']}{note}: {detail}")
-    return "; ".join(found)
+        found.setdefault(run.corner, []).append(run)
+
+    result = {}
+    for corner in corners:
+        runs = found.get(corner, [])
+        if len(runs) == 1:
+            result[corner] = runs[0], ""
+        elif runs:
+            result[corner] = None, f"failed: {len(runs)} runs of {bench} at {corner} where one was expected"
+        else:
+            result[corner] = None, f"failed: no run of {bench} at {corner}" + "".join(f"; {reason}" for reason in lost)
+    return result
+
+
+def source(runs):
+    """What the runs simulated, the same for all of them: the extracted core or the schematic."""
+    kinds = {run.netlist for run in runs if run is not None and run.netlist != "unknown"}
+    if not kinds:
+        return "with no run that gave figures"
+    if len(kinds) > 1 or not kinds <= set(SOURCES):
+        raise YucanError(f"the runs simulated {', '.join(sorted(kinds))}, where a record holds one of {', '.join(SOURCES)}")
+    return SOURCES[kinds.pop()]
 
 
 # WRITING RECORDS
 
-def generator_line(target, command):
-    return f"# Written by make {target} ({command}), {source(command)}."
+def generator_line(target, command, said):
+    return f"# Written by make {target} ({command}), {said}."
 
 
 def number(value):
     if isinstance(value, float):
         return f"{value:.6g}"
-    return value
+    return plain(value) if isinstance(value, str) else value
 
 
 def write_csv(path, comments, columns, rows):
     path = Path(path)
     staged = path.with_suffix(".partial")
     with open(staged, "w", newline="") as stream:
-        stream.write("".join(f"{line}\n" for line in comments))
+        stream.write("".join(f"{plain(line)}\n" for line in comments))
         writer = csv.DictWriter(stream, columns, restval="", lineterminator="\n")
         writer.writeheader()
         for row in rows:
@@ -284,28 +241,29 @@ def read_cases(folder, names):
 # CROSSINGS
 
 def crossings(folder, names, record):
-    rows_of_config = config_rows()
     cases = read_cases(folder, names)
-    columns = ["case", "conditions", "bench", "status"] + [figure for wanted in CROSSING_FIGURES.values() for figure, _ in wanted] + ["missed"]
-    table, failed = [], 0
+    columns = ["case", "conditions", "bench", "status"] + [figure for wanted in CROSSING_FIGURES.values() for figure, _ in wanted]
+    table, runs, failed = [], [], 0
     for name, case in zip(names, cases):
         for bench, wanted in CROSSING_FIGURES.items():
             if isinstance(case, YucanError):
                 table.append({"case": name, "bench": bench, "status": f"failed: {case}"})
                 failed += 1
                 continue
-            values, status = bench_figures(case, bench, wanted, rows_of_config)
+            run, reason = only_run(case, bench)
+            values, status = chosen(run, wanted) if run is not None else ({}, reason)
             failed += status != "ran"
-            table.append({"case": name, "conditions": case.conditions, "bench": bench, "status": status}
-                         | values | {"missed": missed(case, bench, rows_of_config)})
+            runs.append(run)
+            table.append({"case": name, "conditions": run.where if run else "", "bench": bench, "status": status} | values)
 
-    comments = [generator_line("crossings", "signoff sim records/yucan_records.toml trim kick power, once for each case below")]
+    comments = [generator_line("crossings", "signoff sim records/yucan_records.toml trim kick power, once for each case below",
+                               source(runs))]
     comments += [f"# {case.name}: {case.command}" for case in cases if isinstance(case, Case)]
     comments += [
-        "# One row for each case and bench. status is ran, or failed with the reason. Figures are those that the benches print:",
-        "# kmin is the least over the four codes, ring the greatest over the kick's cases, margin the least, power the greater band.",
-        "# missed lists the rows of the specification that signoff sim reported missed at the case; stretch rows are left out,",
-        "# and the power row is limited at tt only.",
+        "# One row for each case and bench. conditions are the corner and the settings and parameters that the run",
+        "# simulated, from its own figures.csv. status is ran, or failed with the reason. Figures are those that the",
+        "# benches print: kmin is the least over the four codes, ring the greatest over the kick's cases, margin the least,",
+        "# power the greater band. Which rows of the specification each case meets is in signoff's own table of the run.",
     ]
     write_csv(record, comments, columns, table)
 
@@ -313,7 +271,7 @@ def crossings(folder, names, record):
           f"{'ring mV':>19s} {'margin mS':>13s} {'power mW':>9s}")
     for row in table:
         if not row["status"].startswith("ran"):
-            print(f"{row['case']:18s} {row['bench']:6s} {row['status']}")
+            print(f"{row['case']:18s} {row['bench']:6s} {plain(row['status'])}")
             continue
         if row["bench"] == "trim":
             shown = (f"{pair(row, 'rejection_{}_db'):>14s} {pair(row, 's21_{}_db'):>12s} {pair(row, 'nf_{}_db'):>11s} "
@@ -323,8 +281,6 @@ def crossings(folder, names, record):
         else:
             shown = f"{'':100s} {row['power_mw']:9.2f}"
         print(f"{row['case']:18s} {row['bench']:6s} {shown}")
-        if row["missed"]:
-            print(f"{'':25s} missed: {row['missed']}")
     return failed
 
 
@@ -334,60 +290,63 @@ def pair(row, pattern, style=".2f"):
 
 # MISMATCH
 
+def seed_order(seed):
+    return (0, int(seed), "") if seed.isdigit() else (1, 0, seed)
+
+
 def mismatch(folder, samples, record):
     case = read_case(folder)
-    runs = {bench: run_folders(case, bench) for bench in MISMATCH_FIGURES}
-    seeds = {bench: sorted(int(name.rpartition("_")[2]) for name in found if re.fullmatch(r"\w+_sample_\d+", name))
-             for bench, found in runs.items()}
+    found, lost = {bench: {} for bench in MISMATCH_FIGURES}, []
+    for bench in MISMATCH_FIGURES:
+        for run_folder in bench_folders(case.folder, bench):
+            try:
+                run = read_run(run_folder)
+            except YucanError as error:
+                lost.append({"sample": "lost", "status": f"failed: {bench}: {error}"})
+                continue
+            if run.seed in found[bench]:
+                raise YucanError(f"{plain(run_folder)}: a second run of {bench} with seed {run.seed or 'none'}")
+            found[bench][run.seed] = run
     columns = ["sample", "seed", "status"] + [figure for wanted in MISMATCH_FIGURES.values() for figure, _ in wanted]
 
-    table, failed = [], 0
-    every = sorted(set(seeds["trim"]) | set(seeds["kick"]))
-    for sample, seed in enumerate(every, 1):
-        row = {"sample": sample, "seed": seed, "status": "ran"}
+    def row_of(label, seed):
+        row = {"sample": label, "seed": seed, "status": "ran"}
         for bench, wanted in MISMATCH_FIGURES.items():
-            name = next((name for name in runs[bench] if name.endswith(f"_sample_{seed}")), None)
-            if name is None:
-                row["status"] = f"failed: no {bench} run for this seed"
-                continue
-            values, status = bench_figures(case, bench, wanted, [], runs[bench][name])
+            run = found[bench].get(seed)
+            values, status = chosen(run, wanted) if run is not None else ({}, f"failed: no {bench} run for this seed")
             row |= values
             if status != "ran":
                 row["status"] = status
-        failed += row["status"] != "ran"
-        table.append(row)
-    if len(every) != samples:
+        return row
+
+    seeds = sorted({seed for runs in found.values() for seed in runs if seed}, key=seed_order)
+    table = [row_of(sample, seed) for sample, seed in enumerate(seeds, 1)] + lost
+    failed = sum(row["status"] != "ran" for row in table)
+    if len(seeds) != samples:
         failed += 1
-        print(f"mismatch: {len(every)} samples ran where {samples} were asked for", file=sys.stderr)
+        print(f"mismatch: {len(seeds)} samples ran where {samples} were asked for", file=sys.stderr)
+    nominal = row_of("nominal", "")
 
-    nominal = {"sample": "nominal", "seed": "", "status": "ran"}
-    for bench, wanted in MISMATCH_FIGURES.items():
-        plain = [name for name in runs[bench] if "_sample_" not in name]
-        values, status = bench_figures(case, bench, wanted, [], runs[bench][plain[0]]) if len(plain) == 1 else ({}, "failed: no plain run")
-        nominal |= values
-        if status != "ran":
-            nominal["status"] = status
-
-    figures = [figure for figure in columns[3:]]
+    figures_shown = columns[3:]
     ran = [row for row in table if row["status"] == "ran"]
     summary = []
     for label, rule in (("least", min), ("greatest", max), ("mean", statistics.fmean), ("std", statistics.stdev)):
         entry = {"sample": label, "status": f"over {len(ran)} samples"}
         if len(ran) >= 2:
-            entry |= {figure: rule([row[figure] for row in ran]) for figure in figures}
+            entry |= {figure: rule([row[figure] for row in ran]) for figure in figures_shown}
         summary.append(entry)
 
-    comments = [generator_line("mismatch", case.command),
+    runs = [run for runs in found.values() for run in runs.values()]
+    comments = [generator_line("mismatch", case.command, source(runs)),
                 "# One row for each fixed-seed mismatch sample at tt (the kit's mismatch models, .option seed = the seed), then the",
                 "# run without mismatch, then the least, greatest, mean and standard deviation (n - 1) over the samples that ran.",
                 "# The trim and the kick each trim VTUNE and the code on their own; ring is the greatest over the kick's cases.",
-                *(f"# signoff sim: row {name}, {status}: {detail}" for name, (status, detail) in verdicts(case).items()
-                  if name.endswith("_mismatch"))]
+                "# A run that wrote no figures.csv has no seed to show, and is a row of its own (sample lost)."]
     write_csv(record, comments, columns, table + [nominal] + summary)
 
-    print(f"{len(ran)} of {len(every)} samples ran")
+    print(f"{len(ran)} of {len(seeds)} samples ran")
     for entry in summary:
-        print(f"{entry['sample']:9s}" + "".join(f" {figure} {entry[figure]:.4g}" for figure in figures if figure in entry))
+        print(f"{entry['sample']:9s}" + "".join(f" {figure} {entry[figure]:.4g}" for figure in figures_shown if figure in entry))
     return failed
 
 
@@ -395,110 +354,122 @@ def mismatch(folder, samples, record):
 
 def deck_cases(folder, names, bench):
     """The cases of one deck bench, each a row: its figures, or why it gave none."""
-    rows_of_config = config_rows()
     cases = read_cases(folder, names)
-    table, failed = [], 0
+    table, runs, failed = [], [], 0
     for name, case in zip(names, cases):
         if isinstance(case, YucanError):
             table.append({"case": name, "status": f"failed: {case}"})
             failed += 1
             continue
-        values, status = bench_figures(case, bench, DECK_FIGURES[bench], rows_of_config)
+        run, reason = only_run(case, bench)
+        values, status = chosen(run, DECK_FIGURES[bench]) if run is not None else ({}, reason)
         failed += status != "ran"
-        table.append({"case": name, "conditions": case.conditions, "status": status} | values)
-    return cases, table, failed
+        runs.append(run)
+        table.append({"case": name, "conditions": run.where if run else "", "status": status} | values)
+    return cases, table, source(runs), failed
 
 
 def qen(folder, names, record):
-    cases, table, failed = deck_cases(folder, names, "qen")
-    comments = [generator_line("qen", "signoff sim records/yucan_records.toml qen, once for each case below")]
+    cases, table, said, failed = deck_cases(folder, names, "qen")
+    comments = [generator_line("qen", "signoff sim records/yucan_records.toml qen, once for each case below", said)]
     comments += [f"# {case.name}: {case.command}" for case in cases if isinstance(case, Case)]
     comments += ["# QEN steps from 0 to VDD at 20 ns through the board's 1 kohm pin resistor with a 100 ps edge, at code 3.",
                  "# qen_settle_ns: from the step until the supply current stays within 1% of the step from its QEN-low value to its mean over 1.8 to 2 us.",
-                 "# qen_tail_ma: that step, the NR tail at code 3."]
+                 "# qen_tail_ma: that step, the NR tail at code 3. conditions: the corner, settings and parameters of the run."]
     write_csv(record, comments, ["case", "conditions", "status", "qen_settle_ns", "qen_tail_ma"], table)
     for row in table:
-        shown = f"{row['qen_settle_ns']:.3g} ns, tail {row['qen_tail_ma']:.3g} mA" if row["status"] == "ran" else row["status"]
+        shown = f"{row['qen_settle_ns']:.3g} ns, tail {row['qen_tail_ma']:.3g} mA" if row["status"] == "ran" else plain(row["status"])
         print(f"{row['case']:14s} {shown}")
     return failed
 
 
 def startup(folder, names, record):
-    cases, table, failed = deck_cases(folder, names, "startup")
-    figures = [figure for figure, _ in DECK_FIGURES["startup"]]
-    comments = [generator_line("startup", "signoff sim records/yucan_records.toml startup --schematic, once for each case below")]
+    cases, table, said, failed = deck_cases(folder, names, "startup")
+    columns = [figure for figure, _ in DECK_FIGURES["startup"]]
+    comments = [generator_line("startup", "signoff sim records/yucan_records.toml startup --schematic, once for each case below", said)]
     comments += [f"# {case.name}: {case.command}" for case in cases if isinstance(case, Case)]
     comments += ["# VDD and IREF ramp together from zero, in 10 ns (fast) and in 1 us (slow), at code 3 with QEN high.",
                  "# startup_*_ua: the tail diode's drain current (ITAIL), mean over the last 100 ns of the run.",
                  "# startup_*_ns: from the start of the ramp until that current stays within 1% of its final value.",
                  "# startup_release_mv: the start-up node at the end of the slow run.",
-                 "# headroom_*_mv: drain-source voltage beyond saturation of xpt, xpm and xnw at the end of the slow run."]
-    write_csv(record, comments, ["case", "conditions", "status", *figures], table)
+                 "# headroom_*_mv: drain-source voltage beyond saturation of xpt, xpm and xnw at the end of the slow run.",
+                 "# conditions: the corner, settings and parameters of the run."]
+    write_csv(record, comments, ["case", "conditions", "status", *columns], table)
     for row in table:
         shown = (f"{row['startup_fast_ua']:.4g} uA, {row['startup_fast_ns']:.3g} ns and {row['startup_slow_ns']:.4g} ns"
-                 if row["status"] == "ran" else row["status"])
+                 if row["status"] == "ran" else plain(row["status"]))
         print(f"{row['case']:14s} {shown}")
     return failed
 
 
-# ROUND-OFF PROBE
+# TABLES OF THE ROUND-OFF AND LINEARITY BENCHES
 
-def roundoff_record(folder, record):
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise YucanError(f"{plain(path)}: missing")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != columns:
+        raise YucanError(f"{plain(path)}: not the table that the bench writes")
+    rows = list(reader)
+    if not rows or any(None in row or None in row.values() for row in rows):
+        raise YucanError(f"{plain(path)}: no rows, or a row of other length than the header")
+    return rows
+
+
+def corner_tables(folder, bench, corners, name, columns):
+    """{corner: (rows, reason)} of each corner's own table, and the runs that the tables came from."""
+    found, runs = {}, []
+    for corner, (run, reason) in corner_runs(folder, bench, corners).items():
+        runs.append(run)
+        try:
+            found[corner] = (read_table(run.folder / name, columns), "") if run is not None else ([], reason)
+        except YucanError as error:
+            found[corner] = [], run.status if run.status != "ran" else f"failed: {error}"
+    return found, runs
+
+
+def roundoff_record(folder, corners, record):
     case = read_case(folder)
-    runs = run_folders(case, "roundoff")
+    tables, runs = corner_tables(case.folder, "roundoff", corners, roundoff.TABLE, roundoff.COLUMNS)
     columns = ["corner", "status"] + roundoff.COLUMNS
     table, failed = [], 0
-    for corner in case.corners:
-        run = runs.get(corner)
-        path = run / roundoff.TABLE if run is not None else None
-        if path is None or not path.is_file():
-            table.append({"corner": corner, "status": f"failed: {failure(case, 'roundoff', run)}"})
+    for corner, (rows, reason) in tables.items():
+        if not rows:
+            table.append({"corner": corner, "status": reason})
             failed += 1
             continue
-        case.netlist
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames != roundoff.COLUMNS:
-                raise YucanError(f"{path}: not the table that yucan.roundoff writes")
-            table += [{"corner": corner, "status": "ran"} | line for line in reader]
+        table += [{"corner": corner, "status": "ran"} | row for row in rows]
 
-    comments = [generator_line("roundoff", case.command),
+    comments = [generator_line("roundoff", case.command, source(runs)),
                 "# WLAN mode at the trimmed code and VTUNE, S21 at 2.45 and 2.6 GHz from the trim's centre sweep, with a DC probe",
                 "# current of 0 or +-1 pA into the L1 branch (node l1a of the core), one ngspice run each. The last row of each",
                 "# corner is the +1 pA run less the -1 pA run."]
     write_csv(record, comments, columns, table)
     for row in table:
         if not row["status"].startswith("ran"):
-            print(f"{row['corner']:8s} {row['status']}")
+            print(f"{row['corner']:8s} {plain(row['status'])}")
         elif row["probe"] == "plus less minus":
             print(f"{row['corner']:8s} rejection +1 pA less -1 pA: {float(row['rejection_db']):.3g} dB")
     return failed
 
 
-# LINEARITY
-
-def linearity_record(folder, record):
+def linearity_record(folder, corners, record):
     case = read_case(folder)
-    runs = run_folders(case, "linearity")
+    tables, runs = corner_tables(case.folder, "linearity", corners, linearity.TABLE, linearity.COLUMNS)
     columns = ["corner"] + linearity.COLUMNS
     table, failed = [], 0
-    for corner in case.corners:
-        run = runs.get(corner)
-        path = run / linearity.TABLE if run is not None else None
-        if path is None or not path.is_file():
-            table.append({"corner": corner, "status": f"failed: {failure(case, 'linearity', run)}"})
+    for corner, (rows, reason) in tables.items():
+        if not rows:
+            table.append({"corner": corner, "status": reason})
             failed += 1
             continue
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames != linearity.COLUMNS:
-                raise YucanError(f"{path}: not the table that yucan.linearity writes")
-            lines = list(reader)
-            failed += sum(line["status"] != "ran" for line in lines)
-            table += [{"corner": corner} | line for line in lines]
+        failed += sum(row["status"] != "ran" for row in rows)
+        table += [{"corner": corner} | row for row in rows]
 
-    comments = [generator_line("linearity", case.command).replace(source(case.command), "on the Verilog-A model "
-                "fitted at each corner to block benches " + source(case.command)),
+    comments = [generator_line("linearity", case.command, "on the Verilog-A model fitted at each corner to block benches "
+                               + source(runs)),
                 "# One row for each band and VTUNE at the band's trimmed code; status is ran, or failed with the reason.",
                 "# gain_db is the transducer gain at -40 dBm;",
                 "# p1db_dbm is the available input power where it has moved by 1 dB (one tone at the band centre, 1 dB",
@@ -507,7 +478,7 @@ def linearity_record(folder, record):
     write_csv(record, comments, columns, table)
     for row in table:
         if not row["status"].startswith("ran"):
-            print(f"{row['corner']:8s} {row['status']}")
+            print(f"{row['corner']:8s} {plain(row['status'])}")
         else:
             print(f"{row['corner']:8s} {row['band']:6s} VTUNE {float(row['vtune_v']):.2f} V: 1 dB {row['departure']} at "
                   f"{float(row['p1db_dbm']):6.2f} dBm, IIP3 {float(row['iip3_dbm']):6.2f} dBm")
@@ -516,30 +487,28 @@ def linearity_record(folder, record):
 
 # NR CELL
 
-def negres_record(folder, records, figure):
+def negres_record(folder, corners, records, figure):
     case = read_case(folder)
-    runs = run_folders(case, "negres")
     tables, failed = {}, 0
-    for corner in case.corners:
-        run = runs.get(corner)
-        path = run / negres.TABLE if run is not None else None
+    for corner, (run, reason) in corner_runs(case.folder, "negres", corners).items():
         target = Path(records) / f"negres_{corner}.csv"
+        path = run.folder / negres.TABLE if run is not None else None
+        if run is not None and run.netlist != "schematic":
+            raise YucanError(f"{plain(run.folder)}: the NR cell ran on the {run.netlist} netlist, where its fixture needs the schematic")
         if path is None or not path.is_file():
-            reason = failure(case, "negres", run)
-            write_csv(target, [generator_line("negres", case.command), f"# The run at {corner} failed: {reason}"], negres.COLUMNS,
-                      [{"sweep": "failed"}])
+            reason = reason or (run.status if run.status != "ran" else f"failed: {plain(path)} is missing")
+            write_csv(target, [generator_line("negres", case.command, SOURCES["schematic"]), f"# The run at {corner} {reason}"],
+                      negres.COLUMNS, [{"sweep": "failed"}])
             failed += 1
             continue
-        if not case.schematic:
-            raise YucanError(f"{case.log}: the run does not say that it simulated the schematic")
         tables[corner] = read_negres(path)
         staged = target.with_suffix(".partial")
-        staged.write_text(generator_line("negres", case.command) + "\n" + path.read_text())
+        staged.write_text(plain(generator_line("negres", case.command, SOURCES["schematic"])) + "\n" + path.read_text())
         staged.replace(target)
         print(f"wrote {target}")
 
     if tables:
-        plot_negres(figure, case, tables, [corner for corner in case.corners if corner not in tables])
+        plot_negres(figure, case, tables, [corner for corner in corners if corner not in tables])
         print(f"wrote {figure}")
     return failed
 
@@ -549,15 +518,15 @@ def read_negres(path):
     lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     reader = csv.DictReader(lines)
     if reader.fieldnames != negres.COLUMNS:
-        raise YucanError(f"{path}: not the table that yucan.negres writes")
+        raise YucanError(f"{plain(path)}: not the table that yucan.negres writes")
     rows = []
     for line in reader:
         try:
             rows.append({name: value if name in ("band", "sweep") else float(value) for name, value in line.items()})
-        except ValueError:
-            raise YucanError(f"{path}: not a number in {line}") from None
+        except (TypeError, ValueError):
+            raise YucanError(f"{plain(path)}: not a number in {line}") from None
     if not rows:
-        raise YucanError(f"{path}: no rows")
+        raise YucanError(f"{plain(path)}: no rows")
     return rows
 
 
@@ -589,9 +558,9 @@ def plot_negres(path, case, tables, failed):
         axes.set_ylim(bottom=0)
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7, loc="lower right", title="code 3, reference swept; dots: codes 0 to 3", title_fontsize=6)
-    note = (f"Generated by make negres ({case.command}), {source(case.command)}. Dashed lines: need. Dotted lines: threshold."
+    note = (f"Generated by make negres ({case.command}), {SOURCES['schematic']}. Dashed lines: need. Dotted lines: threshold."
             + (f" Failed: {', '.join(failed)}." if failed else ""))
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 190)), fontsize=6, va="bottom")
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(plain(note), 190)), fontsize=6, va="bottom")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     staged = Path(path).with_name(Path(path).stem + ".partial.png")
     figure.savefig(staged, dpi=90)
@@ -605,7 +574,7 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="target", required=True)
     for name in ("crossings", "qen", "startup"):
         command = commands.add_parser(name)
-        command.add_argument("folder", help="the folder that holds one --out folder and one log for each case")
+        command.add_argument("folder", help="the folder that holds one --out folder and its .command file for each case")
         command.add_argument("cases", nargs="+")
         command.add_argument("--record", required=True)
     command = commands.add_parser("mismatch")
@@ -615,12 +584,15 @@ def main(arguments=None):
     for name in ("roundoff", "linearity"):
         command = commands.add_parser(name)
         command.add_argument("folder")
+        command.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
         command.add_argument("--record", required=True)
     command = commands.add_parser("negres")
     command.add_argument("folder")
+    command.add_argument("--corners", required=True)
     command.add_argument("--records", required=True)
     command.add_argument("--figure", required=True)
     given = parser.parse_args(arguments)
+    corners = given.corners.split(",") if getattr(given, "corners", None) else []
 
     try:
         failed = {
@@ -628,12 +600,12 @@ def main(arguments=None):
             "qen": lambda: qen(given.folder, given.cases, given.record),
             "startup": lambda: startup(given.folder, given.cases, given.record),
             "mismatch": lambda: mismatch(given.folder, given.samples, given.record),
-            "roundoff": lambda: roundoff_record(given.folder, given.record),
-            "linearity": lambda: linearity_record(given.folder, given.record),
-            "negres": lambda: negres_record(given.folder, given.records, given.figure),
+            "roundoff": lambda: roundoff_record(given.folder, corners, given.record),
+            "linearity": lambda: linearity_record(given.folder, corners, given.record),
+            "negres": lambda: negres_record(given.folder, corners, given.records, given.figure),
         }[given.target]()
     except YucanError as error:
-        print(f"make {given.target}: {error}", file=sys.stderr)
+        print(f"make {given.target}: {plain(error)}", file=sys.stderr)
         return 1
     if failed:
         print(f"make {given.target}: {failed} run(s) failed; each is a row of the record", file=sys.stderr)

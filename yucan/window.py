@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from yucan import figures, kick, margin, trim
+from yucan import figures, kick, margin, records, trim
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
@@ -91,11 +91,15 @@ def short(text):
 def gather(folder, step, change, record):
     """Add one step to the record: both bands at each locked corner, or the reason that a corner has no figures."""
     new, failed = [], 0
-    for corner in CORNERS:
+    for corner, (run, reason) in records.corner_runs(folder, "window", CORNERS).items():
         try:
-            rows = read_corner(Path(folder) / "spec" / "window" / corner / OUTPUT)
+            if run is None or run.status != "ran":
+                raise YucanError(records.plain(reason or run.status).removeprefix("failed: "))
+            if run.netlist != "extracted":
+                raise YucanError(f"the run simulated the {run.netlist} netlist, where the record holds the extracted core")
+            rows = read_corner(run.folder / OUTPUT)
         except YucanError as error:
-            new.append({"step": step, "change": change, "corner": corner, "status": f"failed: {error}"})
+            new.append({"step": step, "change": change, "corner": corner, "status": f"failed: {records.plain(error)}"})
             failed += 1
             continue
         new += [{"step": step, "change": change, "corner": corner, "status": "ran"}
