@@ -104,7 +104,7 @@ linearity: layout
 	@$(call record_sim,$(RECORD_RUNS)/linearity,linearity --corner $(LINEARITY_CORNERS) -j 3)
 	$(PYTHON) -m yucan.records linearity $(RECORD_RUNS)/linearity --corners $(LINEARITY_CORNERS) --record runs/linearity.csv
 
-# NR tail settling after QEN rises; one run a case, so that a failed case leaves the others in spec/values.csv
+# NR tail settling after QEN rises; one run a case, so that a failed case leaves the others their own figures.csv
 QEN_CASES := tt ss_hot ss_cold ff_cold ss_1v9_m40c
 qen.tt := --corner tt
 qen.ss_hot := --corner ss_hot

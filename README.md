@@ -129,8 +129,16 @@ Records that CI does not run come from records/yucan_records.toml, each into run
 (30 samples, runs/mismatch.csv), `make linearity` (P1dB and IIP3 against VTUNE on the model,
 runs/linearity.csv), `make datasheet` (the curves of doc/datasheet.md), `make negres` (G_neg against tail
 current, runs/negres_*.csv, doc/negres.png), `make qen` (runs/qen_settling.csv) and `make roundoff`
-(runs/roundoff.csv). The records of `make qen` and `make roundoff` come from the schematic of an earlier cut
-and say so in their first line. `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
+(runs/roundoff.csv). `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
+
+Each record bench writes figures.csv in its own run folder, with the corner, the settings and parameters of the
+run, the mismatch seed and whether the netlist was the extraction or the schematic. A deck writes
+deck_figures.csv, and its post script (`python3 -m yucan.figures BENCH`) adds the rest. The Makefile writes each
+`signoff sim` command into a .command file beside the run's --out folder, and `python3 -m yucan.records` gathers
+the figures.csv files under that folder into runs/. The crossings set their supply, temperature and parameters
+with `signoff sim --at`. Because a command bench includes the board and the coils after signoff's header, and
+ngspice keeps the last .param of a name, trim.setting_from writes the run's own value of every parameter that
+they default (lvss, coiltc and the others) after them, so the crossings and CI take the same path.
 
 ## Sign-off
 
@@ -153,7 +161,7 @@ that are not met yet, and parts not built yet, are listed in signoff/pending.
 | rtl/ | yucan_ctrl and its one-vector wrapper for d_cosim |
 | flow/ | yucan_ctrl's configuration of the stock OpenROAD flow |
 | records/ | the configuration of the records that CI does not run |
-| yucan/ | measurements and command benches: trim, kick (with the stability margin), function, model and its fit, linearity, curves, ctrl_bench, ctrl_flow, negres, crossing, roundoff |
+| yucan/ | measurements and command benches: trim, kick (with the stability margin), function, model and its fit, linearity, curves, ctrl_bench, ctrl_flow, negres, roundoff, window, and the records' own figures.csv (figures) |
 | tests/ | pytest tests, their inputs (tests/cases), the logic's testbench (tests/ctrl) and planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
