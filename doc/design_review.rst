@@ -351,8 +351,12 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
    * - G8
      - The records read signoff's log lines and the crossings patch the trim at run time.
      - minor
-     - Not in this change (the records are rebuilt with the layout rewrite).
-     - signoff/pending.
+     - Each record bench writes figures.csv in its run folder (a deck through its post script), with the
+       corner, conditions, seed and netlist of the run, and yucan.records only gathers those files.
+       trim.setting_from writes the run's own values of the parameters that the board and the coils default
+       after them, so the crossings run yucan.trim and yucan.kick as CI does, and yucan/crossing.py is gone.
+       The lvss_tt crossing gave the same figures on this path as on the old one.
+     - tests/test_records.py, tests/test_figures.py, tests/test_crossing.py.
    * - G9
      - yucan_ctrl's slack comes from a script of the project's own, not from the flow's reports.
      - minor
