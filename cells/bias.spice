@@ -5,6 +5,9 @@
 xp0 IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
 xp1 VG1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
 xp3 IBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 ps=14
+* dummies at the row's ends, so that every finger of the mirror sees the same neighbours
+xdump0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xdump1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * TAIL REFERENCE
 * The NR tail follows absolute temperature, as the coils' loss does. The 8:1 nfet pair runs near weak inversion,
@@ -12,9 +15,15 @@ xp3 IBUF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=14 
 * one tall finger each, so the row stays narrow; 1.26 V at ss_cold leaves xnw 0.33 V beyond saturation
 xpr pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpm ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* end dummies of the xpr, xpm and xpt row
+xdumr0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdumr1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * 23 uA at tt; 2 um long against DIBL, since the two drains sit 0.1 to 0.4 V apart
 xnu ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.3 as=9.3 pd=65 ps=65
 xnw pgate ngate rtop VSS sky130_fd_pr__nfet_01v8 w=256 l=2 nf=8 ad=37 as=37 pd=179 ps=179
+* end dummies of the xnu and xnw row
+xdumn0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.3 as=9.3 pd=65 ps=65
+xdumn1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.3 as=9.3 pd=65 ps=65
 * 85 mV at tt
 xrr rtop VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
 * Six units go into ITAIL, and xrt (26 kohm) takes the tail diode's Vgs back out, 36 uA at tt. That share
@@ -33,8 +42,8 @@ xsn start ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 xsi pgate start VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M1 REPLICA
-* 1/25 of M1, so M1 runs near 2.5 mA
-xrep VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=2 ad=1.74 as=1.74 pd=8.2 ps=8.2
+* one finger as wide as each of M1's 24, so the ratio holds without finger-width error; M1 runs near 2.4 mA
+xrep VG1 VG1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=1.8 as=1.8 pd=8.5 ps=8.5
 xcrep VG1 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CASCODE GATE

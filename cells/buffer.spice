@@ -13,8 +13,11 @@ xcout6 follow outr sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xrout outr RFOUT sky130_fd_pr__res_generic_po w=10 l=3
 
 * SINK
-* 45 units of 100 uA
+* 45 units of 100 uA, each a 4 um finger like the reference
 xbref IBUF IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xcbuf IBUF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xsink follow IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26 as=26 pd=95 ps=95
+xsink follow IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=45 ad=26 as=26 pd=95 ps=95
+* end dummies of the sink row
+xdums0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xdums1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 .ends buffer

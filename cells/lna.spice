@@ -9,9 +9,11 @@ xcin3 RFIN LGA sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xrg VG1 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=26
 
 * INPUT PAIR
-* 290 um for an input Q near 1.5 with Lg and Ls; Lg is 8.5 nH on the extracted core, whose gate wiring
+* 288 um for an input Q near 1.5 with Lg and Ls; Lg is 8.5 nH on the extracted core, whose gate wiring
 * and finger-by-finger Cgs moved the match down
-xm1 drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=290 l=0.15 nf=29 ad=42 as=42 pd=151 ps=151
+* M1 is drawn in two halves either side of its replica (common centroid), each with the replica's 12 um finger
+xm1a drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=12 ad=21 as=21 pd=75 ps=75
+xm1b drain1 GATE SOURCE VSS sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=12 ad=21 as=21 pd=75 ps=75
 xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 pd=125 ps=125
 
 * LOAD TANK

@@ -40,4 +40,7 @@ xt0 src tailgate leg0 VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.1 as=8.1
 xs0 leg0 CODE0T VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=24 ps=24
 xt1 src tailgate leg1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=12 as=12 pd=92 ps=92
 xs1 leg1 CODE1T VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=12 as=12 pd=45 ps=45
+* end dummies of the row of xref and the legs
+xdumt0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xdumt1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 .ends negres

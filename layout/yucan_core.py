@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import shutil
@@ -11,76 +10,201 @@ BUILD = os.path.join(ROOT, 'build', 'layout')
 PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
 MAGICRC = os.path.join(PDK, 'sky130A', 'libs.tech', 'magic', 'sky130A.magicrc')
 TECH = os.path.join(PDK, 'sky130A', 'libs.tech', 'magic', 'sky130A.tech')
-LEAVES = ['bias', 'lna', 'notch', 'negres', 'buffer', 'drivers']
 TOP = 'yucan_core'
 GRID = 200  # Magic internal units per um
 
-PREFIX = 'sky130_fd_pr__'
+
+# GENERATORS
+
+def nfet(w, l, nf, kind='nfet_01v8'):
+    return ('sky130_fd_pr__' + kind, f'w {w} l {l} nf {nf} viagr 100')
 
 
-# NETLIST
-
-def read_subcircuits(paths):
-    subcircuits = {}
-    for path in paths:
-        lines = []
-        for raw in open(path):
-            raw = raw.rstrip('\n')
-            if raw.startswith('+') and lines:
-                lines[-1] += ' ' + raw[1:]
-            else:
-                lines.append(raw)
-        current = None
-        for line in lines:
-            words = line.split()
-            if not words or words[0].startswith('*'):
-                continue
-            keyword = words[0].lower()
-            if keyword == '.subckt':
-                current = subcircuits.setdefault(words[1], {'ports': words[2:], 'items': []})
-            elif keyword == '.ends':
-                current = None
-            elif current is not None:
-                if keyword[0] != 'x':
-                    sys.exit(f'{path}: only subcircuit instances can be drawn: {line}')
-                params = dict(word.split('=', 1) for word in words if '=' in word)
-                nodes = [word for word in words[1:] if '=' not in word]
-                current['items'].append((words[0], nodes[:-1], nodes[-1], params))
-    return subcircuits
+def pfet(w, l, nf):
+    return nfet(w, l, nf, 'pfet_01v8')
 
 
-class Device:
-    def __init__(self, name, model, nets, params):
-        self.name = name
-        self.model = model.replace(PREFIX, '')
-        self.nets = nets
-        self.w = float(params.get('w', 0))
-        self.l = float(params.get('l', 0))
-        self.nf = int(params.get('nf', 1))
-
-    def __repr__(self):
-        return f'{self.name} {self.model} {self.nets} w={self.w} l={self.l} nf={self.nf}'
+def mim(w, l, nx=1, ny=1):
+    return ('sky130_fd_pr__cap_mim_m3_1', f'w {w} l {l} nx {nx} ny {ny}')
 
 
-def flatten(subcircuits, top):
-    devices = {}
+def poly(w, l):
+    return ('sky130_fd_pr__res_high_po_' + {0.35: '0p35', 0.69: '0p69', 1.41: '1p41'}[w], f'w {w} l {l} viagr 100')
 
-    def walk(cell, prefix, netmap):
-        for name, nodes, model, params in subcircuits[cell]['items']:
-            nets = [netmap.get(node, prefix + node) for node in nodes]
-            if model in subcircuits:
-                walk(model, prefix + name + '.', dict(zip(subcircuits[model]['ports'], nets)))
-            else:
-                devices[prefix + name] = Device(prefix + name, model, nets, params)
 
-    walk(top, '', {port: port for port in subcircuits[top]['ports']})
-    return devices
+def generic(w, l):
+    return ('sky130_fd_pr__res_generic_po', f'w {w} l {l} viagr 100')
+
+
+# PLACEMENT
+# Rows from the bottom up. Each entry is instance, generator, terminals, and x: a number places the
+# outline's left edge there, None packs it 3 um after the entry before. A terminal is BAR:NET, where a MOS
+# has top and bottom (its even and odd fingers' bars, leaving up and down), bar (every finger, leaving as
+# dir), gate and body (with dir); a resistor has head_up, head_down and body; a MIM bank has plate
+# (top plate columns) and base (bottom plate strips). Terminals leave into the channel above or below
+# the row. Entries marked in SPECIAL are drawn with their own wiring further down.
+
+ROWS = [
+    ('field', (0, 0), [
+        ('xbias_xrf', mim(30, 30, 11, 3), 'plate_up:VRF base_up:VSS', 0),
+        ('xbias_xrn', mim(30, 30, 11, 3), 'plate_up:VRN base_up:VSS', None),
+        ('xbias_xdmp', mim(30, 30, 6, 2), 'plate_up:VDD base_up:dmp', None),
+        ('xbias_xrdmp', generic(20, 1), 'head_up:dmp head_down:VSS body_down:VSS', None),
+        ('xbias_xrrf', generic(4, 2.5), 'head_up:VRF head_down:VDD body_down:VSS', None),
+        ('xbias_xrrn', generic(4, 2.5), 'head_up:VRN head_down:VDD body_down:VSS', None),
+        ('xnotch_xrsw1', poly(0.35, 170), 'head_up:vsw head_down:VDD body_down:VSS', None),
+        ('xnotch_xrsw2', poly(0.35, 10), 'head_up:vsw head_down:VSS body_down:VSS', None),
+        ('xnotch_xcsw', mim(30, 30), 'plate_up:vsw base_up:VSS', None),
+        ('xnotch_xrvt', poly(0.35, 60), 'head_up:vtf head_down:VTUNE body_down:VSS', None),
+        ('xnotch_xrvh', poly(0.35, 51), 'head_up:vtf head_down:VDD body_down:VSS', None),
+        ('xnotch_xrvl', poly(0.35, 58), 'head_up:vtf head_down:VSS body_down:VSS', None),
+        ('xnotch_xcvt', mim(30, 30, 5, 1), 'plate_up:vtf base_up:VSS', None),
+    ]),
+    ('bias', (0, 0), [
+        ('xbias_xdump0', pfet(5, 1, 1), 'bar_down:VDD gate_up:VDD body_up:VDD', 0),
+        ('xbias_xp0', pfet(5, 1, 4), 'top:IREF gate_up:IREF bottom:VDD body_down:VDD', None),
+        ('xbias_xp1', pfet(5, 1, 4), 'top:vg1 gate_up:IREF bottom:VDD body_down:VDD', None),
+        ('xbias_xp3', pfet(5, 1, 4), 'top:ibuf gate_up:IREF bottom:VDD body_down:VDD', None),
+        ('xbias_xdump1', pfet(5, 1, 1), 'bar_down:VDD gate_up:VDD body_up:VDD', None),
+        ('xbias_xdumr0', pfet(20, 1, 1), 'bar_down:VDD gate_up:VDD body_up:VDD', None),
+        ('xbias_xpr', pfet(20, 1, 1), 'top:pgate gate_up:pgate bottom:VDD body_down:VDD', None),
+        ('xbias_xpm', pfet(20, 1, 1), 'top:ngate gate_up:pgate bottom:VDD body_down:VDD', None),
+        ('xbias_xpt', pfet(20, 1, 6), 'top:ITAIL gate_up:pgate bottom:VDD body_down:VDD', None),
+        ('xbias_xdumr1', pfet(20, 1, 1), 'bar_down:VDD gate_up:VDD body_up:VDD', None),
+        ('xbias_xsp', pfet(1, 4, 1), 'top:start gate_up:IREF bottom:VDD body_down:VDD', None),
+        ('xbias_xdumn0', nfet(32, 2, 1), 'bar_down:VSS gate_up:VSS body_up:VSS', None),
+        ('xbias_xnu', nfet(32, 2, 1), 'top:ngate gate_up:ngate bottom:VSS body_down:VSS', None),
+        ('xbias_xnw', nfet(32, 2, 8), 'top:pgate gate_up:ngate bottom:rtop body_down:VSS', None),
+        ('xbias_xdumn1', nfet(32, 2, 1), 'bar_down:VSS gate_up:VSS body_up:VSS', None),
+        ('xbias_xrr', poly(1.41, 15), 'head_up:VSS head_down:rtop body_down:VSS', None),
+        ('xbias_xsn', nfet(4, 1, 1), 'top:start gate_up:ngate bottom:VSS body_down:VSS', None),
+        ('xbias_xsi', nfet(1, 1, 1), 'top:pgate gate_up:start bottom:VSS body_down:VSS', None),
+        ('xbias_xrt', poly(0.69, 56), 'head_up:ITAIL head_down:VSS body_down:VSS', None),
+        ('xbias_xrc', poly(0.35, 10), 'head_up:vcas head_down:VDD body_down:VSS', None),
+        ('xbias_xccas', mim(30, 30), 'plate_up:vcas base_up:VSS', None),
+        ('xdrivers_xbp1', pfet(8, 0.15, 1), 'top:bandb gate_up:BAND bottom:VDD body_down:VDD', None),
+        ('xdrivers_xbp2', pfet(4, 0.15, 1), 'top:bandt gate_up:bandb bottom:VDD body_down:VDD', None),
+        ('xdrivers_xc1p1', pfet(2, 0.15, 1), 'top:code1b gate_up:CODE1 bottom:VDD body_down:VDD', None),
+        ('xdrivers_xc1p2', pfet(2, 0.15, 1), 'top:code1t gate_up:code1b bottom:VDD body_down:VDD', None),
+        ('xdrivers_xc0p1', pfet(2, 0.15, 1), 'top:code0b gate_up:CODE0 bottom:VDD body_down:VDD', None),
+        ('xdrivers_xc0p2', pfet(2, 0.15, 1), 'top:code0t gate_up:code0b bottom:VDD body_down:VDD', None),
+        ('xdrivers_xqp1', pfet(2, 0.15, 1), 'top:qenb gate_up:QEN bottom:VDD body_down:VDD', None),
+        ('xdrivers_xbn1', nfet(4, 0.15, 1), 'top:bandb gate_up:BAND bottom:VSS body_down:VSS', None),
+        ('xdrivers_xbn2', nfet(2, 0.15, 1), 'top:bandt gate_up:bandb bottom:VSS body_down:VSS', None),
+        ('xdrivers_xc1n1', nfet(1, 0.15, 1), 'top:code1b gate_up:CODE1 bottom:VSS body_down:VSS', None),
+        ('xdrivers_xc1n2', nfet(1, 0.15, 1), 'top:code1t gate_up:code1b bottom:VSS body_down:VSS', None),
+        ('xdrivers_xc0n1', nfet(1, 0.15, 1), 'top:code0b gate_up:CODE0 bottom:VSS body_down:VSS', None),
+        ('xdrivers_xc0n2', nfet(1, 0.15, 1), 'top:code0t gate_up:code0b bottom:VSS body_down:VSS', None),
+        ('xdrivers_xqn1', nfet(1, 0.15, 1), 'top:qenb gate_up:QEN bottom:VSS body_down:VSS', None),
+        ('xdrivers_xcbb', mim(30, 30, 3, 2), 'plate_up:bandb base_up:VSS', None),
+        ('xdrivers_xcbt', mim(30, 30, 2, 1), 'plate_up:bandt base_up:VSS', None),
+    ]),
+    ('tail', (0, 0), [
+        ('xbias_xrd', mim(30, 30, 4, 4), 'plate_up:vrd base_down:VSS', 0),
+        ('xbias_xrrd', generic(8, 2.5), 'head_up:vrd head_down:VDD body_up:VSS', None),
+        ('xnegres_xcam', mim(30, 30, 3, 2), 'plate_up:cabias base_up:src', None),
+        ('xnegres_xrca', poly(0.35, 30), 'head_up:cabias head_down:VSS body_down:VSS', None),
+        ('xnegres_xcb', nfet(5, 0.5, 92), 'bar_down:VSS gate_up:src body_down:VSS', None),
+        ('xnegres_xcbw', nfet(5, 0.5, 52), 'bar_down:cbstep gate_up:src body_down:VSS', None),
+        ('xnegres_xsbw', nfet(5, 0.15, 20), 'top:VSS bottom:cbstep gate_down:bandb body_down:VSS', None),
+        ('xnegres_xrbw', poly(0.35, 30), 'head_up:VSS head_down:cbstep body_down:VSS', None),
+        ('xnegres_xdumt0', nfet(4, 0.5, 1), 'bar_down:VSS gate_up:VSS body_up:VSS', None),
+        ('xnegres_xref', nfet(4, 0.5, 1), 'top:VSS bottom:ITAIL gate_down:ITAIL body_down:VSS', None),
+        ('xnegres_xtb', nfet(4, 0.5, 14), 'top:src bottom:VSS gate_up:tailgate body_down:VSS', None),
+        ('xnegres_xt0', nfet(4, 0.5, 14), 'top:src bottom:leg0 gate_up:tailgate body_down:VSS', None),
+        ('xnegres_xt1', nfet(4, 0.5, 20), 'top:src bottom:leg1 gate_up:tailgate body_down:VSS', None),
+        ('xnegres_xdumt1', nfet(4, 0.5, 1), 'bar_down:VSS gate_up:VSS body_up:VSS', None),
+        ('xnegres_xs0', nfet(10, 0.15, 4), 'top:VSS bottom:leg0 gate_down:code0t body_down:VSS', None),
+        ('xnegres_xs1', nfet(10, 0.15, 8), 'top:VSS bottom:leg1 gate_down:code1t body_down:VSS', None),
+        ('xnegres_xrgt', poly(0.69, 1.07), 'head_up:tailgate head_down:ITAIL body_down:VSS', None),
+        ('xnegres_xqoff', nfet(2, 0.15, 1), 'top:tailgate bottom:VSS gate_down:qenb body_down:VSS', None),
+        ('xnegres_xctg', mim(15, 15), 'plate_up:tailgate base_down:VSS', None),
+        ('xnotch_xs2w', nfet(5, 0.15, 12), 'top:c2step bottom:VSS gate_down:bandb body_down:VSS', None),
+        ('xnotch_xr2w', poly(0.35, 30), 'head_up:c2step head_down:VSS body_down:VSS', None),
+    ]),
+    ('notch', (3.6, 4.6), [
+        ('xnotch_xvar', nfet(5, 0.5, 25), 'bar_down:vtf body_down:VSS', 0),
+        ('xnotch_xc2w', nfet(5, 0.5, 8), 'bar_down:c2step body_down:VSS', None),
+        ('xnotch_xc2', nfet(5, 0.5, 62), 'bar_down:VSS body_down:VSS', None),
+        ('xnegres_xnr', nfet(10, 0.25, 72, 'nfet_01v8_lvt'), 'SPECIAL', 91.0),
+        ('xnegres_xca', nfet(5, 0.5, 51), 'bar_down:cabias body_down:VSS', 140.0),
+    ]),
+    ('lower', (0, 0), [
+        ('xnotch_xc1b', mim(28, 28), 'SPECIAL', 20.0),
+        ('xnotch_xcbb_a', mim(30, 30, 1, 2), 'SPECIAL', 90.0),
+        ('xnotch_xcbb_b', mim(30, 30, 1, 2), 'SPECIAL', 123.5),
+    ]),
+    ('switches', (3.6, 3.6), [
+        ('xnotch_xrwb', poly(0.35, 20), 'head_down:wb head_up:VSS body_down:VSS', 4.0),
+        ('xnotch_xrwa', poly(0.35, 20), 'head_up:wa head_down:vsw body_down:VSS', 8.0),
+        ('xnotch_xsw', nfet(5, 0.15, 40), 'SPECIAL gate_down:bandt body_down:VSS', 24.0),
+        ('xnotch_xrla', poly(0.35, 20), 'head_up:la head_down:vsw body_down:VSS', 50.0),
+        ('xnotch_xrl1', poly(0.35, 20), 'head_down:L1A head_up:vsw body_down:VSS', 54.0),
+        ('xnotch_xsla', nfet(5, 0.15, 40), 'SPECIAL gate_down:bandb body_down:VSS', 62.0),
+        ('xnotch_xslb', nfet(5, 0.15, 40), 'SPECIAL gate_up:bandb body_up:VSS', 126.0),
+        ('xnotch_xrlb', poly(0.35, 20), 'head_down:lb head_up:VSS body_down:VSS', 152.0),
+        ('xlna_xsdw', nfet(5, 0.15, 4), 'top:tankstep bottom:VSS gate_down:bandb body_down:VSS', 162.0),
+        ('xlna_xrdw', poly(0.35, 30), 'head_up:tankstep head_down:VSS body_down:VSS', None),
+    ]),
+    ('upper', (3.6, 0), [
+        ('xnotch_xc1a', mim(28, 28), 'SPECIAL', 20.0),
+        ('xnotch_xcba_a', mim(30, 30, 1, 2), 'SPECIAL', 56.0),
+        ('xnotch_xcba_b', mim(30, 30, 1, 2), 'SPECIAL', 89.5),
+        ('xlna_xcd', mim(10, 10), 'SPECIAL base_down:VSS', 160.0),
+        ('xlna_xcdw', mim(10.5, 10.5), 'SPECIAL base_down:tankstep', 178.0),
+    ]),
+    ('tank', (4.6, 0), [
+        ('xlna_xm2', nfet(10, 0.15, 24), 'SPECIAL top:drain1 gate_up:vcas body_up:VSS', 20.0),
+        ('xlna_xcdg', nfet(5, 0.5, 10), 'bar_up:VSS body_up:VSS', None),
+        ('xlna_xvtk', nfet(5, 0.5, 12), 'bar_up:vtf body_up:VSS', None),
+        ('xbuffer_xsf', nfet(10, 0.15, 16), 'SPECIAL top:VDD body_up:VSS', None),
+        ('xbuffer_xdums0', nfet(4, 0.5, 1), 'bar_up:VSS gate_down:VSS body_down:VSS', 210.0),
+        ('xbuffer_xbref', nfet(4, 0.5, 1), 'top:ibuf gate_up:ibuf bottom:VSS body_up:VSS', None),
+        ('xbuffer_xsink', nfet(4, 0.5, 45), 'top:follow gate_up:ibuf bottom:VSS body_up:VSS', None),
+        ('xbuffer_xdums1', nfet(4, 0.5, 1), 'bar_up:VSS gate_down:VSS body_down:VSS', None),
+        ('xbuffer_xcbuf', mim(20, 20), 'plate_up:ibuf base_up:VSS', None),
+        ('xbuffer_xcout', mim(28.5, 28.5, 3, 2), 'plate_up:follow base_up:outr', None),
+        ('xbuffer_xrout', generic(10, 3), 'head_up:outr head_down:RFOUT body_up:VSS', None),
+    ]),
+    ('input', (3.6, 0), [
+        ('xlna_xcin', mim(29, 29, 3, 1), 'SPECIAL', 0),
+        ('xlna_xrg', poly(0.35, 26), 'head_up:GATE head_down:vg1 body_down:VSS', 110.0),
+        ('xlna_xm1a', nfet(12, 0.15, 12), 'top:SOURCE bottom:drain1 gate_up:GATE body_down:VSS', 120.0),
+        ('xbias_xrep', nfet(12, 0.15, 1), 'top:vg1 bottom:VSS gate_up:vg1 body_down:VSS', None),
+        ('xlna_xm1b', nfet(12, 0.15, 12), 'top:SOURCE bottom:drain1 gate_up:GATE body_down:VSS', None),
+        ('xbias_xcrep', mim(20, 20), 'plate_up:vg1 base_up:VSS', None),
+    ]),
+]
+
+# the left bank of each MIM pair is flipped, so that the two banks' top plates meet in the middle
+FLIPPED = {'xnotch_xcbb_a', 'xnotch_xcba_a'}
+
+# CHANNELS
+# Tracks on m3 from the bottom up; channel k lies under row k, and the last one over the top row.
+# A MOS or resistor terminal drops onto its track on m2, a MIM plate on m4.
+CHANNELS = [
+    ['VTUNE', 'VDD', 'VSS'],
+    ['VSS', 'VDD', 'rtop', 'dmp', 'VRF', 'VRN', 'vsw', 'vtf'],
+    ['VDD', 'VSS', 'ITAIL', 'leg0', 'leg1', 'cbstep', 'qenb', 'code0t', 'code1t', 'bandb', 'IREF', 'vg1', 'ibuf',
+     'pgate', 'ngate', 'start', 'vcas', 'BAND', 'bandt', 'CODE1', 'code1b', 'CODE0', 'code0b', 'QEN'],
+    ['VSS', 'VDD', 'vtf', 'c2step', 'cabias', 'tailgate', 'vrd', 'src'],
+    [],
+    ['VSS', 'L1A', 'wb', 'lb', 'vsw', 'bandt', 'bandb'],
+    ['bandb', 'VSS', 'vsw', 'tankstep', 'wa', 'la'],
+    ['VSS', 'RFOUT'],
+    ['follow', 'VDD', 'VSS', 'vtf', 'drain1', 'vcas', 'ibuf', 'outr', 'vg1'],
+    ['VSS', 'vg1', 'GATE', 'SOURCE'],
+]
+WIDE = {'VDD': 3.0, 'VSS': 3.0, 'src': 3.0, 'follow': 3.0, 'outr': 2.0, 'drain1': 3.0, 'GATE': 4.0, 'SOURCE': 6.0,
+        'vrd': 2.0}
+RISERS = ['VSS', 'VDD', 'vsw', 'vtf', 'ibuf', 'vg1', 'vcas', 'bandb', 'bandt']
+TRACK_SPACE, CHANNEL_MARGIN, ROW_GAP = 0.8, 1.5, 3.0
+PLANE_HALO = 1.6  # m5 spacing kept between the planes and every other m5
 
 
 # KIT DATA
-# Sheet and via resistance come from the extraction section of Magic's sky130A technology file
-# (style ngspice, typical variant), in milliohms per square and milliohms per cut. So does the
-# sideways reach of its fringe capacitance, which sets how far the planes keep from the quiet nets.
+# Sheet and via resistance from the extraction section of Magic's sky130A technology file (style
+# ngspice, typical variant), in ohms per square and ohms per cut.
 
 SHEET, CUT = {}, {}
 
@@ -109,18 +233,6 @@ def kit_resistances():
     return sheet, {via: cut[key] for via, key in names.items()}
 
 
-def kit_halo():
-    """How far the extraction looks sideways for fringe capacitance, in um."""
-    style = None
-    for line in open(TECH):
-        words = line.split()
-        if len(words) >= 2 and words[0] == 'style':
-            style = words[1]
-        elif style == 'ngspice' and words[:1] == ['sidehalo'] and len(words) == 2:
-            return float(words[1])
-    sys.exit(f'{TECH}: no sidehalo in the ngspice extraction style')
-
-
 # MAGIC
 
 def run_magic(script, folder):
@@ -137,7 +249,7 @@ def run_magic(script, folder):
 
 
 def read_mag(path):
-    layers, bbox = {}, None
+    layers = {}
     current = None
     for line in open(path):
         match = re.match(r'<< (\S+) >>', line)
@@ -145,9 +257,7 @@ def read_mag(path):
             current = match.group(1)
         elif line.startswith('rect ') and current not in (None, 'checkpaint'):
             layers.setdefault(current, []).append(tuple(int(v) / GRID for v in line.split()[1:5]))
-        elif line.startswith('string FIXED_BBOX'):
-            bbox = tuple(int(v) / GRID for v in line.split()[2:6])
-    return layers, bbox
+    return layers
 
 
 def merge(rects):
@@ -163,10 +273,9 @@ def merge(rects):
     for i, a in enumerate(rects):
         for j in range(i + 1, len(rects)):
             b = rects[j]
-            overlap_x = min(a[2], b[2]) - max(a[0], b[0])
-            overlap_y = min(a[3], b[3]) - max(a[1], b[1])
-            if overlap_x >= 0 and overlap_y >= 0 and (overlap_x > 0 or overlap_y > 0):
-                parent[find(i)] = find(j)
+            if min(a[2], b[2]) >= max(a[0], b[0]) and min(a[3], b[3]) >= max(a[1], b[1]):
+                if min(a[2], b[2]) > max(a[0], b[0]) or min(a[3], b[3]) > max(a[1], b[1]):
+                    parent[find(i)] = find(j)
     groups = {}
     for i, rect in enumerate(rects):
         groups.setdefault(find(i), []).append(rect)
@@ -174,64 +283,30 @@ def merge(rects):
                   for g in groups.values())
 
 
-PLANES = {
-    'm1': ['metal1', 'viali', 'via1'],
-    'm4': ['metal4', 'via3', 'via4', 'mimcapcontact'],
-}
-
-
-class Cell:
-    """A generated device cell: its name, outline and metal pieces in its own coordinates."""
-
-    def __init__(self, gencell, params):
-        self.gencell = gencell
-        self.params = params
-        self.name = None
-
-    def key(self):
-        return self.gencell + ' ' + ' '.join(f'{k} {v}' for k, v in self.params)
-
-    def load(self, path):
-        layers, self.bbox = read_mag(path)
-        every = [r for name, rects in layers.items() for r in rects]
-        self.outline = (min(r[0] for r in every), min(r[1] for r in every),
-                        max(r[2] for r in every), max(r[3] for r in every))
-        self.pieces = {plane: merge([r for name in names for r in layers.get(name, [])])
-                       for plane, names in PLANES.items()}
-
-
-def generate(cells, folder):
-    unique = {}
-    for cell in cells:
-        unique.setdefault(cell.key(), []).append(cell)
+def generate(generators, folder):
+    """One Magic cell for each distinct generator call; returns name, outline and m1/m4 pieces of each."""
+    unique = sorted(set(generators))
     lines = ['drc off', 'snap internal']
-    for index, key in enumerate(unique):
-        cell = unique[key][0]
-        args = ' '.join(f'{k} {v}' for k, v in cell.params)
-        lines.append(f'set c [magic::gencell_makecell sky130::{cell.gencell} {args}]')
-        lines.append(f'puts "CELL {index} $c"')
+    for index, (gencell, args) in enumerate(unique):
+        lines += [f'set c [magic::gencell_makecell sky130::{gencell} {args}]', f'puts "CELL {index} $c"']
     lines += ['writeall force', 'quit -noprompt']
     open(os.path.join(folder, 'devices.tcl'), 'w').write('\n'.join(lines) + '\n')
-    log = run_magic('devices.tcl', folder)
-    names = dict(re.findall(r'^CELL (\d+) (\S+)$', log, re.M))
+    names = dict(re.findall(r'^CELL (\d+) (\S+)$', run_magic('devices.tcl', folder), re.M))
+    cells = {}
     for index, key in enumerate(unique):
-        name = names[str(index)]
-        for cell in unique[key]:
-            cell.name = name
-        unique[key][0].load(os.path.join(folder, name + '.mag'))
-        for cell in unique[key][1:]:
-            cell.__dict__.update({k: v for k, v in unique[key][0].__dict__.items() if k != 'params'})
+        layers = read_mag(os.path.join(folder, names[str(index)] + '.mag'))
+        every = [r for rects in layers.values() for r in rects]
+        outline = (min(r[0] for r in every), min(r[1] for r in every), max(r[2] for r in every),
+                   max(r[3] for r in every))
+        cells[key] = {'name': names[str(index)], 'outline': outline,
+                      'm1': merge(layers.get('metal1', [])), 'm4': merge(layers.get('metal4', []))}
+    return cells
 
 
-# DRAWING
+# GEOMETRY
 
 def snap(value):
     return round(value * GRID) / GRID
-
-
-def box(rect):
-    x0, y0, x1, y1 = (round(v * GRID) for v in rect)
-    return f'box values {min(x0, x1)} {min(y0, y1)} {max(x0, x1)} {max(y0, y1)}'
 
 
 def grow(rect, dx, dy=None):
@@ -241,6 +316,10 @@ def grow(rect, dx, dy=None):
 
 def shift(rect, dx, dy):
     return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
+
+
+def flip(rect):
+    return (-rect[2], rect[1], -rect[0], rect[3])
 
 
 def width(rect):
@@ -255,9 +334,12 @@ def centre(rect):
     return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
 
 
-# drawn size of each cut layer, and how far each metal is painted beyond it
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+# drawn size of each cut layer, the metals below and above it and how far each is grown beyond it
 VIAS = {
-    'mcon': (0.17, 'li', 'm1', 0.0, 0.06),
     'via1': (0.26, 'm1', 'm2', 0.05, 0.05),
     'via2': (0.28, 'm2', 'm3', 0.05, 0.05),
     'via3': (0.32, 'm3', 'm4', 0.05, 0.05),
@@ -265,6 +347,12 @@ VIAS = {
 }
 METALS = ['li', 'm1', 'm2', 'm3', 'm4', 'm5']
 CUTS = {'via1': (0.055, 0.15, 0.17), 'via2': (0.04, 0.2, 0.2), 'via3': (0.06, 0.2, 0.2), 'via4': (0.19, 0.8, 0.8)}
+
+
+def cut_count(via, rect):
+    border, size, space = CUTS[via]
+    across = lambda span: max(1, int((span - 2 * border + space) / (size + space) + 1e-9))
+    return across(width(rect)) * across(height(rect))
 
 
 def via_ohms(via, rect):
@@ -275,56 +363,55 @@ def sheet_ohms(layer, length, across):
     return SHEET[layer] * abs(length) / across
 
 
-def cut_count(via, rect):
-    border, size, space = CUTS[via]
-    across = lambda span: max(1, int((span - 2 * border + space) / (size + space) + 1e-9))
-    return across(width(rect)) * across(height(rect))
-
-
 class Layout:
     def __init__(self, name):
         self.name = name
         self.lines = ['drc off', 'snap internal', f'load {name} -quiet', 'box values 0 0 0 0']
+        self.shapes = []
 
-    def paint(self, layer, rect):
+    def paint(self, layer, rect, net=None):
         assert width(rect) > 0 and height(rect) > 0, (layer, rect)
-        self.lines += [box(rect), f'paint {layer}']
+        x0, y0, x1, y1 = (round(v * GRID) for v in rect)
+        self.lines += [f'box values {x0} {y0} {x1} {y1}', f'paint {layer}']
+        self.shapes.append((layer, rect, net))
         return rect
 
-    def via(self, kind, rect, lower=None, upper=None):
-        """A cut layer over rect with its two metals, each grown by (dx, dy) beyond it."""
+    def via(self, kind, rect, lower=None, upper=None, net=None):
         size, lower_layer, upper_layer, lower_grow, upper_grow = VIAS[kind]
         assert width(rect) >= size - 1e-6 and height(rect) >= size - 1e-6, (kind, rect)
         lower = (lower_grow, lower_grow) if lower is None else lower
         upper = (upper_grow, upper_grow) if upper is None else upper
         self.paint(kind, rect)
-        self.paint(lower_layer, grow(rect, *lower))
-        self.paint(upper_layer, grow(rect, *upper))
+        self.paint(lower_layer, grow(rect, *lower), net)
+        self.paint(upper_layer, grow(rect, *upper), net)
         return rect
 
-    def stack(self, rect, lower, upper):
+    def stack(self, rect, lower, upper, net=None):
         """Vias over one area from metal lower up to metal upper; returns their resistance."""
         names = {('m1', 'm2'): 'via1', ('m2', 'm3'): 'via2', ('m3', 'm4'): 'via3', ('m4', 'm5'): 'via4'}
         ohms = 0.0
         for index in range(METALS.index(lower), METALS.index(upper)):
             kind = names[(METALS[index], METALS[index + 1])]
-            self.via(kind, rect)
+            self.via(kind, rect, net=net)
             ohms += via_ohms(kind, rect)
         return ohms
 
-    def place(self, cell, x, y, name):
+    def place(self, cell, x, y, name, flipped=False):
         """Puts the cell's outline at lower-left (x, y); returns the offset of its coordinates."""
-        dx, dy = snap(x - cell.outline[0]), snap(y - cell.outline[1])
-        self.lines += [f'getcell {cell.name} child 0 0 parent {round(dx * GRID)} {round(dy * GRID)}',
-                       f'identify {name}']
+        outline = flip(cell['outline']) if flipped else cell['outline']
+        dx, dy = snap(x - outline[0]), snap(y - outline[1])
+        self.lines += [f'getcell {cell["name"]} child 0 0 parent {round(dx * GRID)} {round(dy * GRID)}'
+                       + (' h' if flipped else ''), f'identify {name}']
         return dx, dy
 
     def deep_nwell(self, rect):
-        """The kit's deep n-well over rect, with its n-well ring and tap."""
-        self.lines += [box(rect), 'sky130::deep_nwell_draw']
+        x0, y0, x1, y1 = (round(v * GRID) for v in rect)
+        self.lines += [f'box values {x0} {y0} {x1} {y1}', 'sky130::deep_nwell_draw']
 
     def label(self, text, layer, rect):
-        self.lines += [box(rect), f'label {text} FreeSans 0.5 0 0 0 c {layer}', 'port make']
+        x0, y0, x1, y1 = (round(v * GRID) for v in rect)
+        self.lines += [f'box values {x0} {y0} {x1} {y1}', f'label {text} FreeSans 0.5 0 0 0 c {layer}',
+                       'port make']
 
     def write(self, folder):
         lines = self.lines + ['select top cell', f'save {self.name}', f'gds write {self.name}.gds',
@@ -335,97 +422,51 @@ class Layout:
 
 # DEVICES
 
-def number(value):
-    return f'{value:.3f}'.rstrip('0').rstrip('.')
+class Device:
+    """A placed generator cell and the metal where its terminals can be reached."""
+
+    def __init__(self, layout, name, generator, cell, x, y, flipped=False):
+        self.name, self.generator, self.cell = name, generator, cell
+        dx, dy = layout.place(cell, x, y, name, flipped)
+        move = lambda r: shift(flip(r) if flipped else r, dx, dy)
+        self.outline = move(cell['outline'])
+        self.m1 = [move(r) for r in cell['m1']]
+        self.m4 = [move(r) for r in cell['m4']]
 
 
-def mos_cell(device, fingers=None):
-    fingers = fingers or device.nf
-    params = [('w', number(device.w / device.nf)), ('l', number(device.l)), ('nf', fingers), ('viagr', 100)]
-    return Cell(PREFIX + device.model, params)
-
-
-def mim_cell(device):
-    return Cell(PREFIX + device.model, [('w', number(device.w)), ('l', number(device.l))])
-
-
-def resistor_cell(device):
-    if device.model == 'res_high_po':
-        widths = {0.35: '0p35', 0.69: '0p69', 1.41: '1p41', 2.85: '2p85', 5.73: '5p73'}
-        if device.w not in widths:
-            sys.exit(f'{device.name}: the kit draws res_high_po only {sorted(widths)} um wide, not {device.w}')
-        gencell = PREFIX + 'res_high_po_' + widths[device.w]
-    else:
-        gencell = PREFIX + device.model
-    return Cell(gencell, [('w', number(device.w)), ('l', number(device.l)), ('viagr', 100)])
-
-
-
-
-# PLACED DEVICES
-
-class Pin:
-    def __init__(self, net, layer, rect, side, ohms=0.0):
-        self.net, self.layer, self.rect, self.side, self.ohms = net, layer, rect, side, ohms
-
-    def __repr__(self):
-        return f'Pin({self.net} {self.layer} {self.side} {tuple(round(v, 3) for v in self.rect)})'
-
-
-def draw_mos(layout, cell, x, y, name, bars='split'):
-    """Places a transistor, joins its gate contacts and straps its fingers: even ones on a bar near
-    the top of the fingers, odd ones near the bottom, or all of them on one bar."""
-    dx, dy = layout.place(cell, x, y, name)
-    g = type('MosGeometry', (), {})()
-    g.outline = shift(cell.outline, dx, dy)
-    pieces = [shift(r, dx, dy) for r in cell.pieces['m1']]
-    g.ring = max(pieces, key=lambda r: r[2])
-    rest = [r for r in pieces if r is not g.ring]
+def draw_mos(layout, device, bars):
+    """Joins a transistor's gate contacts on m1 and straps its fingers on m2: even ones on a bar near the
+    top of the fingers and odd ones near the bottom ('split'), or all on one bar ('top' or 'bottom')."""
+    ring = max(device.m1, key=lambda r: r[2])
+    rest = [r for r in device.m1 if r is not ring]
     tallest = max(height(r) for r in rest)
-    g.stripes = sorted(r for r in rest if height(r) > tallest - 0.01)
+    stripes = sorted(r for r in rest if height(r) > tallest - 0.01)
     pads = [r for r in rest if height(r) <= tallest - 0.01]
-    top = [r for r in pads if r[1] > g.stripes[0][3]]
-    bottom = [r for r in pads if r[3] < g.stripes[0][1]]
-    middle = (cell.bbox[0] + cell.bbox[2]) / 2 + dx
-    left = (2 * middle - g.ring[2], g.ring[1], 2 * middle - g.ring[0], g.ring[3])
-
-    # GATE
-    g.gate_top = g.gate_bottom = None
-    span = []
-    if top:
-        g.gate_top = layout.paint('m1', (left[0], top[0][1], max(r[2] for r in top), top[0][3]))
-        span += [g.gate_top[1], g.gate_top[3]]
-    if bottom:
-        g.gate_bottom = layout.paint('m1', (left[0], bottom[0][1], max(r[2] for r in bottom), bottom[0][3]))
-        span += [g.gate_bottom[1], g.gate_bottom[3]]
-    g.joint = layout.paint('m1', (left[0], min(span), left[2], max(span)))
-
-    # SOURCE AND DRAIN
-    stripe_height = height(g.stripes[0])
-    bar = snap(max(0.26, min(1.2, (stripe_height - 0.5) / 2)))
-    if bars == 'split':
-        groups = {'even': (g.stripes[0::2], 'top'), 'odd': (g.stripes[1::2], 'bottom')}
-    else:
-        groups = {'even': (g.stripes, bars)}
-    g.bars = {}
-    for key, (stripes, side) in groups.items():
-        for stripe in stripes:
+    top = [r for r in pads if r[1] > stripes[0][3]]
+    bottom = [r for r in pads if r[3] < stripes[0][1]]
+    middle = (device.outline[0] + device.outline[2]) / 2
+    left = (2 * middle - ring[2], ring[1], 2 * middle - ring[0], ring[3])
+    device.ring = ring
+    device.gate_top = layout.paint('m1', (left[0], top[0][1], max(r[2] for r in top), top[0][3]))
+    device.gate_bottom = layout.paint('m1', (left[0], bottom[0][1], max(r[2] for r in bottom), bottom[0][3]))
+    device.joint = layout.paint('m1', (left[0], device.gate_bottom[1], left[2], device.gate_top[3]))
+    bar = snap(max(0.26, min(1.2, (height(stripes[0]) - 0.5) / 2)))
+    groups = {'top': (stripes[0::2], 'top'), 'bottom': (stripes[1::2], 'bottom')} if bars == 'split' else \
+        {bars: (stripes, bars)}
+    device.bars = {}
+    for key, (group, side) in groups.items():
+        for stripe in group:
             cx = (stripe[0] + stripe[2]) / 2
-            if side == 'top':
-                cut = (cx - 0.13, stripe[3] - 0.05 - bar, cx + 0.13, stripe[3] - 0.05)
-            else:
-                cut = (cx - 0.13, stripe[1] + 0.05, cx + 0.13, stripe[1] + 0.05 + bar)
-            layout.via('via1', cut, lower=(0, 0.05), upper=(0, 0))
-        first, last = stripes[0], stripes[-1]
+            y0 = stripe[3] - 0.05 - bar if side == 'top' else stripe[1] + 0.05
+            layout.via('via1', (cx - 0.13, y0, cx + 0.13, y0 + bar), lower=(0, 0.05), upper=(0, 0))
+        first, last = group[0], group[-1]
         y0 = first[3] - 0.05 - bar if side == 'top' else first[1] + 0.05
-        g.bars[key] = layout.paint('m2', ((first[0] + first[2]) / 2 - 0.18, y0 - 0.05,
-                                          (last[0] + last[2]) / 2 + 0.18, y0 + bar + 0.05))
-    g.bars.setdefault('odd', g.bars['even'])
-    return g
+        device.bars[key] = layout.paint('m2', ((first[0] + first[2]) / 2 - 0.18, y0 - 0.05,
+                                              (last[0] + last[2]) / 2 + 0.18, y0 + bar + 0.05))
 
 
-def column_exit(layout, column, side, outline, reach=0.8):
-    """Carries an m1 column (gate joint, tap ring, resistor head) past the outline to a via onto m2."""
+def column_exit(layout, column, side, outline, reach):
+    """Carries an m1 column (gate joint, tap ring, resistor head) past the outline onto an m2 pad."""
     cx = (column[0] + column[2]) / 2
     if side == 'up':
         layout.paint('m1', (column[0], column[1], column[2], outline[3] + reach))
@@ -437,9 +478,11 @@ def column_exit(layout, column, side, outline, reach=0.8):
     return grow(via, 0.05)
 
 
-def comb(layout, bar, side, outline, depth=4.0):
-    """A wide m1 sheet past the outline, tied to an m1 gate bar by narrow teeth so that the wide
-    metal keeps its larger spacing from the fingers. Returns the sheet and the teeth's resistance."""
+def gate_sheet(layout, device, side, net, depth=4.0):
+    """A wide m1 sheet past the fingers, tied to the gate bar by narrow teeth so that the wide metal keeps
+    its larger spacing from the fingers, with vias up to m5. Returns the m5 pad and its resistance."""
+    bar = device.gate_top if side == 'up' else device.gate_bottom
+    outline = device.outline
     if side == 'up':
         body = (bar[0], bar[3] + 0.6, bar[2], outline[3] + depth)
         teeth = (bar[1], body[1] + 0.1)
@@ -452,1255 +495,435 @@ def comb(layout, bar, side, outline, depth=4.0):
     for k in range(count):
         x = snap(bar[0] + k * pitch)
         layout.paint('m1', (x, teeth[0], x + 0.5, teeth[1]))
-    return body, sheet_ohms('m1', teeth[1] - teeth[0], 0.5) / count
-
-
-def sheet(layout, bar, side, outline):
-    """A gate sheet with vias stacked up to m5."""
-    body, teeth = comb(layout, bar, side, outline)
     area = grow(body, -0.05)
-    ohms = layout.stack(area, 'm1', 'm5')
-    return grow(area, 0.12), teeth + ohms
+    ohms = sheet_ohms('m1', teeth[1] - teeth[0], 0.5) / count + layout.stack(area, 'm1', 'm5', net)
+    return grow(area, 0.12), ohms
 
 
-class Item:
-    """Something placed in a row: one or more devices with their local wiring."""
-
-    def cells(self):
-        return []
-
-    def size(self):
-        raise NotImplementedError
-
-    def terminals(self):
-        """The nets and sides of the pins, known before anything is drawn."""
-        raise NotImplementedError
-
-    def keepout(self, quiet):
-        """Where the planes must not reach: the whole item if it carries a quiet net."""
-        return [self.box] if {net for net, side in self.terminals()} & set(quiet) else []
-
-
-class MosItem(Item):
-    """A transistor, or several parts of one side by side.
-
-    exits maps the terminals d, s, g and b to how they leave the device:
-    up or down     a drop into the channel above or below (the gate from its joint)
-    plane          the gate on a sheet past the fingers, with vias up to m5 under the net's plane
-    sheet-up/down  the gate from a sheet, on an m2 pad that drops into the channel
-    m4-up/down     a source or drain sheet with vias up to an m4 pad for a strap (m5 likewise)
-    down3          a drain on the top bar that passes the source on m3 and drops on m2
-    m4-down3       the same, ending on an m4 pad for a strap
-    The terminal that leaves upwards takes the bar at the top of the fingers."""
-    reach = {'down3': 1.5, 'm4-down3': 3.6, 'm4-up': 3.6, 'm4-down': 3.6, 'm5-up': 3.6, 'm5-down': 3.6}
-
-    def __init__(self, device, exits, parts=1, name=None, fingers=None):
-        self.device = device
-        self.name = name or device.name.replace('.', '_')
-        self.exits = exits
-        self.same = device.nets[0] == device.nets[2]
-        total = fingers or device.nf
-        counts = [total // parts + (1 if i < total % parts else 0) for i in range(parts)]
-        self.parts = [mos_cell(device, count) for count in counts]
-        self.gap = 0.6
-        self.order = self.assign()
-
-    @staticmethod
-    def heading(exit):
-        if exit in ('down3', 'm4-down3'):
-            return 'top'
-        if exit == 'plane':
-            return 'any'
-        return 'up' if exit.endswith('up') else 'down'
-
-    def assign(self):
-        """Which bar d and s take: even fingers on the top bar, odd ones on the bottom bar."""
-        d, s = self.heading(self.exits['d']), self.heading(self.exits.get('s', 'plane'))
-        if self.same:
-            return {'d': 'even', 's': 'even'}
-        if d in ('up', 'top') or s == 'down':
-            return {'d': 'even', 's': 'odd'}
-        return {'d': 'odd', 's': 'even'}
-
-    def bar_side(self):
-        if not self.same:
-            return 'split'
-        return 'bottom' if self.heading(self.exits['d']) == 'down' else 'top'
-
-    def gate_side(self):
-        g = self.exits['g']
-        if g.startswith('sheet-'):
-            return g[6:]
-        headings = {self.heading(self.exits[t]) for t in 'ds' if t in self.exits}
-        if g == 'plane' and {'up', 'down'} <= headings:
-            sys.exit(f'{self.device.name}: no side is left for the gate sheet')
-        return 'down' if headings & {'up'} or headings == {'any'} else 'up'
-
-    def margins(self):
-        top = bottom = 0.0
-        if self.exits['g'] in ('plane', 'sheet-up', 'sheet-down'):
-            if self.gate_side() == 'up':
-                top = 4.6
-            else:
-                bottom = 4.6
-        for t in 'ds':
-            exit = self.exits.get(t, '')
-            if exit in self.reach:
-                if self.heading(exit) == 'up':
-                    top = max(top, self.reach[exit])
-                else:
-                    bottom = max(bottom, self.reach[exit])
-        return top, bottom
-
-    def margin(self):
-        return max(self.margins())
-
-    def cells(self):
-        return self.parts
-
-    def size(self):
-        widths = [width(c.outline) for c in self.parts]
-        top, bottom = self.margins()
-        return (sum(widths) + self.gap * (len(widths) - 1),
-                max(height(c.outline) for c in self.parts) + top + bottom)
-
-    def nets(self):
-        d, g, s, b = self.device.nets
-        return {'d': d, 'g': g, 's': s, 'b': b}
-
-    def terminals(self):
-        nets = self.nets()
-        result = []
-        for t, exit in self.exits.items():
-            if t == 's' and self.same:
-                continue
-            side = {'down3': 'down', 'sheet-up': 'up', 'sheet-down': 'down'}.get(exit, exit)
-            result.append((nets[t], side if side in ('up', 'down', 'plane') else 'strap'))
-            if exit in self.reach and exit != 'down3':
-                result.append((nets[t], self.heading(exit).replace('top', 'down')))
-        return result
-
-    def draw(self, layout, x, y):
-        nets = self.nets()
-        top, bottom = self.margins()
-        cell_height = max(height(c.outline) for c in self.parts)
-        pins = []
-        self.geometry = []
-        for index, cell in enumerate(self.parts):
-            name = self.name + (f'_{index}' if len(self.parts) > 1 else '')
-            g = draw_mos(layout, cell, x, y + bottom + (cell_height - height(cell.outline)) / 2, name, self.bar_side())
-            self.geometry.append(g)
-            x = g.outline[2] + self.gap
-            down3 = self.exits.get('d') in ('down3', 'm4-down3')
-            for terminal, exit in self.exits.items():
-                net = nets[terminal]
-                if terminal in 'ds':
-                    if terminal == 's' and self.same:
-                        continue
-                    bar = g.bars[self.order[terminal]]
-                    if exit in ('down3', 'm4-down3'):
-                        half = (bar[0], bar[1] + 0.05, (bar[0] + bar[2]) / 2 - 0.3, bar[3] - 0.05)
-                        layout.via('via2', half, lower=(0, 0), upper=(0, 0.05))
-                        depth = self.reach[exit]
-                        layout.paint('m3', (half[0], g.outline[1] - depth, half[2], half[3] + 0.05))
-                        if exit == 'down3':
-                            pad = (half[0], g.outline[1] - depth, half[2], g.outline[1] - 0.6)
-                            layout.via('via2', pad)
-                            pins.append(Pin(net, 'm2', grow(pad, 0.05), 'down'))
-                        else:
-                            pad = (half[0], g.outline[1] - depth, half[2], g.outline[1] - 0.6)
-                            layout.via('via3', pad, lower=(0, 0), upper=(0, 0))
-                            ohms = (via_ohms('via2', half) + via_ohms('via3', pad) +
-                                    sheet_ohms('m3', centre(half)[1] - centre(pad)[1], width(half)))
-                            pins.append(Pin(net, 'm4', pad, 'strap', ohms))
-                            pins.append(Pin(net, 'm4', pad, 'down'))
-                    elif exit in ('m4-up', 'm4-down', 'm5-up', 'm5-down'):
-                        pad, ohms = bar_strap(layout, bar, exit[3:], g.outline, exit[:2], self.reach[exit])
-                        pins.append(Pin(net, exit[:2], pad, 'strap', ohms))
-                        # the same sheet also drops into the channel for the net's DC paths
-                        edge = pad[3] if exit.endswith('up') else pad[1]
-                        pins.append(Pin(net, 'm2', (pad[0], edge - 0.1, pad[2], edge + 0.1), exit[3:]))
-                    elif down3 and terminal == 's':
-                        pins.append(Pin(net, 'm2', ((bar[0] + bar[2]) / 2 + 0.3, bar[1], bar[2], bar[3]), exit))
-                    else:
-                        pins.append(Pin(net, 'm2', bar, exit))
-                elif terminal == 'g':
-                    side = self.gate_side()
-                    gate_bar = g.gate_top if side == 'up' else g.gate_bottom
-                    if exit == 'plane':
-                        pad, ohms = sheet(layout, gate_bar, side, g.outline)
-                        pins.append(Pin(net, 'm5', pad, 'plane', ohms))
-                    elif exit.startswith('sheet-'):
-                        pins.append(Pin(net, 'm2', gate_sheet(layout, gate_bar, side, g.outline), side))
-                    else:
-                        pins.append(Pin(net, 'm2', column_exit(layout, g.joint, exit, g.outline), exit))
-                elif terminal == 'b':
-                    pins.append(Pin(net, 'm2', column_exit(layout, g.ring, exit, g.outline), exit))
-        if self.device.model.startswith('pfet') and len(self.parts) > 1:
-            layout.paint('nwell', (self.geometry[0].outline[0], min(g.outline[1] for g in self.geometry),
-                                   self.geometry[-1].outline[2], max(g.outline[3] for g in self.geometry)))
-        return pins
-
-
-def bar_strap(layout, bar, side, outline, layer, depth):
-    """A source or drain bar carried past the outline on an m2 sheet, with vias up to an m4 or m5 pad.
-    The sheet keeps clear of the gate joint and the tap ring at the ends of the bar. Returns the pad
-    and the resistance from the bar to it."""
-    x0, x1 = bar[0] + 0.4, bar[2] - 0.4
+def bar_strap(layout, bar, side, outline, layer, depth, net, span=None):
+    """A source or drain bar carried past the outline on an m2 sheet, with vias up to a pad on layer. The
+    sheet keeps clear of the gate joint and the tap ring at the bar's ends. Returns the pad and the
+    resistance from the bar to it."""
+    x0, x1 = span or (bar[0] + 0.4, bar[2] - 0.4)
     if side == 'up':
-        layout.paint('m2', (x0, bar[1], x1, outline[3] + depth))
+        layout.paint('m2', (x0, bar[1], x1, outline[3] + depth), net)
         area = (x0, outline[3] + 0.6, x1, outline[3] + depth - 0.1)
     else:
-        layout.paint('m2', (x0, outline[1] - depth, x1, bar[3]))
+        layout.paint('m2', (x0, outline[1] - depth, x1, bar[3]), net)
         area = (x0, outline[1] - depth + 0.1, x1, outline[1] - 0.6)
     run = abs(centre(area)[1] - centre(bar)[1])
-    ohms = sheet_ohms('m2', run, x1 - x0) + layout.stack(area, 'm2', layer)
-    return area, ohms
+    return area, sheet_ohms('m2', run, x1 - x0) + layout.stack(area, 'm2', layer, net)
 
 
-def gate_sheet(layout, bar, side, outline):
-    """A gate sheet with vias onto an m2 pad."""
-    body, teeth = comb(layout, bar, side, outline)
-    area = grow(body, -0.05)
-    layout.via('via1', area)
-    return grow(area, 0.05)
+def resistor_heads(device):
+    ring = max(device.m1, key=lambda r: r[2])
+    bottom, top = sorted((r for r in device.m1 if r is not ring), key=lambda r: r[1])
+    device.ring = ring
+    return top, bottom
 
 
-class Dummy:
-    """A one-finger device of a mirror's size with every terminal on the supply."""
-
-    def __init__(self, device, supply, name):
-        self.name = name
-        self.model = device.model
-        self.nets = [supply] * 4
-        self.w = device.w / device.nf
-        self.l = device.l
-        self.nf = 1
+def mim_plates(device):
+    """Top plate columns and bottom plate strips of a MIM bank, both on m4."""
+    widest = max(width(r) for r in device.m4)
+    plates = sorted(r for r in device.m4 if width(r) > widest - 0.01)
+    strips = sorted(r for r in device.m4 if width(r) < 1.0)
+    return plates, strips
 
 
-class GroupItem(Item):
-    """Items side by side, centred on one line; a pfet group shares one n-well."""
-
-    def __init__(self, items, gap=1.0, nwell=False):
-        self.items = items
-        self.gap = gap
-        self.nwell = nwell
-
-    def cells(self):
-        return [c for item in self.items for c in item.cells()]
-
-    def size(self):
-        sizes = [item.size() for item in self.items]
-        return sum(w for w, h in sizes) + self.gap * (len(sizes) - 1), max(h for w, h in sizes)
-
-    def terminals(self):
-        return [t for item in self.items for t in item.terminals()]
-
-    def draw(self, layout, x, y):
-        total_height = self.size()[1]
-        pins = []
-        left = x
-        for item in self.items:
-            w, h = item.size()
-            pins += item.draw(layout, x, y + (total_height - h) / 2)
-            x += w + self.gap
-        if self.nwell:
-            geometry = [g for item in self.items for g in item.geometry]
-            layout.paint('nwell', (min(g.outline[0] for g in geometry), min(g.outline[1] for g in geometry),
-                                   max(g.outline[2] for g in geometry), max(g.outline[3] for g in geometry)))
-        return pins
+# SPECIAL WIRING
+# gate sheets onto the m5 planes, and the bars carried to strap pads: (instance, bar, side, layer)
+SHEETS = {'xnotch_xvar': ('up', 'NOTCH'), 'xnotch_xc2w': ('up', 'NOTCH'), 'xnotch_xc2': ('up', 'NOTCH'),
+          'xnegres_xnr': ('up', 'NOTCH'), 'xnegres_xca': ('up', 'NOTCH'), 'xlna_xcdg': ('down', 'TANK'),
+          'xlna_xvtk': ('down', 'TANK'), 'xbuffer_xsf': ('down', 'TANK')}
+PADS = {
+    'TANK': ('xlna_xm2', 'bottom', 'down', 'm5'),
+    'wa': ('xnotch_xsw', 'top', 'up', 'm4'),
+    'wb': ('xnotch_xsw', 'bottom', 'down', 'm4'),
+    'la': ('xnotch_xsla', 'top', 'up', 'm4'),
+    'L1A': ('xnotch_xsla', 'bottom', 'down', 'm5'),
+    'L1B': ('xnotch_xslb', 'top', 'up', 'm5'),
+    'lb': ('xnotch_xslb', 'bottom', 'down', 'm4'),
+}
+# MIM banks whose top plates take via4 onto m5: a plane, or a plate of the bank's own
+PLATES = {'xnotch_xc1a': 'TANK', 'xnotch_xcba_a': 'TANK', 'xnotch_xcba_b': 'TANK', 'xlna_xcd': 'TANK',
+          'xlna_xcdw': 'TANK', 'xbias_xrf': 'VRF', 'xbias_xrn': 'VRN', 'xbias_xrd': 'vrd', 'xlna_xcin': 'RFIN'}
+# banks whose bottom plates are joined on m3 over the whole bank, with a skirt below it for a strap or label
+SKIRTS = {'wa': ['xnotch_xc1a'], 'la': ['xnotch_xcba_a', 'xnotch_xcba_b'], 'LGA': ['xlna_xcin']}
+# banks whose bottom plate strips take via4 onto the notch plane
+STRIPS = ['xnotch_xc1b', 'xnotch_xcbb_a', 'xnotch_xcbb_b']
 
 
-def mirror(devices, supply, exits, tag):
-    """A mirror row with a dummy at each end."""
-    first, last = devices[0], devices[-1]
-    dummy_exits = {'d': 'up', 'g': 'up', 'b': exits[first.name]['b']}
-    items = [MosItem(Dummy(first, supply, tag + '_dummy_left'), dummy_exits)]
-    items += [MosItem(d, exits[d.name]) for d in devices]
-    items += [MosItem(Dummy(last, supply, tag + '_dummy_right'), dummy_exits)]
-    return GroupItem(items, gap=0.6, nwell=first.model.startswith('pfet'))
+def drop_width(net):
+    return min(WIDE.get(net, 0.5), 3.0)
 
 
-class MimItem(Item):
-    """A bank of equal MIM units in a grid. Each unit has a bottom-plate tab on its right.
+def build():
+    if os.path.isdir(BUILD):
+        shutil.rmtree(BUILD)
+    os.makedirs(BUILD)
+    SHEET.update(kit_resistances()[0])
+    CUT.update(kit_resistances()[1])
+    cells = generate([entry[1] for name, margins, entries in ROWS for entry in entries], BUILD)
+    layout = Layout(TOP)
 
-    top is a tuple of: up or down (m4 drops from the plates of the edge row), plane (via4 onto the
-    net's plane), m5 (a plate of the bank's own over its top plates), land-up or land-down (the
-    edge row's plates take a strap). bottom is a tuple of: up or down (drops from the tabs of the
-    edge row), skirt-up or skirt-down (the bottom plates run on past the edge under vias up to an
-    m4 pad for a strap), plane-up or plane-down (the same skirt with vias up to the net's plane)."""
-    gap_x, gap_y, tab, skirt = 3.0, 2.0, 2.7, 3.6
+    # ROWS AND CHANNELS
+    track_y, channel_y, row_y, row_top = [], [], [], []
+    y = 0.0
+    for index, nets in enumerate(CHANNELS):
+        channel_y.append(y)
+        offsets, t = {}, y + CHANNEL_MARGIN
+        for net in nets:
+            offsets[net] = (t, t + WIDE.get(net, 0.6))
+            t += WIDE.get(net, 0.6) + TRACK_SPACE
+        track_y.append(offsets)
+        y = t - TRACK_SPACE + CHANNEL_MARGIN if nets else y + 2 * CHANNEL_MARGIN
+        if index < len(ROWS):
+            name, (below, above), entries = ROWS[index]
+            row_y.append(y)
+            y += below + above + max(height(cells[e[1]]['outline']) for e in entries)
+            row_top.append(y)
 
-    def __init__(self, devices, cols, top=('down',), bottom=('down',)):
-        self.devices = devices
-        self.cols = min(cols, len(devices))
-        self.rows = -(-len(devices) // self.cols)
-        self.top, self.bottom = top, bottom
-        self.unit = mim_cell(devices[0])
-        self.top_net, self.bottom_net = devices[0].nets
-        for d in devices:
-            assert d.nets == devices[0].nets and (d.w, d.l) == (devices[0].w, devices[0].l), d
-
-    def cells(self):
-        return [self.unit]
-
-    def pitch(self):
-        return width(self.unit.outline) + self.gap_x, height(self.unit.outline) + self.gap_y
-
-    def skirts(self):
-        below = self.skirt if any(b.endswith('down') and b != 'down' for b in self.bottom) else 0.0
-        above = self.skirt if any(b.endswith('up') and b != 'up' for b in self.bottom) else 0.0
-        return below, above
-
-    def size(self):
-        px, py = self.pitch()
-        below, above = self.skirts()
-        return ((self.cols - 1) * px + width(self.unit.outline) + self.tab,
-                (self.rows - 1) * py + height(self.unit.outline) + below + above)
-
-    def terminals(self):
-        sides = {'up': 'up', 'down': 'down', 'plane': 'plane', 'plane-up': 'plane', 'plane-down': 'plane'}
-        result = [(self.top_net, sides.get(side, 'strap')) for side in self.top if side != 'm5']
-        result += [(self.bottom_net, sides.get(side, 'strap')) for side in self.bottom]
-        return result + [(self.bottom_net, side[6:]) for side in self.bottom if side.startswith('skirt-')]
-
-    def keepout(self, quiet):
-        return [self.box] if {self.top_net, self.bottom_net} & set(quiet) else []
-
-    def draw(self, layout, x, y):
-        px, py = self.pitch()
-        w, h = self.size()
-        below, above = self.skirts()
-        inner = (x, y + below, x + w, y + h - above)
-        pins = []
-        units = []
-        self.via4_areas = []
-        for index, device in enumerate(self.devices):
-            col, row = index % self.cols, index // self.cols
-            ux, uy = x + col * px, inner[3] - height(self.unit.outline) - row * py
-            dx, dy = layout.place(self.unit, ux, uy, device.name.replace('.', '_'))
-            outline = shift(self.unit.outline, dx, dy)
-            m4 = [shift(r, dx, dy) for r in self.unit.pieces['m4']]
-            plate = max(m4, key=lambda r: width(r) * height(r))
-            cy = (outline[1] + outline[3]) / 2
-            tab = (outline[2] + 0.3, cy - 1.2, outline[2] + self.tab, cy + 1.2)
-            layout.paint('m3', (outline[2] - 0.5, tab[1], tab[2], tab[3]))
-            layout.via('via3', grow(tab, -0.05))
-            units.append((row, plate, tab, outline))
-        if len(self.devices) > 1:
-            layout.paint('m3', inner)
-        span = (x, x + w - self.tab)
-        edge = {'up': 0, 'down': self.rows - 1}
-        for row, plate, tab, outline in units:
-            cx = (plate[0] + plate[2]) / 2
-            for side in self.top:
-                if side == 'plane':
-                    area = centre_box(plate, 8.0)
-                    layout.via('via4', area)
-                    pins.append(Pin(self.top_net, 'm5', grow(area, 0.12), side, via_ohms('via4', area)))
-                elif side in edge and row == edge[side]:
-                    y0 = plate[3] - 1.0 if side == 'up' else plate[1]
-                    pins.append(Pin(self.top_net, 'm4', (cx - 1.5, y0, cx + 1.5, y0 + 1.0), side))
-                elif side.startswith('land-') and row == edge[side[5:]]:
-                    pins.append(Pin(self.top_net, 'm4', plate, 'strap'))
-                    pins[-1].plate = True
-            for side in self.bottom:
-                if side in edge and row == edge[side]:
-                    pins.append(Pin(self.bottom_net, 'm4', grow(tab, -0.05), side))
-            if 'm5' in self.top:
-                self.via4_areas.append(layout.via('via4', centre_box(plate, 8.0)))
-        for side in self.bottom:
-            if side in ('up', 'down'):
-                continue
-            where = side.split('-')[1]
-            if where == 'down':
-                skirt = (span[0], y, span[1], y + below + 0.5)
-                area = (span[0] + 0.3, y + 0.3, span[1] - 0.3, y + below - 0.5)
+    # DEVICES
+    devices, drops, taps = {}, [], []
+    for index, (row_name, (below, above), entries) in enumerate(ROWS):
+        x = 0.0
+        for name, generator, terminals, at in entries:
+            cell = cells[generator]
+            if at is not None:
+                x = at
+            if name == 'xnegres_xnr':
+                x += 2.25
+            device = Device(layout, name, generator, cell, x, row_y[index] + below, name in FLIPPED)
+            device.row = index
+            devices[name] = device
+            x = device.outline[2] + ROW_GAP + (2.25 if name == 'xnegres_xnr' else 0)
+            kind = 'mim' if 'cap_mim' in generator[0] else 'res' if 'res_' in generator[0] else 'mos'
+            specs = [t.split(':') for t in terminals.split() if t != 'SPECIAL']
+            if kind == 'mos':
+                sides = [t for t, net in specs if t.startswith('bar_')]
+                bars = sides[0][4:].replace('up', 'top').replace('down', 'bottom') if sides else 'split'
+                draw_mos(layout, device, bars)
+            elif kind == 'res':
+                device.heads = resistor_heads(device)
             else:
-                skirt = (span[0], y + h - above - 0.5, span[1], y + h)
-                area = (span[0] + 0.3, y + h - above + 0.5, span[1] - 0.3, y + h - 0.3)
-            layout.paint('m3', skirt)
-            for row, plate, tab, outline in units:
-                if row == edge[where]:
-                    edge_y = outline[1] if where == 'down' else outline[3]
-                    middle = centre(skirt)[1]
-                    layout.paint('m3', (outline[0], min(edge_y, middle), outline[2], max(edge_y, middle)))
-            top_layer = 'm5' if side.startswith('plane') else 'm4'
-            ohms = layout.stack(area, 'm3', top_layer)
-            pins.append(Pin(self.bottom_net, top_layer, grow(area, 0.12) if top_layer == 'm5' else area,
-                            'plane' if top_layer == 'm5' else 'strap', ohms))
-            if top_layer == 'm4':
-                level = area[1] if where == 'down' else area[3] - 0.2
-                pins.append(Pin(self.bottom_net, 'm4', (area[0], level, area[2], level + 0.2), where, ohms))
-        if 'm5' in self.top:
-            self.plate = layout.paint('m5', (x, inner[1], x + w - self.tab, inner[3]))
-        elif self.rows > 1:
-            # top plates of each column joined on m4 across the gaps, as the kit's own arrays do
-            for (row, plate, tab, outline), (_, lower, _, _) in zip(units, units[self.cols:]):
-                cx = (plate[0] + plate[2]) / 2
-                layout.paint('m4', (cx - 2.0, lower[3] - 0.5, cx + 2.0, plate[1] + 0.5))
-        return pins
-
-
-def centre_box(rect, size):
-    cx, cy = centre(rect)
-    half = min(size, width(rect) - 1.0, height(rect) - 1.0) / 2
-    return (cx - half, cy - half, cx + half, cy + half)
-
-
-class ResistorItem(Item):
-    """A poly resistor standing upright: the first net at the top head, the second at the bottom."""
-
-    def __init__(self, device, swap=False, body='down'):
-        self.device = device
-        self.cell = resistor_cell(device)
-        nets = device.nets
-        self.top_net, self.bottom_net = (nets[1], nets[0]) if swap else (nets[0], nets[1])
-        self.body_net = nets[2] if len(nets) > 2 else 'VSS'
-        self.body = body
-
-    def cells(self):
-        return [self.cell]
-
-    def size(self):
-        return width(self.cell.outline), height(self.cell.outline)
-
-    def terminals(self):
-        return [(self.top_net, 'up'), (self.bottom_net, 'down'), (self.body_net, self.body)]
-
-    def draw(self, layout, x, y):
-        dx, dy = layout.place(self.cell, x, y, self.device.name.replace('.', '_'))
-        outline = shift(self.cell.outline, dx, dy)
-        pieces = [shift(r, dx, dy) for r in self.cell.pieces['m1']]
-        ring = max(pieces, key=lambda r: r[2])
-        bottom, top = sorted((r for r in pieces if r is not ring), key=lambda r: r[1])
-        pins = []
-        for pad, net, side in ((top, self.top_net, 'up'), (bottom, self.bottom_net, 'down')):
-            cx = (pad[0] + pad[2]) / 2
-            half = max(0.15, width(pad) / 2 - 0.05)
-            if side == 'up':
-                via = (cx - half, pad[3] - 0.36, cx + half, pad[3] - 0.05)
-            else:
-                via = (cx - half, pad[1] + 0.05, cx + half, pad[1] + 0.36)
-            layout.via('via1', via)
-            pins.append(Pin(net, 'm2', grow(via, 0.05), side))
-        pins.append(Pin(self.body_net, 'm2', column_exit(layout, ring, self.body, outline), self.body))
-        return pins
-
-
-class DnwItem(Item):
-    """A transistor in an isolated p-well: deep n-well under it, its n-well ring tied to tap_net."""
-    inside, outside = 1.75, 0.5
-
-    def __init__(self, item, tap_net, tap_side):
-        self.item = item
-        self.tap_net, self.tap_side = tap_net, tap_side
-
-    def cells(self):
-        return self.item.cells()
-
-    def size(self):
-        w, h = self.item.size()
-        top, bottom = self.item.margins()
-        core = h - top - bottom
-        return w + 2 * (self.inside + self.outside), core + 2 * max(self.inside + self.outside, top, bottom)
-
-    def terminals(self):
-        return self.item.terminals() + [(self.tap_net, self.tap_side)]
-
-    def draw(self, layout, x, y):
-        w, h = self.size()
-        iw, ih = self.item.size()
-        top, bottom = self.item.margins()
-        core = ih - top - bottom
-        rim = self.inside + self.outside
-        pins = self.item.draw(layout, x + rim, y + h / 2 - core / 2 - bottom)
-        outlines = [g.outline for g in self.item.geometry]
-        core = (min(o[0] for o in outlines), min(o[1] for o in outlines),
-                max(o[2] for o in outlines), max(o[3] for o in outlines))
-        area = grow(core, self.inside)
-        layout.deep_nwell(area)
-        # the tap sits on the left side of the ring, near the end that faces its channel
-        lx = area[0] - 0.03
-        ly = area[3] - 1.5 if self.tap_side == 'up' else area[1] + 1.5
-        layout.paint('li', (lx - 0.3, ly - 0.4, lx + 0.3, ly + 0.4))
-        layout.paint('mcon', (lx - 0.085, ly - 0.085, lx + 0.085, ly + 0.085))
-        layout.paint('m1', (lx - 0.2, ly - 0.3, lx + 0.2, ly + 0.3))
-        via = (lx - 0.15, ly - 0.15, lx + 0.15, ly + 0.15)
-        layout.via('via1', via)
-        pins.append(Pin(self.tap_net, 'm2', grow(via, 0.05), self.tap_side))
-        return pins
-
-
-class LnaItem(Item):
-    """The input pair: M1 in two halves around its replica (one common centroid), M2 above M1.
-    M1's gate contacts alternate between the ends of its fingers, so each half gets an m1 sheet at
-    both ends, joined by a widened joint that leaves on a via array."""
-    tier_gap, base = 4.6, 3.6
-
-    def __init__(self, m1, replica, m2):
-        self.m1, self.replica, self.m2 = m1, replica, m2
-        half = m1.nf // 2
-        self.bottom = [mos_cell(m1, half), mos_cell(replica), mos_cell(m1, m1.nf - half)]
-        self.top = mos_cell(m2)
-        self.gap = 3.0
-
-    def cells(self):
-        return self.bottom + [self.top]
-
-    def size(self):
-        bottom_width = sum(width(c.outline) for c in self.bottom) + 2 * self.gap
-        bottom_height = max(height(c.outline) for c in self.bottom)
-        return (max(bottom_width, width(self.top.outline)) + 8.0,
-                self.base + bottom_height + self.tier_gap + height(self.top.outline) + 4.0)
-
-    def terminals(self):
-        _, gate, source, body = self.m1.nets
-        return [(gate, 'down'), (source, 'down'), (body, 'down'), (self.replica.nets[1], 'down'),
-                (self.replica.nets[2], 'down'), (self.m2.nets[0], 'plane'), (self.m2.nets[1], 'up'),
-                (self.m2.nets[3], 'up')]
-
-    def keepout(self, quiet):
-        """M1 and the replica with their gate sheets and exits; M2 above them carries no quiet net."""
-        nets = set(self.m1.nets[1:3]) | set(self.replica.nets)
-        return [self.tier] if nets & set(quiet) else []
-
-    def draw(self, layout, x, y):
-        w, h = self.size()
-        _, gate, source, body = self.m1.nets
-        bottom_width = sum(width(c.outline) for c in self.bottom) + 2 * self.gap
-        bottom_height = max(height(c.outline) for c in self.bottom)
-        cx = x + w / 2
-        left = cx - bottom_width / 2
-        base = y + self.base
-        pins = []
-        parts = []
-        for index, cell in enumerate(self.bottom):
-            name = (self.m1.name + ('_a' if index == 0 else '_b')) if index != 1 else self.replica.name
-            g = draw_mos(layout, cell, left, base + (bottom_height - height(cell.outline)) / 2, name.replace('.', '_'))
-            parts.append(g)
-            left = g.outline[2] + self.gap
-        top = draw_mos(layout, self.top, cx - width(self.top.outline) / 2,
-                       base + bottom_height + self.tier_gap, self.m2.name.replace('.', '_'))
-        self.geometry = parts + [top]
-
-        # M1 HALVES
-        tier = [g.outline for g in parts]
-        for g in (parts[0], parts[2]):
-            upper, upper_teeth = comb(layout, g.gate_top, 'up', g.outline, depth=2.0)
-            lower, _ = comb(layout, g.gate_bottom, 'down', g.outline, depth=2.0)
-            joint = layout.paint('m1', (g.joint[0] - 2.0, lower[1] - 1.4, g.joint[2], upper[3]))
-            tier += [upper, lower, joint]
-            area = (joint[0] + 0.05, joint[1] + 0.05, joint[2] - 0.05, lower[1] - 0.25)
-            layout.via('via1', area)
-            # m2 doubles the joint up to the far sheet
-            layout.paint('m2', (joint[0], area[1], joint[2], upper[3]))
-            layout.via('via1', (joint[0] + 0.05, upper[1] + 0.05, joint[2] - 0.05, upper[3] - 0.05))
-            # to the fingers contacted at the far end: up the joint and across the upper sheet
-            rise = upper[3] - area[3]
-            joint_ohms = 1 / (1 / sheet_ohms('m1', rise, width(joint)) + 1 / sheet_ohms('m2', rise, width(joint)))
-            ohms = (via_ohms('via1', area) + joint_ohms + sheet_ohms('m1', width(upper) / 2, height(upper)) +
-                    upper_teeth)
-            pins.append(Pin(gate, 'm2', grow(area, 0.05), 'down', ohms))
-            bar = g.bars['odd']
-            pins.append(Pin(source, 'm2', (max(bar[0], joint[2] + 1.0), bar[1], bar[2], bar[3]), 'down'))
-            pins.append(Pin(body, 'm2', column_exit(layout, g.ring, 'down', g.outline, reach=2.4), 'down'))
-
-        # REPLICA DIODE
-        g = parts[1]
-        bar = g.bars['even']
-        jx = (g.joint[0] + g.joint[2]) / 2
-        layout.via('via1', (jx - 0.15, bar[1] + 0.1, jx + 0.15, bar[3] - 0.1))
-        layout.paint('m2', (jx - 0.2, bar[1], bar[0] + 0.2, bar[3]))
-        pins.append(Pin(self.replica.nets[1], 'm2', column_exit(layout, g.joint, 'down', g.outline), 'down'))
-        pins.append(Pin(self.replica.nets[2], 'm2', g.bars['odd'], 'down'))
-        pins.append(Pin(self.replica.nets[3], 'm2', column_exit(layout, g.ring, 'down', g.outline), 'down'))
-        tier += [pin.rect for pin in pins]
-        self.tier = (min(r[0] for r in tier), min(r[1] for r in tier), max(r[2] for r in tier),
-                     max(r[3] for r in tier))
-
-        # SHARED DRAIN
-        a, b = parts[0].bars['even'], parts[2].bars['even']
-        layout.via('via2', a)
-        layout.via('via2', b)
-        layout.paint('m3', (a[0], a[1], b[2], a[3]))
-        upper = top.bars['odd']
-        layout.via('via2', upper)
-        layout.paint('m3', (max(a[0], upper[0]), a[1], min(b[2], upper[2]), upper[3]))
-
-        # M2
-        pad, ohms = bar_strap(layout, top.bars['even'], 'up', top.outline, 'm5', 3.6)
-        pins.append(Pin(self.m2.nets[0], 'm5', grow(pad, 0.12), 'plane', ohms))
-        pins.append(Pin(self.m2.nets[1], 'm2', column_exit(layout, top.joint, 'up', top.outline), 'up'))
-        pins.append(Pin(self.m2.nets[3], 'm2', column_exit(layout, top.ring, 'up', top.outline), 'up'))
-        return pins
-
-
-# ROWS, CHANNELS AND SPINE
-# Rows of items stack upwards with a channel below, between and above them. A pin drops on m2 (m4
-# for MIM plates) into the channel on its side and lands on its net's m3 track there. Nets found in
-# more than one channel also get an m4 riser in the spine left of the rows, which every one of
-# their tracks reaches. TANK and NOTCH instead meet on m5 planes over their devices.
-# The planes stay the extraction's fringe halo away from the metal of the quiet nets (the input
-# side of the cascode), so that no capacitance bypasses M2. Where a bridge between two rows of a
-# plane has to cross a quiet track, a VSS sheet on m4 shields the track from it.
-
-POWER = ('VDD', 'VSS')
-TRACK_SPACE, RISER_SPACE, CHANNEL_MARGIN = 0.8, 1.2, 1.5
-SHIELD_MARGIN, M4_SPACE, PLANE_LEAST = 1.0, 0.5, 2.0
-
-
-class Floorplan:
-    def __init__(self, rows, wide, broad, planes, links, single, quiet, halo, row_gap=4.0):
-        self.rows = rows            # (name, items, align) from the bottom up
-        self.wide = wide            # nets given wide tracks and risers
-        self.broad = broad          # nets whose drops are as wide as their pins
-        self.planes = planes
-        self.links = links          # (item, item, net) joined by a strap
-        self.single = single        # straps left on m4 alone, under a plane
-        self.quiet = quiet          # nets that the planes keep clear of
-        self.halo = halo            # how far they keep clear
-        self.row_gap = row_gap
-
-    def track_width(self, net):
-        if net in self.broad:
-            return 6.0
-        return 3.0 if net in POWER or net in self.wide else 0.6
-
-    def riser_width(self, net):
-        return 4.0 if net in POWER else 3.0 if net in self.wide else 0.6
-
-    def drop_width(self, net):
-        if net in self.broad:
-            return 20.0
-        return 3.0 if net in POWER or net in self.wide else 0.5
-
-    def plan(self):
-        count = len(self.rows)
-        self.channel_nets = [dict() for _ in range(count + 1)]
-        for index, (name, items, align) in enumerate(self.rows):
-            for item in items:
-                for net, side in item.terminals():
-                    if side in ('up', 'down'):
-                        channel = index + 1 if side == 'up' else index
-                        counts = self.channel_nets[channel].setdefault(net, [0, 0])
-                        counts[0 if side == 'up' else 1] += 1
-        self.tracks = []
-        self.channel_height = []
-        for nets in self.channel_nets:
-            # nets reached only from the row below sit low, those reached only from above sit high,
-            # and the widest nets sit nearest to the row that reaches them
-            def key(net):
-                ups, downs = nets[net]
-                group = 0 if not downs else 2 if not ups else 1
-                near = (net not in self.broad) if group == 0 else (net in self.broad) if group == 2 else 0
-                return group, near, downs - ups, net
-            order = sorted(nets, key=key)
-            offsets, y = {}, CHANNEL_MARGIN
-            for net in order:
-                offsets[net] = y
-                y += self.track_width(net) + TRACK_SPACE
-            self.tracks.append(offsets)
-            self.channel_height.append(y - TRACK_SPACE + CHANNEL_MARGIN if nets else 2 * CHANNEL_MARGIN)
-        self.row_y, self.channel_y = [], []
-        y = 0.0
-        for index, (name, items, align) in enumerate(self.rows):
-            self.channel_y.append(y)
-            y += self.channel_height[index]
-            self.row_y.append(y)
-            y += max(item.size()[1] for item in items)
-        self.channel_y.append(y)
-        self.height = y + self.channel_height[-1]
-
-    def positions(self):
-        """The x of every item: packed from the left, and no further left than its at() allows."""
-        placed = {}
-        for settle in (False, True):
-            for name, items, align in self.rows:
-                x = 0.0
-                for item in items:
-                    if settle and getattr(item, 'at', None):
-                        x = max(x, snap(item.at(placed)))
-                    placed[item] = (x, x + item.size()[0])
-                    x += item.size()[0] + self.row_gap
-        return placed
-
-    def draw(self, layout):
-        self.plan()
-        self.pins = []
-        placed = self.positions()
-        for index, (name, items, align) in enumerate(self.rows):
-            row_height = max(item.size()[1] for item in items)
-            for item in items:
-                w, h = item.size()
-                x = placed[item][0]
-                where = getattr(item, 'align', align)
-                y = self.row_y[index] + {'centre': (row_height - h) / 2, 'top': row_height - h, 'bottom': 0}[where]
-                item.box = (x, y, x + w, y + h)
-                item.pins = item.draw(layout, x, y)
-                for pin in item.pins:
-                    pin.owner = item
-                    channel = index + 1 if pin.side == 'up' else index
-                    self.pins.append((channel, pin))
-        self.draw_links(layout)
-        self.route(layout)
-        self.draw_planes(layout)
-
-    def draw_links(self, layout):
-        """Straight straps between the strap pads of two items, one above the other."""
-        self.link_rects = []
-        self.link_ohms, self.landings = {}, {}
-        for a, b, net in self.links:
-            pads_a = [p for p in a.pins if p.net == net and p.side == 'strap']
-            pads_b = [p for p in b.pins if p.net == net and p.side == 'strap']
-            if not pads_a or not pads_b:
-                sys.exit(f'no strap pads for {net} on both ends')
-            p, q = max(((p, q) for p in pads_a for q in pads_b),
-                       key=lambda pq: min(pq[0].rect[2], pq[1].rect[2]) - max(pq[0].rect[0], pq[1].rect[0]))
-            x0, x1 = max(p.rect[0], q.rect[0]), min(p.rect[2], q.rect[2])
-            if x1 - x0 < 2.0 or p.layer != q.layer:
-                sys.exit(f'the strap pads of {net} do not face each other: {p} {q}')
-            low, high = sorted((p, q), key=lambda pin: pin.rect[1])
-            rect = layout.paint(p.layer, (x0, low.rect[1], x1, high.rect[3]))
-            self.link_rects.append((p.layer, net, rect))
-            # a strap that lands on a top plate ends at the plate's edge
-            top = high.rect[1] if getattr(high, 'plate', False) else centre(high.rect)[1]
-            bottom = low.rect[3] if getattr(low, 'plate', False) else centre(low.rect)[1]
-            ohms = sheet_ohms(p.layer, top - bottom, x1 - x0)
-            if p.layer == 'm4' and net not in self.single:
-                # m5 doubles the strap, with vias at both ends
-                ends = []
-                for pin in (low, high):
-                    if getattr(pin, 'plate', False):
-                        edge = pin.rect[1] if pin is high else pin.rect[3]
-                        area = (x0 + 0.2, edge + 0.3, x1 - 0.2, edge + 4.0) if pin is high else \
-                               (x0 + 0.2, edge - 4.0, x1 - 0.2, edge - 0.3)
-                    else:
-                        area = (x0 + 0.2, pin.rect[1] + 0.2, x1 - 0.2, pin.rect[3] - 0.2)
-                    layout.via('via4', area)
-                    ends.append(area)
-                upper = layout.paint('m5', (x0, min(e[1] for e in ends) - 0.12, x1, max(e[3] for e in ends) + 0.12))
-                self.link_rects.append(('m5', net, upper))
-                doubled = sheet_ohms('m5', top - bottom, x1 - x0) + sum(via_ohms('via4', e) for e in ends)
-                ohms = 1 / (1 / ohms + 1 / doubled)
-            self.link_ohms[net] = p.ohms + q.ohms + ohms
-            self.landings[net] = q.rect
-
-    def route(self, layout):
-        drops = {}
-        for channel, pin in self.pins:
-            if pin.side not in ('up', 'down'):
-                continue
-            offset = self.tracks[channel][pin.net]
-            track_y0 = self.channel_y[channel] + offset
-            track_y1 = track_y0 + self.track_width(pin.net)
-            drops.setdefault(channel, []).append((pin, track_y0, track_y1))
-        self.track_rects = {}
-        self.drops = {}
-        spans = {}
-        for channel, items in sorted(drops.items()):
-            placed = list(self.link_rects)
-            items.sort(key=lambda item: width(item[0].rect))
-            for pin, t0, t1 in items:
-                layer = 'm4' if pin.layer == 'm4' else 'm2'
-                span = min(self.drop_width(pin.net), width(pin.rect))
-                y0, y1 = (pin.rect[1], t1 + 0.15) if pin.side == 'up' else (t0 - 0.15, pin.rect[3])
-                rect = self.fit(pin, span, y0, y1, layer, placed)
-                placed.append((layer, pin.net, rect))
-                layout.paint(layer, rect)
-                if layer == 'm4':
-                    layout.via('via3', (rect[0], t0 + 0.05, rect[2], t1 - 0.05), lower=(0.05, 0.05), upper=(0.05, 0.05))
+                device.plates, device.strips = mim_plates(device)
+            for terminal, net in specs:
+                side = 'up' if terminal.endswith('up') or terminal == 'top' else 'down'
+                channel = index + 1 if side == 'up' else index
+                if net not in track_y[channel]:
+                    sys.exit(f'{name} {terminal}: {net} has no track in channel {channel}')
+                t0, t1 = track_y[channel][net]
+                reach = (row_top[index] - device.outline[3] if side == 'up' else device.outline[1] - row_y[index]) + 0.8
+                if terminal in ('top', 'bottom') or terminal.startswith('bar_'):
+                    bar = device.bars[terminal if terminal in ('top', 'bottom') else bars]
+                    if name == 'xbuffer_xsf' and terminal == 'top':
+                        bar = (bar[0], bar[1], centre(bar)[0] - 1.0, bar[3])
+                    pads = [('m2', bar)]
+                elif terminal.startswith('gate_'):
+                    pads = [('m2', column_exit(layout, device.joint, side, device.outline, reach))]
+                elif terminal.startswith('body_'):
+                    pads = [('m2', column_exit(layout, device.ring, side, device.outline, reach))]
+                elif terminal.startswith('head_'):
+                    head = device.heads[0 if side == 'up' else 1]
+                    pads = [('m2', column_exit(layout, head, side, device.outline, reach))]
+                elif terminal.startswith('plate_'):
+                    pads = [('m4', r) for r in device.plates]
                 else:
-                    layout.via('via2', (rect[0], t0 + 0.05, rect[2], t1 - 0.05), lower=(0, 0), upper=(0, 0.05))
-                spans.setdefault((channel, pin.net), []).append((rect[0], rect[2]))
-                self.drops.setdefault(pin.net, []).append((channel, layer, rect, t0, t1, pin))
-
-        # RISERS
-        channels_of = {}
-        for channel, net in spans:
-            channels_of.setdefault(net, []).append(channel)
-        riser_nets = sorted(n for n, c in channels_of.items() if len(c) > 1)
-        riser_nets.sort(key=lambda n: (n not in POWER, n))
-        self.risers = {}
-        x = -2.0
-        for net in riser_nets:
-            w = self.riser_width(net)
-            self.risers[net] = (x - w, x)
-            x -= w + RISER_SPACE
-        for (channel, net), pieces in spans.items():
-            x0 = min(p[0] for p in pieces) - 0.1
-            x1 = max(p[1] for p in pieces) + 0.1
-            if net in self.risers:
-                x0 = min(x0, self.risers[net][0])
-            t0 = self.channel_y[channel] + self.tracks[channel][net]
-            rect = (x0, t0, x1, t0 + self.track_width(net))
-            layout.paint('m3', rect)
-            self.track_rects.setdefault(net, []).append((channel, rect))
-        self.riser_rects = {}
-        for net, (x0, x1) in self.risers.items():
-            tracks = [r for c, r in self.track_rects[net]]
-            rect = (x0, min(r[1] for r in tracks), x1, max(r[3] for r in tracks))
-            layout.paint('m4', rect)
-            self.riser_rects[net] = rect
-            for r in tracks:
-                layout.via('via3', (x0 + 0.05, r[1] + 0.05, x1 - 0.05, r[3] - 0.05))
-
-    def fit(self, pin, span, y0, y1, layer, placed):
-        """The drop's x-range within its pin, narrowed and moved along the pin until it clears the others."""
-        lo, hi = pin.rect[0], pin.rect[2]
-        middle = (lo + hi) / 2
-        trials = [span - k for k in range(int(span)) if span - k >= 1.0] + [span * 0.6, span * 0.4, 0.4]
-        for trial in trials:
-            trial = max(0.4, min(trial, hi - lo))
-            for k in range(0, int((hi - lo) / 0.1) + 2):
-                for c in (middle - k * 0.05, middle + k * 0.05):
-                    x0 = snap(max(lo, min(c - trial / 2, hi - trial))) if trial <= hi - lo else snap(middle - trial / 2)
-                    rect = (x0, y0, snap(x0 + trial), y1)
-                    if all(other_layer != layer or
-                           (net == pin.net and (nested(rect, other) or nested(other, rect))) or
-                           not overlaps(grow(rect, 0.3 if max(width(rect), width(other)) > 1.0 else 0.15, 0), other)
-                           for other_layer, net, other in placed):
-                        return rect
-        sys.exit(f'no room for the drop of {pin} between {[(n, o) for l, n, o in placed if l == layer]}')
-
-    def draw_planes(self, layout):
-        """Each plane covers the pads of one row, or of two rows joined by a bridge across the channel
-        between them, with its pin in the middle of the bridge. The quiet nets' metal, grown by the
-        fringe halo, is cut out of it, and a shield goes under the bridge where a quiet track crosses.
-        Its strap resistance is the worst from the pin to a pad: runs across the plane's rectangles
-        and the pad's own vias."""
-        self.plane_rects, self.plane_ohms, self.plane_pins = {}, {}, {}
-        quiet = [(grow(rect, self.halo), channel) for rect, channel in self.quiet_rects()]
-        for net in self.planes:
-            by_row = {}
-            for row, pin in self.pins:
-                if pin.net == net and pin.side == 'plane':
-                    by_row.setdefault(row, []).append(pin)
-            if not by_row:
-                continue
-            if len(by_row) > 2 or (len(by_row) == 2 and max(by_row) - min(by_row) != 1):
-                sys.exit(f'the {net} plane must lie in one row or two rows that meet')
-            others = [r for other, r in self.m5_shapes() if other != net]
-            boxes = {}
-            for row, pads in by_row.items():
-                x0, x1 = min(p.rect[0] for p in pads) - 1, max(p.rect[2] for p in pads) + 1
-                y0, y1 = min(p.rect[1] for p in pads) - 1, max(p.rect[3] for p in pads) + 1
-                # grown over the whole row where no other m5 is in the way
-                bottom = self.row_y[row]
-                top = bottom + max(item.size()[1] for item in self.rows[row][1])
-                for r in others:
-                    if r[0] < x1 + 1.6 and r[2] > x0 - 1.6:
-                        if r[3] <= y0:
-                            bottom = max(bottom, r[3] + 1.6)
-                        elif r[1] >= y1:
-                            top = min(top, r[1] - 1.6)
-                boxes[row] = (x0, min(y0, bottom), x1, max(y1, top))
-            pieces = [piece for row in sorted(boxes) for piece in carve(boxes[row], [r for r, c in quiet])]
-            if len(boxes) == 2:
-                low, high = (boxes[row] for row in sorted(boxes))
-                x0, x1 = max(low[0], high[0]), min(low[2], high[2])
-                if x1 - x0 < 10.0:
-                    sys.exit(f'the {net} pads of two rows do not face each other')
-                # the widest crossing clear of everything quiet but the channel's tracks, which are shielded
-                channel = max(boxes)
-                crossings = carve((x0, low[3] - 1, x1, high[1] + 1), [r for r, c in quiet if c != channel])
-                bridge = max(crossings, key=width, default=None)
-                if bridge is None or width(bridge) < 10.0:
-                    sys.exit(f'no crossing of channel {channel} for the {net} plane keeps clear of the quiet nets')
-                self.shield(layout, channel, bridge)
-                pieces.append(bridge)
-                pin = centre(bridge)
-                start = bridge
-            else:
-                start = max(pieces, key=lambda r: width(r) * height(r))
-                pin = centre(start)
-            shapes = connected(pieces, start)
-            for rect in shapes:
-                layout.paint('m5', rect)
-            self.plane_rects[net] = shapes
-            self.plane_pins[net] = pin
-            worst = 0.0
-            for row, pads in by_row.items():
-                for pad in pads:
-                    holder = next((r for r in shapes if overlaps(r, pad.rect)), None)
-                    if holder is None:
-                        sys.exit(f'{pad} is cut off its plane by the quiet nets around it')
-                    worst = max(worst, plane_path(shapes, pin, centre(pad.rect), holder) + pad.ohms)
-            self.plane_ohms[net] = worst
-        plates = [(net, r) for net, rects in self.plane_rects.items() for r in rects] + self.m5_shapes()
-        for i, (net, a) in enumerate(plates):
-            for other, b in plates[i + 1:]:
-                if net != other and overlaps(grow(a, 1.6), b):
-                    sys.exit(f'm5 of {net} {a} meets m5 of {other} {b}')
-
-    def quiet_rects(self):
-        """The metal of the quiet nets, each rectangle with the channel it runs along if it is a track."""
-        rects = [(r, None) for name, items, align in self.rows for item in items for r in item.keepout(self.quiet)]
-        for net in self.quiet:
-            rects += [(rect, None) for channel, layer, rect, t0, t1, pin in self.drops.get(net, [])]
-            rects += [(rect, channel) for channel, rect in self.track_rects.get(net, [])]
-            rects += [(rect, None) for layer, other, rect in self.link_rects if other == net]
-            if net in self.riser_rects:
-                rects.append((self.riser_rects[net], None))
-        return rects
-
-    def shield(self, layout, channel, bridge):
-        """A VSS strip on m4 between a bridge and the quiet tracks that it crosses, reaching a halo past
-        the bridge on either side. Only its two ends, outside the bridge, widen over the channel's VSS
-        track and take vias down to it, so that the bridge overlaps no more VSS than the strip."""
-        x0, x1 = bridge[0] - self.halo, bridge[2] + self.halo
-        tracks = [r for net in self.quiet for c, r in self.track_rects.get(net, [])
-                  if c == channel and r[0] < x1 and r[2] > x0]
-        if not tracks:
-            return
-        ground = [r for c, r in self.track_rects.get('VSS', []) if c == channel and r[0] <= x0 and r[2] >= x1]
-        if not ground:
-            sys.exit(f'no VSS track runs under the whole shield of the bridge {bridge} in channel {channel}')
-        track = ground[0]
-        bottom, top = self.channel_y[channel], self.channel_y[channel] + self.channel_height[channel]
-        strip = (x0, max(bottom, min(r[1] for r in tracks) - SHIELD_MARGIN),
-                 x1, min(top, max(r[3] for r in tracks) + SHIELD_MARGIN))
-        ends = [(x, min(strip[1], track[1]), x + self.halo / 2, max(strip[3], track[3]))
-                for x in (x0, x1 - self.halo / 2)]
-        m4 = [rect for drops in self.drops.values() for c, layer, rect, t0, t1, pin in drops if layer == 'm4']
-        m4 += list(self.riser_rects.values()) + [rect for layer, net, rect in self.link_rects if layer == 'm4']
-        blocked = [r for r in m4 for sheet in [strip] + ends if overlaps(grow(sheet, M4_SPACE), r)]
-        if blocked:
-            sys.exit(f'the shield under the bridge {bridge} meets m4 at {blocked}')
-        layout.paint('m4', strip)
-        for end in ends:
-            layout.paint('m4', end)
-            layout.via('via3', (end[0] + 0.1, track[1] + 0.05, end[2] - 0.1, track[3] - 0.05))
-
-    def m5_shapes(self):
-        shapes = [(item.top_net, item.plate) for name, items, align in self.rows for item in all_items(items)
-                  if isinstance(item, MimItem) and 'm5' in item.top]
-        shapes += [(pin.net, pin.rect) for row, pin in self.pins if pin.side == 'strap' and pin.layer == 'm5']
-        return shapes + [(net, rect) for layer, net, rect in self.link_rects if layer == 'm5']
+                    pads = [('m4', r) for r in device.strips]
+                for layer, pad in pads:
+                    span = min(drop_width(net) if layer == 'm2' else 3.0, width(pad))
+                    cx = centre(pad)[0]
+                    x0, x1 = snap(cx - span / 2), snap(cx + span / 2)
+                    start = (pad[3] - 0.5, pad[1] + 0.5) if layer == 'm4' else (pad[1], pad[3])
+                    rect = (x0, start[0], x1, t1 + 0.15) if side == 'up' else (x0, t0 - 0.15, x1, start[1])
+                    drops.append((channel, net, layer, rect, name))
+    special(layout, devices, drops, taps, track_y, row_y, row_top)
+    return layout, devices, drops, taps, track_y
 
 
-def plane_path(shapes, start, end, rect):
-    """Resistance of an L-shaped run on m5: across, through the height that the plane's rectangles
-    cover at each step, then along the rectangle that holds the end."""
-    steps = max(1, int(abs(end[0] - start[0]) / 0.5))
-    ohms = 0.0
-    for k in range(steps):
-        x = start[0] + (end[0] - start[0]) * (k + 0.5) / steps
-        tall, top = 0.0, -math.inf
-        for a, b in sorted((r[1], r[3]) for r in shapes if r[0] <= x <= r[2]):
-            tall += max(0.0, b - max(a, top))
-            top = max(top, b)
-        ohms += sheet_ohms('m5', abs(end[0] - start[0]) / steps, tall or height(rect))
-    return ohms + sheet_ohms('m5', end[1] - start[1], width(rect))
+def special(layout, devices, drops, taps, track_y, row_y, row_top):
+    """The RF wiring: gate sheets and pads under the planes, the branch and NR drain straps, the NR
+    cell's deep n-well and the follower's source."""
+    pads = {'NOTCH': [], 'TANK': []}
+    ohms = {}
+
+    # GATE SHEETS
+    for name, (side, net) in SHEETS.items():
+        pads[net].append(gate_sheet(layout, devices[name], side, net))
+
+    # BAR PADS
+    bar_pads = {}
+    for net, (name, bar, side, layer) in PADS.items():
+        device = devices[name]
+        pad, r = bar_strap(layout, device.bars[bar], side, device.outline, layer, 3.6, net)
+        bar_pads[net] = pad
+        ohms[net] = r
+        if net == 'TANK':
+            pads['TANK'].append((grow(pad, 0.12), r))
+
+    # NR CELL
+    nr = devices['xnegres_xnr']
+    top, bottom = nr.bars['top'], nr.bars['bottom']
+    split = snap(bottom[0] + 0.62 * width(bottom))
+    drain, ohms['vrd_bar'] = bar_strap(layout, bottom, 'down', nr.outline, 'm5', 3.6, 'vrd',
+                                       (bottom[0] + 0.4, split))
+    source = (split + 1.0, top[1] + 0.05, top[2] - 0.4, top[3] - 0.05)
+    layout.via('via2', source, lower=(0, 0), upper=(0, 0.05))
+    t0, t1 = track_y[nr.row]['src']
+    layout.paint('m3', (source[0], t0, source[2], source[3] + 0.05), 'src')
+    taps.append(('src', source[0], source[2], False))
+    well = grow(nr.outline, 1.75)
+    layout.deep_nwell(well)
+    lx, ly = well[0] - 0.03, well[1] + 1.5
+    layout.paint('li', (lx - 0.3, ly - 0.4, lx + 0.3, ly + 0.4))
+    layout.paint('mcon', (lx - 0.085, ly - 0.085, lx + 0.085, ly + 0.085))
+    layout.paint('m1', (lx - 0.2, ly - 0.3, lx + 0.2, ly + 0.3))
+    tap = layout.via('via1', (lx - 0.15, ly - 0.15, lx + 0.15, ly + 0.15))
+    t0, t1 = track_y[nr.row]['VDD']
+    drops.append((nr.row, 'VDD', 'm2', (lx - 0.25, t0 - 0.15, lx + 0.25, tap[3] + 0.05), 'xnegres_xnr tap'))
+    ring = column_exit(layout, nr.ring, 'down', nr.outline, nr.outline[1] - row_y[nr.row] + 0.8)
+    t0, t1 = track_y[nr.row]['src']
+    drops.append((nr.row, 'src', 'm2', (ring[0] - 0.1, t0 - 0.15, ring[2] + 0.1, ring[3]), 'xnegres_xnr ring'))
+
+    # FOLLOWER SOURCE
+    # the source bar passes the drain's drop on m3 and lands on the follow track, the lowest above the row
+    sf = devices['xbuffer_xsf']
+    bar = sf.bars['bottom']
+    area = (centre(bar)[0] + 1.0, bar[1] + 0.05, bar[2] - 0.4, bar[3] - 0.05)
+    layout.via('via2', area, lower=(0, 0), upper=(0, 0.05))
+    t0, t1 = track_y[sf.row + 1]['follow']
+    layout.paint('m3', (area[0], area[1] - 0.05, area[2], t1), 'follow')
+    taps.append(('follow', area[0], area[2], False))
+
+    # MIM PLATES ON M5
+    plates = {}
+    for name, net in PLATES.items():
+        device = devices[name]
+        areas = []
+        for plate in device.plates:
+            inner = (plate[0] + 1.0, plate[1] + 1.6, plate[2] - 1.0, plate[3] - 1.6)
+            areas.append(layout.via('via4', inner, net=net))
+        if net in pads:
+            pads[net] += [(grow(a, 0.12), via_ohms('via4', a)) for a in areas]
+        else:
+            plates[net] = layout.paint('m5', (min(a[0] for a in areas) - 0.12, min(a[1] for a in areas) - 0.12,
+                                              max(a[2] for a in areas) + 0.12, max(a[3] for a in areas) + 0.12), net)
+            device.via4 = areas
+
+    # NOTCH-SIDE BOTTOM PLATES
+    for name in STRIPS:
+        device = devices[name]
+        for strip in device.strips:
+            outward = -1 if name in FLIPPED else 1
+            wide = (strip[0] - 1.2, strip[1], strip[2], strip[3]) if outward < 0 else \
+                (strip[0], strip[1], strip[2] + 1.2, strip[3])
+            layout.paint('m4', wide, 'NOTCH')
+            area = (wide[0] + 0.19, wide[1] + 2.0, wide[2] - 0.19, wide[3] - 2.0)
+            layout.via('via4', area, net='NOTCH')
+            pads['NOTCH'].append((grow(area, 0.12), via_ohms('via4', area)))
+    left, right = devices['xnotch_xcbb_a'].plates[0], devices['xnotch_xcbb_b'].plates[0]
+    layout.paint('m4', (left[2] - 0.5, left[1], right[0] + 0.5, left[3]), 'lb')
+
+    # SKIRTS
+    skirts = {}
+    for net, names in SKIRTS.items():
+        banks = [devices[n] for n in names]
+        x0, x1 = min(b.outline[0] for b in banks), max(b.outline[2] for b in banks)
+        bottom = min(b.outline[1] for b in banks)
+        for b in banks:
+            layout.paint('m3', b.outline, net)
+        layout.paint('m3', (x0, row_y[banks[0].row] + 0.1, x1, bottom + 1.0), net)
+        skirts[net] = (x0, row_y[banks[0].row] + 0.1, x1, bottom)
+    for net in ('wa', 'la'):
+        pad = bar_pads[net]
+        area = (pad[0], skirts[net][1] + 0.1, pad[2], skirts[net][3] - 0.6)
+        ohms[net + '_skirt'] = layout.stack(area, 'm3', 'm4', net)
+        layout.paint('m4', (pad[0], pad[1], pad[2], area[3]), net)
+        ohms[net + '_strap'] = sheet_ohms('m4', centre(area)[1] - centre(pad)[1], width(pad))
+        taps.append((net, pad[0], pad[2], True))
+
+    # BRANCH STRAPS ON THE NOTCH SIDE
+    for net, name in (('wb', 'xnotch_xc1b'), ('lb', 'xnotch_xcbb_b')):
+        pad = bar_pads[net]
+        plate = devices[name].plates[0]
+        layout.paint('m4', (pad[0], plate[3] - 0.5, pad[2], pad[3]), net)
+        ohms[net + '_strap'] = sheet_ohms('m4', centre(pad)[1] - plate[3], width(pad))
+        taps.append((net, pad[0], pad[2], True))
+    pad = bar_pads['L1A']
+    row = devices['xnotch_xsla'].row
+    t0, t1 = track_y[row]['L1A']
+    layout.paint('m4', (pad[0], t0 - 0.1, pad[0] + 3.0, pad[3]), 'L1A')
+    taps.append(('L1A', pad[0], pad[0] + 3.0, True))
+
+    # NR DRAIN STRAP
+    plate = plates['vrd']
+    layout.paint('m5', (drain[0] - 0.12, plate[3] - 1.0, drain[2] + 0.12, drain[3] + 0.12), 'vrd')
+    ohms['vrd_strap'] = sheet_ohms('m5', drain[1] - plate[3], width(drain))
+    ohms['vrd_landing'] = (drain[0] + drain[2]) / 2
+
+    # PLANES
+    planes = {}
+    for net, group in pads.items():
+        rects = [r for r, o in group]
+        plane = (min(r[0] for r in rects) - 1.0, min(r[1] for r in rects) - 1.0,
+                 max(r[2] for r in rects) + 1.0, max(r[3] for r in rects) + 1.0)
+        layout.paint('m5', plane, net)
+        planes[net] = plane
+    special.result = pads, ohms, bar_pads, plates, planes, skirts
 
 
-def carve(rect, keepouts):
-    """rect less the keep-outs: slabs between the keep-outs' edges, each split where keep-outs cross
-    it, with neighbours of the same span joined. Pieces narrower than PLANE_LEAST are left out."""
-    cuts = [k for k in keepouts if overlaps(k, rect)]
-    xs = sorted({rect[0], rect[2]} | {min(max(v, rect[0]), rect[2]) for k in cuts for v in (k[0], k[2])})
-    pieces = []
-    for x0, x1 in zip(xs, xs[1:]):
-        y = rect[1]
-        for b0, b1 in sorted((k[1], k[3]) for k in cuts if k[0] < x1 and k[2] > x0) + [(rect[3], rect[3])]:
-            if b0 - y >= PLANE_LEAST:
-                joined = next((i for i, p in enumerate(pieces) if p[2] == x0 and (p[1], p[3]) == (y, b0)), None)
-                if joined is None:
-                    pieces.append((x0, y, x1, b0))
-                else:
-                    pieces[joined] = (pieces[joined][0], y, x1, b0)
-            y = max(y, b1)
-    return [p for p in pieces if width(p) >= PLANE_LEAST]
-
-
-def connected(rects, start):
-    """The rectangles reached from start through overlaps or shared edges at least PLANE_LEAST long."""
-    def joined(a, b):
-        across = min(a[2], b[2]) - max(a[0], b[0])
-        along = min(a[3], b[3]) - max(a[1], b[1])
-        return min(across, along) > -1e-9 and max(across, along) >= PLANE_LEAST
-
-    group, todo = [start], [start]
-    rest = [r for r in rects if r != start]
-    while todo:
-        a = todo.pop()
-        for b in [r for r in rest if joined(a, r)]:
-            rest.remove(b)
-            group.append(b)
-            todo.append(b)
-    return group
-
-
-def all_items(items):
-    for item in items:
-        yield item
-        if isinstance(item, GroupItem):
-            yield from all_items(item.items)
-        if isinstance(item, DnwItem):
-            yield item.item
-
-
-def nested(a, b):
-    """Whether a lies within b across x, so that the two merge without a notch."""
-    return b[0] <= a[0] and a[2] <= b[2]
-
-
-def overlaps(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-# FLOORPLAN
-
-def floorplan(devices):
-    """The rows from the bottom up. Every device of the core must land in exactly one item."""
-    used = set()
-
-    def take(name):
-        if name not in devices:
-            sys.exit(f'{name} is not in the core netlist')
-        if name in used:
-            sys.exit(f'{name} is placed twice')
-        used.add(name)
-        return devices[name]
-
-    def bank(prefix, cols, top, bottom):
-        members = sorted((n for n in devices if re.fullmatch(re.escape(prefix) + r'\d*', n)),
-                         key=lambda n: int(re.sub(r'\D', '', n.split('.')[-1]) or 0))
-        return MimItem([take(n) for n in members], cols, top, bottom)
-
-    def mos(name, parts=1, **exits):
-        return MosItem(take(name), exits, parts)
-
-    def above(item, offset=0.0):
-        return lambda placed: placed[item][0] + offset
-
-    def after(item, gap=6.0):
-        return lambda placed: placed[item][1] + gap
-
-    up, down = 'up', 'down'
-    sink = {'d': up, 'g': up, 's': down, 'b': down}
-    low = {'d': up, 'g': down, 's': down, 'b': down}   # the bottom row's supplies and inputs run below it
-
-    # NR DRAIN'S RF GROUND, NR TAIL, SWITCH DRIVERS AND THE BIAS MIRROR
-    tail = [take(n) for n in ('xnegres.xref', 'xnegres.xtb', 'xnegres.xt0', 'xnegres.xt1')]
-    tail_exits = {d.name: {'d': up, 'g': down, 's': down, 'b': down} for d in tail}
-    tail_exits['xnegres.xref'] = low
-    pmirror = [take(f'xbias.xp{i}') for i in (0, 1, 3)]
-    reference_p = [take(n) for n in ('xbias.xpr', 'xbias.xpm', 'xbias.xpt')]
-    reference_n = [take(n) for n in ('xbias.xnu', 'xbias.xnw')]
-    drivers = [n for n in sorted(devices) if n.startswith('xdrivers.')]
-    drain_bank = bank('xbias.xrd', 6, ('m5', 'land-up', up), (down,))
-    row_tail = [
-        drain_bank,
-        mirror(tail, 'VSS', tail_exits, 'tail'),
-        mos('xnegres.xs0', d=down, s=up, g=down, b=up),
-        mos('xnegres.xs1', d=down, s=up, g=down, b=up),
-        mos('xnegres.xqoff', d=down, s=up, g=down, b=down),
-        GroupItem([MosItem(take(n), low) for n in drivers if devices[n].model.startswith('pfet')], 0.6, nwell=True),
-        GroupItem([MosItem(take(n), low) for n in drivers if devices[n].model.startswith('nfet')], 0.6),
-        bank('xdrivers.xcbb', 3, (up,), (down,)),
-        bank('xdrivers.xcbt', 2, (up,), (down,)),
-        mirror(pmirror, 'VDD', {d.name: low for d in pmirror}, 'bias'),
-        mirror(reference_p, 'VDD', {d.name: low for d in reference_p}, 'reference_p'),
-        mirror(reference_n, 'VSS', {d.name: low for d in reference_n}, 'reference_n'),
-        GroupItem([mos('xbias.xsp', **low)], 0.6, nwell=True),
-        GroupItem([mos('xbias.xsn', **low), mos('xbias.xsi', **low)], 0.6),
-    ]
-
-    # NOTCH NODE AND NR CELL
-    # C2 is split between this row and the next so that the notch plane stays short.
-    c2 = take('xnotch.xc2')
-    nr = DnwItem(mos('xnegres.xnr', d='m4-down3', s=down, g='plane', b=down), 'VDD', down)
-
-    def over_plate(placed):
-        # the drain's pad (the left half of the device) over the middle of a plate of its RF ground
-        pad = DnwItem.inside + DnwItem.outside + width(nr.item.parts[0].outline) / 4
-        pitch = drain_bank.pitch()[0]
-        first = placed[drain_bank][0] + width(drain_bank.unit.outline) / 2
-        k = max(0, math.ceil((placed[nr][0] + pad - first) / pitch))
-        return first + k * pitch - pad
-
-    nr.at = over_plate
-    row_nr = [
-        mos('xnotch.xvar', d=down, g='plane', b=down),
-        mos('xnotch.xc2w', d=down, g='plane', b=down),
-        MosItem(c2, {'d': down, 'g': 'plane', 'b': down}, name='xnotch_xc2_a', fingers=c2.nf // 2),
-        nr,
-        mos('xnegres.xca', d=down, g='plane', b=down),
-        bank('xnegres.xcam', 2, (down,), (down,)),
-        mos('xnegres.xcb', parts=3, d=up, g='sheet-down', b=up),
-        mos('xnegres.xcbw', d=up, g='sheet-down', b=up),
-        mos('xnegres.xsbw', d=up, s=down, g=down, b=down),
-        mos('xnotch.xs2w', d=down, s=up, g=down, b=down),
-    ]
-    # The branch nodes' bias resistors stand in the gap between the two branches, next to their own nodes, so
-    # that only the quiet ends of the resistors reach the channels and the spine. Run from the branch nodes
-    # themselves, those tracks coupled 36 fF across the C1 switch and 36 fF across L1.
-    lower_c1 = bank('xnotch.xc1b', 1, (up, 'land-up'), ('plane-down',))
-    lower_l1 = bank('xnotch.xcbb', 4, (up, 'land-up'), ('plane-down',))
-    row_lower_branch = [
-        MosItem(c2, {'d': up, 'g': 'plane', 'b': up}, name='xnotch_xc2_b', fingers=c2.nf - c2.nf // 2),
-        lower_c1,
-        ResistorItem(take('xnotch.xrwb')),
-        ResistorItem(take('xnotch.xrlb')),
-        lower_l1,
-        ResistorItem(take('xnotch.xrl1')),
-        bank('xnotch.xcvt', 5, ('m5', down), (down,)),
-    ]
-
-    # SERIES BRANCH SWITCHES
-    c1_switch = mos('xnotch.xsw', d='m4-up', s='m4-down', g=down, b=down)
-    l1b_switch = mos('xnotch.xslb', d='m5-up', s='m4-down', g=down, b=down)
-    l1a_switch = mos('xnotch.xsla', d='m4-up', s='m5-down', g=down, b=down)
-    c1_switch.at = above(lower_c1, 1.0)
-    l1b_switch.at = above(lower_l1, 2.0)
-    row_switches = [c1_switch, l1b_switch, l1a_switch, mos('xlna.xsdw', d=up, s=down, g=down, b=down)]
-
-    # LOAD TANK
-    upper_c1 = bank('xnotch.xc1a', 1, ('plane',), ('skirt-down',))
-    upper_l1 = bank('xnotch.xcba', 4, ('plane',), ('skirt-down',))
-    upper_c1.at = above(lower_c1)
-    upper_l1.at = above(lower_l1)
-    tank_cap = bank('xlna.xcd', 1, ('plane',), (down,))
-    tank_step = bank('xlna.xcdw', 1, ('plane',), (down,))
-    tank_cap.align = tank_step.align = 'top'
-    row_upper_branch = [tank_cap, tank_step, upper_c1, ResistorItem(take('xnotch.xrwa'), swap=True),
-                        ResistorItem(take('xnotch.xrla'), swap=True), upper_l1]
-    for name in sorted(devices):
-        if devices[name].model.startswith('cap') and name not in used and not re.search(r'\d$', name):
-            row_upper_branch.append(MimItem([take(name)], 1, (up,), (up,)))
-    output = bank('xbuffer.xcout', 3, ('m5', down), (down,))
-    output.at = after(upper_l1)
-    pair = LnaItem(take('xlna.xm1'), take('xbias.xrep'), take('xlna.xm2'))
-    pair.align = 'bottom'
-    # the gate resistor stands left of the pair, off the tank plane that runs from M2 to the tank devices
-    row_amplifier = [
-        ResistorItem(take('xlna.xrg')),
-        pair,
-        mos('xlna.xcdg', d=up, g='plane', b=up),
-        mos('xlna.xvtk', d=up, g='plane', b=up),
-        mos('xbuffer.xsf', d='down3', s=down, g='plane', b=down),
-        mirror([take('xbuffer.xbref'), take('xbuffer.xsink')], 'VSS',
-               {'xbuffer.xbref': sink, 'xbuffer.xsink': {'d': down, 's': up, 'g': up, 'b': down}}, 'sink'),
-        output,
-        ResistorItem(take('xbuffer.xrout'), swap=True),
-        bank('xlna.xcin', 3, ('m5',), ('skirt-down',)),
-    ]
-
-    # RF GROUNDS, DECOUPLING AND THE POLY RESISTORS
-    row_field = [
-        bank('xbias.xrf', 4, ('m5', down), (down,)),
-        bank('xbias.xrn', 4, ('m5', down), (down,)),
-        bank('xbias.xdmp', 2, ('m5', down), (down,)),
-    ]
-    # resistors longer than the bottom row is tall stand in the field
-    for name in sorted(devices, key=lambda n: -devices[n].l):
-        if devices[name].model.startswith('res') and name not in used:
-            item = ResistorItem(take(name))
-            (row_field if devices[name].l > 80 else row_tail).append(item)
-
-    missing = sorted(set(devices) - used)
-    if missing:
-        sys.exit(f'devices with no place in the floorplan: {missing}')
-    rows = [('tail', row_tail, 'top'), ('nr', row_nr, 'centre'), ('lower_branch', row_lower_branch, 'bottom'),
-            ('switches', row_switches, 'centre'), ('upper_branch', row_upper_branch, 'bottom'),
-            ('amplifier', row_amplifier, 'centre'), ('field', row_field, 'bottom')]
-    links = [(nr, drain_bank, 'vrd'),
-             (c1_switch, upper_c1, 'xnotch.wa'), (c1_switch, lower_c1, 'xnotch.wb'),
-             (l1a_switch, upper_l1, 'xnotch.la'), (l1b_switch, lower_l1, 'xnotch.lb')]
-    wide = {'xnegres.src', 'vrd', 'xbuffer.follow', 'xbuffer.outr', 'GATE', 'SOURCE', 'LGA', 'RFOUT', 'xlna.tankstep',
-            'xnotch.c2step', 'xnegres.cbstep', 'VRF', 'VRN'}
-    floor = Floorplan(rows, wide, broad=('GATE', 'SOURCE', 'LGA'), planes=('TANK', 'NOTCH'), links=links,
-                      single=('vrd',), quiet=('GATE', 'SOURCE', 'LGA', 'RFIN', 'vg1'), halo=kit_halo())
-    floor.banks = {'VRF': row_field[0], 'VRN': row_field[1], 'vrd': drain_bank}
-    return floor
+def wire(layout, drops, taps, track_y):
+    """Drops onto their tracks, the tracks from their first drop to their last (and to their riser), the
+    risers on the spine left of the rows, and the strap taps."""
+    clashes = []
+    for a in range(len(drops)):
+        for b in range(a + 1, len(drops)):
+            (ca, na, la, ra, oa), (cb, nb, lb, rb, ob) = drops[a], drops[b]
+            space = 0.3 if la == 'm4' or max(width(ra), width(rb)) > 1.0 else 0.15
+            if la == lb and overlaps(grow(ra, space, 0), rb) and (na != nb or not overlaps(grow(ra, 0.01), rb)):
+                clashes.append(f'{na} ({oa}) and {nb} ({ob}) at x {ra[0]:.1f}')
+    if clashes:
+        sys.exit('drops meet: ' + '\n'.join(clashes))
+    spans = {}
+    for channel, net, layer, rect, owner in drops:
+        t0, t1 = track_y[channel][net]
+        layout.paint(layer, rect, net)
+        landing = (rect[0], t0 + 0.05, rect[2], t1 - 0.05)
+        if layer == 'm4':
+            layout.via('via3', landing, net=net)
+        else:
+            layout.via('via2', landing, lower=(0, 0), upper=(0, 0.05), net=net)
+        spans.setdefault((channel, net), []).append((rect[0], rect[2]))
+    for net, x0, x1, via in taps:
+        channel = next(c for c, offsets in enumerate(track_y) if net in offsets)
+        spans.setdefault((channel, net), []).append((x0, x1))
+        t0, t1 = track_y[channel][net]
+        if via:
+            layout.via('via3', (x0 + 0.1, t0 + 0.05, x1 - 0.1, t1 - 0.05), net=net)
+    risers, x = {}, -2.0
+    for net in RISERS:
+        w = 4.0 if net in ('VDD', 'VSS') else 1.0
+        risers[net] = (x - w, x)
+        x -= w + 1.2
+    tracks = {}
+    for (channel, net), pieces in spans.items():
+        x0, x1 = min(p[0] for p in pieces) - 0.1, max(p[1] for p in pieces) + 0.1
+        if net in risers:
+            x0 = risers[net][0]
+        t0, t1 = track_y[channel][net]
+        tracks.setdefault(net, []).append(layout.paint('m3', (x0, t0, x1, t1), net))
+    for net, (x0, x1) in risers.items():
+        rects = tracks[net]
+        layout.paint('m4', (x0, min(r[1] for r in rects), x1, max(r[3] for r in rects)), net)
+        for r in rects:
+            layout.via('via3', (x0 + 0.05, r[1] + 0.05, x1 - 0.05, r[3] - 0.05), net=net)
+    return tracks, risers
 
 
 # PORT LABELS
+# on the planes, pads and plates where the RF current enters, else on the port's track or riser
 
-def label_ports(layout, floor, ports):
-    """Each port is labelled where its RF current enters: on its plane, strap pad or bank plate,
-    else on its track beside the devices that it feeds, else on its riser or its track."""
+TRACK_LABELS = {'IREF': 2, 'BAND': 2, 'CODE1': 2, 'CODE0': 2, 'QEN': 2, 'VTUNE': 0, 'RFOUT': 7, 'GATE': 9,
+                'SOURCE': 9}
+
+
+def label_ports(layout, devices, tracks, risers, track_y):
+    pads, ohms, bar_pads, plates, planes, skirts = special.result
     places = {}
-    for net in ports:
-        drops = [(c, drop) for c, layer, drop, t0, t1, pin in floor.drops.get(net, [])
-                 if not isinstance(pin.owner, ResistorItem)]
-        if net in floor.plane_rects:
-            x, y = floor.plane_pins[net]
-            places[net] = ('m5', (x - 2, y - 2, x + 2, y + 2))
-        elif net in floor.pads:
-            places[net] = ('m5', centre_box(floor.pads[net], 1.6))
-        elif net in floor.plates and net not in POWER:
-            places[net] = ('m5', centre_box(floor.plates[net], 4.0))
-        elif drops and net not in POWER:
-            channel = drops[0][0]
-            rect = next(r for c, r in floor.track_rects[net] if c == channel)
-            xs = [centre(drop)[0] for c, drop in drops if c == channel]
-            x = sum(xs) / len(xs)
-            places[net] = ('m3', (x - 1.0, rect[1], x + 1.0, rect[3]))
-        elif net in floor.risers:
-            rect = floor.riser_rects[net]
-            places[net] = ('m4', (rect[0], rect[1], rect[2], rect[1] + 2.0))
-        elif net in floor.track_rects:
-            channel, rect = floor.track_rects[net][0]
-            x = centre(floor.drops[net][0][2])[0]
-            places[net] = ('m3', (x - 1.0, rect[1], x + 1.0, rect[3]))
-        else:
-            sys.exit(f'port {net} has no metal to carry its label')
+    for net in ('TANK', 'NOTCH'):
+        x, y = centre(planes[net])
+        places[net] = ('m5', (x - 2, y - 2, x + 2, y + 2))
+    for net in ('L1A', 'L1B'):
+        places[net] = ('m5', grow(centre_box(bar_pads[net], 1.6), 0))
+    for net in ('VRF', 'VRN', 'RFIN'):
+        places[net] = ('m5', centre_box(plates[net], 4.0))
+    x, y = centre(skirts['LGA'])
+    places['LGA'] = ('m3', (x - 1, skirts['LGA'][1], x + 1, skirts['LGA'][3]))
+    for net, channel in TRACK_LABELS.items():
+        t0, t1 = track_y[channel][net]
+        rect = next(r for r in tracks[net] if r[1] == t0)
+        x = (rect[0] + rect[2]) / 2 if net not in ('GATE', 'SOURCE') else \
+            (devices['xlna_xm1a'].outline[2] + devices['xlna_xm1b'].outline[0]) / 2
+        places[net] = ('m3', (x - 1, t0, x + 1, t1))
+    for net in ('VDD', 'VSS'):
+        x0, x1 = risers[net]
+        y0 = min(r[1] for r in tracks[net])
+        places[net] = ('m4', (x0, y0, x1, y0 + 2))
     for net, (layer, rect) in places.items():
         layout.label(net, layer, rect)
     return places
 
 
-# STRAPS
-# Extraction gives capacitance only, so the resistance of each RF strap comes from its drawn size
-# and the kit's sheet and via resistance, taken at its worst: from the pin to the farthest device.
+def centre_box(rect, size):
+    cx, cy = centre(rect)
+    half = min(size, width(rect) - 0.2, height(rect) - 0.2) / 2
+    return (cx - half, cy - half, cx + half, cy + half)
 
-def channel_ohms(floor, net, start):
-    """From a point on the net's track along it, through a landing via and up or down a drop, to
-    each pin but those of bias resistors, which carry no RF current."""
+
+# STRAPS
+# Extraction gives capacitance only, so each RF strap's resistance comes from its drawn size and the kit's
+# sheet and via resistance, from the pin to the farthest device it feeds. A plane or plate is taken as an
+# L-shaped run: across its full height, then along its full width.
+
+def plane_ohms(plane, start, end):
+    return sheet_ohms('m5', end[0] - start[0], height(plane)) + sheet_ohms('m5', end[1] - start[1], width(plane))
+
+
+def channel_ohms(net, start, drops, track_y, device_ohms):
+    """From the pin along the net's track, through a landing via and along a drop, to each device."""
     worst = 0.0
-    for channel, layer, rect, t0, t1, pin in floor.drops[net]:
-        if isinstance(pin.owner, ResistorItem):
+    for channel, name, layer, rect, owner in drops:
+        if name != net or owner not in device_ohms:
             continue
+        t0, t1 = track_y[channel][net]
         landing = (rect[0], t0 + 0.05, rect[2], t1 - 0.05)
-        via = 'via3' if layer == 'm4' else 'via2'
-        track = sheet_ohms('m3', centre(rect)[0] - start[0], floor.track_width(net))
-        drop = sheet_ohms(layer, centre(pin.rect)[1] - (t0 + t1) / 2, width(rect))
-        worst = max(worst, track + via_ohms(via, landing) + drop + pin.ohms)
+        run = sheet_ohms('m3', centre(rect)[0] - start[0], t1 - t0) + via_ohms('via2', landing)
+        worst = max(worst, run + sheet_ohms(layer, height(rect), width(rect)) + device_ohms[owner])
     return worst
 
 
-def bank_ohms(bank, start):
-    """From a point of a bank's m5 plate to the farthest top plate, through its vias."""
-    return max(plane_path([bank.plate], start, centre(a), bank.plate) + via_ohms('via4', a)
-               for a in bank.via4_areas)
-
-
-def strap_table(floor, places):
-    pads = {pin.net: pin for row, pin in floor.pins if pin.side == 'strap' and pin.layer == 'm5'}
-    links = floor.link_ohms
-    landing = centre(floor.landings['vrd'])
-    drain = floor.banks['vrd']
-    first = min(drain.via4_areas, key=lambda a: abs(centre(a)[0] - landing[0]) + abs(centre(a)[1] - landing[1]))
-    table = [
-        ('strap_notch_ohm', floor.plane_ohms['NOTCH'], 'NOTCH pin to the notch node devices (m5 plane)'),
-        ('strap_tank_ohm', floor.plane_ohms['TANK'], 'TANK pin to the tank devices (m5 plane)'),
-        ('strap_l1a_ohm', pads['L1A'].ohms, 'L1A pin to its switch'),
-        ('strap_l1b_ohm', pads['L1B'].ohms, 'L1B pin to its switch'),
-        ('strap_la_ohm', links['xnotch.la'], 'L1A switch to the blocking capacitor on the tank side'),
-        ('strap_lb_ohm', links['xnotch.lb'], 'L1B switch to the blocking capacitor on the notch side'),
-        ('strap_c1a_ohm', links['xnotch.wa'], 'C1 half on the tank side to the C1 switch'),
-        ('strap_c1b_ohm', links['xnotch.wb'], 'C1 switch to the C1 half on the notch side'),
-        ('strap_vrf_ohm', bank_ohms(floor.banks['VRF'], centre(places['VRF'][1])), 'VRF pin to its MIM bank'),
-        ('strap_vrn_ohm', bank_ohms(floor.banks['VRN'], centre(places['VRN'][1])), 'VRN pin to its MIM bank'),
-        ('strap_vrd_ohm', links['vrd'] + via_ohms('via4', first) + bank_ohms(drain, centre(first)),
-         'NR drain to its MIM bank'),
-        ('strap_gate_ohm', channel_ohms(floor, 'GATE', centre(places['GATE'][1])), 'GATE pin to the gate of M1'),
-        ('strap_source_ohm', channel_ohms(floor, 'SOURCE', centre(places['SOURCE'][1])),
-         'SOURCE pin to the source of M1'),
-        ('strap_lga_ohm', channel_ohms(floor, 'LGA', centre(places['LGA'][1])), 'LGA pin to the input capacitors'),
+def strap_table(devices, drops, track_y, places):
+    pads, ohms, bar_pads, plates, planes, skirts = special.result
+    table = []
+    for net in ('NOTCH', 'TANK'):
+        pin = centre(places[net][1])
+        worst = max(plane_ohms(planes[net], pin, centre(r)) + o for r, o in pads[net])
+        table.append((f'strap_{net.lower()}_ohm', worst, f'{net} pin to the {net.lower()} node devices (m5 plane)'))
+    table += [
+        ('strap_l1a_ohm', ohms['L1A'], 'L1A pin to its switch'),
+        ('strap_l1b_ohm', ohms['L1B'], 'L1B pin to its switch'),
+        ('strap_la_ohm', ohms['la'] + ohms['la_strap'] + ohms['la_skirt'],
+         'L1A switch to the blocking capacitor on the tank side'),
+        ('strap_lb_ohm', ohms['lb'] + ohms['lb_strap'], 'L1B switch to the blocking capacitor on the notch side'),
+        ('strap_c1a_ohm', ohms['wa'] + ohms['wa_strap'] + ohms['wa_skirt'], 'C1 half on the tank side to the C1 switch'),
+        ('strap_c1b_ohm', ohms['wb'] + ohms['wb_strap'], 'C1 switch to the C1 half on the notch side'),
     ]
+    for net, name in (('VRF', 'xbias_xrf'), ('VRN', 'xbias_xrn')):
+        pin = centre(places[net][1])
+        worst = max(plane_ohms(plates[net], pin, centre(a)) + via_ohms('via4', a) for a in devices[name].via4)
+        table.append((f'strap_{net.lower()}_ohm', worst, f'{net} pin to its MIM bank'))
+    bank = devices['xbias_xrd']
+    landing = (ohms['vrd_landing'], plates['vrd'][3])
+    worst = max(plane_ohms(plates['vrd'], landing, centre(a)) + via_ohms('via4', a) for a in bank.via4)
+    table.append(('strap_vrd_ohm', ohms['vrd_bar'] + ohms['vrd_strap'] + worst, 'NR drain to its MIM bank'))
+
+    # M1 gate: up its joint and along the gate bar to the far finger; source: along the bar
+    gate, source = {}, {}
+    for name in ('xlna_xm1a', 'xlna_xm1b'):
+        device = devices[name]
+        joint = sheet_ohms('m1', height(device.joint), width(device.joint))
+        gate[name] = via_ohms('via1', (0, 0, 0.3, 0.31)) + joint + \
+            sheet_ohms('m1', width(device.gate_top), height(device.gate_top)) / 2
+        bar = device.bars['top']
+        source[name] = sheet_ohms('m2', width(bar) / 2, height(bar))
+    table.append(('strap_gate_ohm', channel_ohms('GATE', centre(places['GATE'][1]), drops, track_y, gate),
+                  'GATE pin to the gate of M1'))
+    table.append(('strap_source_ohm', channel_ohms('SOURCE', centre(places['SOURCE'][1]), drops, track_y, source),
+                  'SOURCE pin to the source of M1'))
+    skirt = skirts['LGA']
+    bank = devices['xlna_xcin'].outline
+    table.append(('strap_lga_ohm', sheet_ohms('m3', width(bank) / 2, height(bank) + height(skirt)),
+                  'LGA pin to the input capacitors'))
     return table
 
 
@@ -1710,42 +933,21 @@ def write_straps(table, path):
              "* Magic's sky130A technology file, typical). Extraction of the core is capacitance only.",
              '']
     for name, ohms, about in table:
-        lines.append(f'* {about}')
-        lines.append(f'.param {name}={ohms:.4f}')
+        lines += [f'* {about}', f'.param {name}={ohms:.4f}']
     open(path, 'w').write('\n'.join(lines) + '\n')
 
 
-# MAIN
-
 def main():
-    if os.path.isdir(BUILD):
-        shutil.rmtree(BUILD)
-    os.makedirs(BUILD)
-    paths = [os.path.join(ROOT, 'cells', f'{name}.spice') for name in [TOP] + LEAVES]
-    subcircuits = read_subcircuits(paths)
-    ports = subcircuits[TOP]['ports']
-    devices = flatten(subcircuits, TOP)
-    sheet, cut = kit_resistances()
-    SHEET.update(sheet)
-    CUT.update(cut)
-    floor = floorplan(devices)
-    cells = [c for name, items, align in floor.rows for item in items for c in item.cells()]
-    generate(cells, BUILD)
-    layout = Layout(TOP)
-    floor.draw(layout)
-    floor.plates = {}
-    floor.pads = {pin.net: pin.rect for row, pin in floor.pins if pin.side == 'strap' and pin.layer == 'm5'}
-    for name, items, align in floor.rows:
-        for item in items:
-            if isinstance(item, MimItem) and 'm5' in item.top:
-                floor.plates[item.top_net] = item.plate
-    places = label_ports(layout, floor, ports)
+    layout, devices, drops, taps, track_y = build()
+    tracks, risers = wire(layout, drops, taps, track_y)
+    places = label_ports(layout, devices, tracks, risers, track_y)
     layout.write(BUILD)
-    table = strap_table(floor, places)
-    write_straps(table, os.path.join(ROOT, 'cells', 'straps.spice'))
+    table = strap_table(devices, drops, track_y, places)
+    path = os.path.join(BUILD, 'straps.spice')
+    write_straps(table, path)
     for name, ohms, about in table:
         print(f'{name:18s} {ohms:8.4f} ohm  {about}')
-    print(f'wrote {os.path.relpath(os.path.join(BUILD, TOP + ".gds"), ROOT)} and cells/straps.spice')
+    print(f'wrote {os.path.relpath(os.path.join(BUILD, TOP + ".gds"), ROOT)} and {os.path.relpath(path, ROOT)}')
 
 
 if __name__ == '__main__':
