@@ -122,7 +122,7 @@ ROWS = [
         ('xnotch_xs2w', nfet(5, 0.15, 12), 'top:c2step bottom:VSS gate_down:bandb body_down:VSS', None),
         ('xnotch_xr2w', poly(0.35, 30), 'head_up:c2step head_down:VSS body_down:VSS', None),
     ]),
-    ('notch', (3.6, 4.6), [
+    ('notch', (5.8, 4.6), [
         ('xnotch_xvar', nfet(5, 0.5, 25), 'bar_down:vtf body_down:VSS', 0),
         ('xnotch_xc2w', nfet(5, 0.5, 8), 'bar_down:c2step body_down:VSS', None),
         ('xnotch_xc2', nfet(5, 0.5, 62), 'bar_down:VSS body_down:VSS', None),
@@ -130,31 +130,31 @@ ROWS = [
         ('xnegres_xca', nfet(5, 0.5, 51), 'bar_down:cabias body_down:VSS', 140.0),
     ]),
     ('lower', (0, 0), [
-        ('xnotch_xc1b', mim(28, 28), 'SPECIAL', 20.0),
-        ('xnotch_xcbb_a', mim(30, 30, 1, 2), 'SPECIAL', 90.0),
-        ('xnotch_xcbb_b', mim(30, 30, 1, 2), 'SPECIAL', 123.5),
+        ('xnotch_xc1b', mim(28, 28), 'SPECIAL', 54.0),
+        ('xnotch_xcbb_a', mim(30, 30, 1, 2), 'SPECIAL', 130.0),
+        ('xnotch_xcbb_b', mim(30, 30, 1, 2), 'SPECIAL', 163.5),
     ]),
     ('switches', (3.6, 3.6), [
-        ('xnotch_xrwb', poly(0.35, 20), 'head_down:wb head_up:VSS body_down:VSS', 4.0),
-        ('xnotch_xrwa', poly(0.35, 20), 'head_up:wa head_down:vsw body_down:VSS', 8.0),
-        ('xnotch_xsw', nfet(5, 0.15, 40), 'SPECIAL gate_down:bandt body_down:VSS', 24.0),
-        ('xnotch_xrla', poly(0.35, 20), 'head_up:la head_down:vsw body_down:VSS', 50.0),
-        ('xnotch_xrl1', poly(0.35, 20), 'head_down:L1A head_up:vsw body_down:VSS', 54.0),
-        ('xnotch_xsla', nfet(5, 0.15, 40), 'SPECIAL gate_down:bandb body_down:VSS', 62.0),
-        ('xnotch_xslb', nfet(5, 0.15, 40), 'SPECIAL gate_up:bandb body_up:VSS', 126.0),
-        ('xnotch_xrlb', poly(0.35, 20), 'head_down:lb head_up:VSS body_down:VSS', 152.0),
-        ('xlna_xsdw', nfet(5, 0.15, 4), 'top:tankstep bottom:VSS gate_down:bandb body_down:VSS', 162.0),
+        ('xnotch_xrwb', poly(0.35, 20), 'head_down:wb head_up:VSS body_down:VSS', 0.0),
+        ('xnotch_xrwa', poly(0.35, 20), 'head_up:wa head_down:vsw body_down:VSS', 28.8),
+        ('xnotch_xsw', nfet(5, 0.15, 40), 'SPECIAL gate_down:bandt body_down:VSS', 58.0),
+        ('xnotch_xrla', poly(0.35, 20), 'head_up:la head_down:vsw body_down:VSS', 82.0),
+        ('xnotch_xrl1', poly(0.35, 20), 'head_down:L1A head_up:vsw body_down:VSS', 111.0),
+        ('xnotch_xsla', nfet(5, 0.15, 40), 'SPECIAL gate_down:bandb body_down:VSS', 140.0),
+        ('xnotch_xslb', nfet(5, 0.15, 40), 'SPECIAL gate_up:bandb body_up:VSS', 165.0),
+        ('xnotch_xrlb', poly(0.35, 20), 'head_down:lb head_up:VSS body_down:VSS', 189.0),
+        ('xlna_xsdw', nfet(5, 0.15, 4), 'top:tankstep bottom:VSS gate_down:bandb body_down:VSS', 218.0),
         ('xlna_xrdw', poly(0.35, 30), 'head_up:tankstep head_down:VSS body_down:VSS', None),
     ]),
     ('upper', (3.6, 0), [
-        ('xnotch_xc1a', mim(28, 28), 'SPECIAL', 20.0),
-        ('xnotch_xcba_a', mim(30, 30, 1, 2), 'SPECIAL', 56.0),
-        ('xnotch_xcba_b', mim(30, 30, 1, 2), 'SPECIAL', 89.5),
-        ('xlna_xcd', mim(10, 10), 'SPECIAL base_down:VSS', 160.0),
-        ('xlna_xcdw', mim(10.5, 10.5), 'SPECIAL base_down:tankstep', 178.0),
+        ('xnotch_xc1a', mim(28, 28), 'SPECIAL', 54.0),
+        ('xnotch_xcba_a', mim(30, 30, 1, 2), 'SPECIAL', 120.0),
+        ('xnotch_xcba_b', mim(30, 30, 1, 2), 'SPECIAL', 153.5),
+        ('xlna_xcd', mim(10, 10), 'SPECIAL base_down:VSS', 200.0),
+        ('xlna_xcdw', mim(10.5, 10.5), 'SPECIAL base_down:tankstep', 218.0),
     ]),
-    ('tank', (4.6, 0), [
-        ('xlna_xm2', nfet(10, 0.15, 24), 'SPECIAL top:drain1 gate_up:vcas body_up:VSS', 20.0),
+    ('tank', (6.6, 0), [
+        ('xlna_xm2', nfet(10, 0.15, 24), 'SPECIAL top:drain1 gate_up:vcas body_up:VSS', 54.0),
         ('xlna_xcdg', nfet(5, 0.5, 10), 'bar_up:VSS body_up:VSS', None),
         ('xlna_xvtk', nfet(5, 0.5, 12), 'bar_up:vtf body_up:VSS', None),
         ('xbuffer_xsf', nfet(10, 0.15, 16), 'SPECIAL top:VDD body_up:VSS', None),
@@ -166,18 +166,24 @@ ROWS = [
         ('xbuffer_xcout', mim(28.5, 28.5, 3, 2), 'plate_up:follow base_up:outr', None),
         ('xbuffer_xrout', generic(10, 3), 'head_up:outr head_down:RFOUT body_up:VSS', None),
     ]),
-    ('input', (3.6, 0), [
+    ('input', (3.6, 4.6), [
         ('xlna_xcin', mim(29, 29, 3, 1), 'SPECIAL', 0),
         ('xlna_xrg', poly(0.35, 26), 'head_up:GATE head_down:vg1 body_down:VSS', 110.0),
-        ('xlna_xm1a', nfet(12, 0.15, 12), 'top:SOURCE bottom:drain1 gate_up:GATE body_down:VSS', 120.0),
+        ('xlna_xm1a', nfet(12, 0.15, 12), 'top:SOURCE bottom:drain1 body_down:VSS', 120.0),
         ('xbias_xrep', nfet(12, 0.15, 1), 'top:vg1 bottom:VSS gate_up:vg1 body_down:VSS', None),
-        ('xlna_xm1b', nfet(12, 0.15, 12), 'top:SOURCE bottom:drain1 gate_up:GATE body_down:VSS', None),
+        ('xlna_xm1b', nfet(12, 0.15, 12), 'top:SOURCE bottom:drain1 body_down:VSS', None),
         ('xbias_xcrep', mim(20, 20), 'plate_up:vg1 base_up:VSS', None),
     ]),
 ]
 
-# the left bank of each MIM pair is flipped, so that the two banks' top plates meet in the middle
-FLIPPED = {'xnotch_xcbb_a', 'xnotch_xcba_a'}
+# ORIENTATIONS
+# The left bank of each MIM pair is mirrored, so that the two banks' top plates meet in the middle. The
+# switches' bias resistors lie on their side, so that the switch row and its straps stay short.
+ORIENTATION = {'xnotch_xcbb_a': 'FN', 'xnotch_xcba_a': 'FN', 'xnotch_xrwb': 'E', 'xnotch_xrwa': 'E',
+               'xnotch_xrla': 'E', 'xnotch_xrl1': 'E', 'xnotch_xrlb': 'E', 'xlna_xrdw': 'E'}
+# entries that sit at the top of their row rather than at its bottom
+TOP_ALIGNED = {'xnotch_xc1b', 'xnotch_xvar', 'xnotch_xc2w', 'xnotch_xc2', 'xnegres_xnr', 'xnegres_xca',
+               'xlna_xm1a', 'xbias_xrep', 'xlna_xm1b'}
 
 # CHANNELS
 # Tracks on m3 from the bottom up; channel k lies under row k, and the last one over the top row.
@@ -193,10 +199,11 @@ CHANNELS = [
     ['bandb', 'VSS', 'vsw', 'tankstep', 'wa', 'la'],
     ['VSS', 'RFOUT'],
     ['follow', 'VDD', 'VSS', 'vtf', 'drain1', 'vcas', 'ibuf', 'outr', 'vg1'],
-    ['VSS', 'vg1', 'GATE', 'SOURCE'],
+    ['GATE', 'VSS', 'vg1', 'SOURCE'],
 ]
 WIDE = {'VDD': 3.0, 'VSS': 3.0, 'src': 3.0, 'follow': 3.0, 'outr': 2.0, 'drain1': 3.0, 'GATE': 4.0, 'SOURCE': 6.0,
         'vrd': 2.0}
+NARROW = {3, 5, 6}  # channels that the vrd and branch straps cross, with narrow supply tracks
 RISERS = ['VSS', 'VDD', 'vsw', 'vtf', 'ibuf', 'vg1', 'vcas', 'bandb', 'bandt']
 TRACK_SPACE, CHANNEL_MARGIN, ROW_GAP = 0.8, 1.5, 3.0
 PLANE_HALO = 1.6  # m5 spacing kept between the planes and every other m5
@@ -318,8 +325,13 @@ def shift(rect, dx, dy):
     return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
 
 
-def flip(rect):
-    return (-rect[2], rect[1], -rect[0], rect[3])
+def orient(rect, orientation):
+    """A rectangle of a cell in its instance's orientation: N, FN (mirrored across x) or E (turned clockwise)."""
+    if orientation == 'FN':
+        return (-rect[2], rect[1], -rect[0], rect[3])
+    if orientation == 'E':
+        return (rect[1], -rect[2], rect[3], -rect[0])
+    return rect
 
 
 def width(rect):
@@ -396,12 +408,12 @@ class Layout:
             ohms += via_ohms(kind, rect)
         return ohms
 
-    def place(self, cell, x, y, name, flipped=False):
+    def place(self, cell, x, y, name, orientation):
         """Puts the cell's outline at lower-left (x, y); returns the offset of its coordinates."""
-        outline = flip(cell['outline']) if flipped else cell['outline']
+        outline = orient(cell['outline'], orientation)
         dx, dy = snap(x - outline[0]), snap(y - outline[1])
-        self.lines += [f'getcell {cell["name"]} child 0 0 parent {round(dx * GRID)} {round(dy * GRID)}'
-                       + (' h' if flipped else ''), f'identify {name}']
+        self.lines += [f'getcell {cell["name"]} child 0 0 parent {round(dx * GRID)} {round(dy * GRID)} '
+                       + {'N': '', 'FN': 'h', 'E': '90'}[orientation], f'identify {name}']
         return dx, dy
 
     def deep_nwell(self, rect):
@@ -425,10 +437,10 @@ class Layout:
 class Device:
     """A placed generator cell and the metal where its terminals can be reached."""
 
-    def __init__(self, layout, name, generator, cell, x, y, flipped=False):
-        self.name, self.generator, self.cell = name, generator, cell
-        dx, dy = layout.place(cell, x, y, name, flipped)
-        move = lambda r: shift(flip(r) if flipped else r, dx, dy)
+    def __init__(self, layout, name, generator, cell, x, y, orientation):
+        self.name, self.generator, self.cell, self.orientation = name, generator, cell, orientation
+        dx, dy = layout.place(cell, x, y, name, orientation)
+        move = lambda r: shift(orient(r, orientation), dx, dy)
         self.outline = move(cell['outline'])
         self.m1 = [move(r) for r in cell['m1']]
         self.m4 = [move(r) for r in cell['m4']]
@@ -478,9 +490,9 @@ def column_exit(layout, column, side, outline, reach):
     return grow(via, 0.05)
 
 
-def gate_sheet(layout, device, side, net, depth=4.0):
+def gate_comb(layout, device, side, depth=4.0):
     """A wide m1 sheet past the fingers, tied to the gate bar by narrow teeth so that the wide metal keeps
-    its larger spacing from the fingers, with vias up to m5. Returns the m5 pad and its resistance."""
+    its larger spacing from the fingers. Returns the sheet and the teeth's resistance."""
     bar = device.gate_top if side == 'up' else device.gate_bottom
     outline = device.outline
     if side == 'up':
@@ -495,9 +507,7 @@ def gate_sheet(layout, device, side, net, depth=4.0):
     for k in range(count):
         x = snap(bar[0] + k * pitch)
         layout.paint('m1', (x, teeth[0], x + 0.5, teeth[1]))
-    area = grow(body, -0.05)
-    ohms = sheet_ohms('m1', teeth[1] - teeth[0], 0.5) / count + layout.stack(area, 'm1', 'm5', net)
-    return grow(area, 0.12), ohms
+    return body, sheet_ohms('m1', teeth[1] - teeth[0], 0.5) / count
 
 
 def bar_strap(layout, bar, side, outline, layer, depth, net, span=None):
@@ -516,10 +526,13 @@ def bar_strap(layout, bar, side, outline, layer, depth, net, span=None):
 
 
 def resistor_heads(device):
-    ring = max(device.m1, key=lambda r: r[2])
-    bottom, top = sorted((r for r in device.m1 if r is not ring), key=lambda r: r[1])
+    """The head that leaves upwards and the one that leaves downwards: top and bottom, or left and right
+    on a resistor turned on its side."""
+    turned = device.orientation == 'E'
+    ring = max(device.m1, key=lambda r: width(r) if turned else r[2])
+    first, second = sorted((r for r in device.m1 if r is not ring), key=lambda r: r[0] if turned else r[1])
     device.ring = ring
-    return top, bottom
+    return (first, second) if turned else (second, first)
 
 
 def mim_plates(device):
@@ -554,7 +567,7 @@ STRIPS = ['xnotch_xc1b', 'xnotch_xcbb_a', 'xnotch_xcbb_b']
 
 
 def drop_width(net):
-    return min(WIDE.get(net, 0.5), 3.0)
+    return 2.0 if net == 'SOURCE' else min(WIDE.get(net, 0.5), 3.0)
 
 
 def build():
@@ -573,14 +586,16 @@ def build():
         channel_y.append(y)
         offsets, t = {}, y + CHANNEL_MARGIN
         for net in nets:
-            offsets[net] = (t, t + WIDE.get(net, 0.6))
-            t += WIDE.get(net, 0.6) + TRACK_SPACE
+            size = 0.6 if index in NARROW and net in ('VDD', 'VSS') else WIDE.get(net, 0.6)
+            offsets[net] = (t, t + size)
+            t += size + TRACK_SPACE
         track_y.append(offsets)
         y = t - TRACK_SPACE + CHANNEL_MARGIN if nets else y + 2 * CHANNEL_MARGIN
         if index < len(ROWS):
             name, (below, above), entries = ROWS[index]
             row_y.append(y)
-            y += below + above + max(height(cells[e[1]]['outline']) for e in entries)
+            y += below + above + max(height(orient(cells[e[1]]['outline'], ORIENTATION.get(e[0], 'N')))
+                                     for e in entries)
             row_top.append(y)
 
     # DEVICES
@@ -593,7 +608,11 @@ def build():
                 x = at
             if name == 'xnegres_xnr':
                 x += 2.25
-            device = Device(layout, name, generator, cell, x, row_y[index] + below, name in FLIPPED)
+            orientation = ORIENTATION.get(name, 'N')
+            y = row_y[index] + below
+            if name in TOP_ALIGNED:
+                y = row_top[index] - above - height(orient(cell['outline'], orientation))
+            device = Device(layout, name, generator, cell, x, y, orientation)
             device.row = index
             devices[name] = device
             x = device.outline[2] + ROW_GAP + (2.25 if name == 'xnegres_xnr' else 0)
@@ -623,6 +642,10 @@ def build():
                     pads = [('m2', column_exit(layout, device.joint, side, device.outline, reach))]
                 elif terminal.startswith('body_'):
                     pads = [('m2', column_exit(layout, device.ring, side, device.outline, reach))]
+                elif terminal.startswith('head_') and device.orientation == 'E':
+                    # the turned resistor's tap ring runs along its lower side, so its heads leave on m2
+                    cx, cy = centre(device.heads[0 if side == 'up' else 1])
+                    pads = [('m2', grow(layout.via('via1', (cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)), 0.05))]
                 elif terminal.startswith('head_'):
                     head = device.heads[0 if side == 'up' else 1]
                     pads = [('m2', column_exit(layout, head, side, device.outline, reach))]
@@ -632,6 +655,8 @@ def build():
                     pads = [('m4', r) for r in device.strips]
                 for layer, pad in pads:
                     span = min(drop_width(net) if layer == 'm2' else 3.0, width(pad))
+                    if net == 'SOURCE':
+                        span = width(pad) - 3.2
                     cx = centre(pad)[0]
                     x0, x1 = snap(cx - span / 2), snap(cx + span / 2)
                     start = (pad[3] - 0.5, pad[1] + 0.5) if layer == 'm4' else (pad[1], pad[3])
@@ -648,14 +673,45 @@ def special(layout, devices, drops, taps, track_y, row_y, row_top):
     ohms = {}
 
     # GATE SHEETS
-    for name, (side, net) in SHEETS.items():
-        pads[net].append(gate_sheet(layout, devices[name], side, net))
+    # Each device's sheet takes via1 over its own area; one m2 sheet joins the neighbours of a plane,
+    # and the vias up to m5 stand over the whole of it.
+    for net in pads:
+        names = [name for name, (side, plane) in SHEETS.items() if plane == net]
+        bodies = []
+        for name in names:
+            body, teeth = gate_comb(layout, devices[name], SHEETS[name][0])
+            area = grow(body, -0.05)
+            bodies.append((area, teeth + layout.stack(area, 'm1', 'm2', net)))
+        common = (min(a[0] for a, o in bodies), max(a[1] for a, o in bodies),
+                  max(a[2] for a, o in bodies), min(a[3] for a, o in bodies))
+        layout.paint('m2', grow(common, 0.05), net)
+        stack = layout.stack(common, 'm2', 'm5', net)
+        pads[net] += [(grow((a[0], common[1], a[2], common[3]), 0.12), o + stack) for a, o in bodies]
+
+    # M1 GATE
+    # The sheet over M1's fingers climbs on islands either side of the source's drop, and m3 carries each
+    # island to the GATE track, the lowest above the row.
+    t0, t1 = track_y[devices['xlna_xm1a'].row + 1]['GATE']
+    islands = []
+    for name in ('xlna_xm1a', 'xlna_xm1b'):
+        device = devices[name]
+        body, teeth = gate_comb(layout, device, 'up')
+        bar = device.bars['top']
+        for x0, x1 in ((body[0] + 0.05, bar[0] + 1.2), (bar[2] - 1.2, body[2] - 0.05)):
+            island = (x0, body[1] + 0.05, x1, body[3] - 0.05)
+            via = layout.stack(island, 'm1', 'm3', 'GATE')
+            layout.paint('m3', (x0, island[1], x1, t1), 'GATE')
+            taps.append(('GATE', x0, x1, False))
+            lateral = sheet_ohms('m1', max(abs(body[0] - centre(island)[0]), abs(body[2] - centre(island)[0])),
+                                 height(body))
+            islands.append((centre(island)[0], via + sheet_ohms('m3', t0 - island[3], x1 - x0) + lateral + teeth))
+    ohms['gate_islands'] = islands
 
     # BAR PADS
     bar_pads = {}
     for net, (name, bar, side, layer) in PADS.items():
         device = devices[name]
-        pad, r = bar_strap(layout, device.bars[bar], side, device.outline, layer, 3.6, net)
+        pad, r = bar_strap(layout, device.bars[bar], side, device.outline, layer, 6.4 if net == 'TANK' else 3.6, net)
         bar_pads[net] = pad
         ohms[net] = r
         if net == 'TANK':
@@ -664,13 +720,13 @@ def special(layout, devices, drops, taps, track_y, row_y, row_top):
     # NR CELL
     nr = devices['xnegres_xnr']
     top, bottom = nr.bars['top'], nr.bars['bottom']
-    split = snap(bottom[0] + 0.62 * width(bottom))
-    drain, ohms['vrd_bar'] = bar_strap(layout, bottom, 'down', nr.outline, 'm5', 3.6, 'vrd',
+    split = snap(bottom[0] + 0.75 * width(bottom))
+    drain, ohms['vrd_bar'] = bar_strap(layout, bottom, 'down', nr.outline, 'm5', 5.6, 'vrd',
                                        (bottom[0] + 0.4, split))
     source = (split + 1.0, top[1] + 0.05, top[2] - 0.4, top[3] - 0.05)
     layout.via('via2', source, lower=(0, 0), upper=(0, 0.05))
     t0, t1 = track_y[nr.row]['src']
-    layout.paint('m3', (source[0], t0, source[2], source[3] + 0.05), 'src')
+    layout.paint('m3', (source[0] - 0.07, t0, source[2] + 0.07, source[3] + 0.07), 'src')
     taps.append(('src', source[0], source[2], False))
     well = grow(nr.outline, 1.75)
     layout.deep_nwell(well)
@@ -714,7 +770,7 @@ def special(layout, devices, drops, taps, track_y, row_y, row_top):
     for name in STRIPS:
         device = devices[name]
         for strip in device.strips:
-            outward = -1 if name in FLIPPED else 1
+            outward = -1 if ORIENTATION.get(name) == 'FN' else 1
             wide = (strip[0] - 1.2, strip[1], strip[2], strip[3]) if outward < 0 else \
                 (strip[0], strip[1], strip[2] + 1.2, strip[3])
             layout.paint('m4', wide, 'NOTCH')
@@ -907,17 +963,15 @@ def strap_table(devices, drops, track_y, places):
     worst = max(plane_ohms(plates['vrd'], landing, centre(a)) + via_ohms('via4', a) for a in bank.via4)
     table.append(('strap_vrd_ohm', ohms['vrd_bar'] + ohms['vrd_strap'] + worst, 'NR drain to its MIM bank'))
 
-    # M1 gate: up its joint and along the gate bar to the far finger; source: along the bar
-    gate, source = {}, {}
+    # M1: along the GATE track to an island and on to the far finger; along the source bar to its end
+    pin = centre(places['GATE'][1])
+    t0, t1 = places['GATE'][1][1], places['GATE'][1][3]
+    worst = max(sheet_ohms('m3', x - pin[0], t1 - t0) + o for x, o in ohms['gate_islands'])
+    table.append(('strap_gate_ohm', worst, 'GATE pin to the gate of M1'))
+    source = {}
     for name in ('xlna_xm1a', 'xlna_xm1b'):
-        device = devices[name]
-        joint = sheet_ohms('m1', height(device.joint), width(device.joint))
-        gate[name] = via_ohms('via1', (0, 0, 0.3, 0.31)) + joint + \
-            sheet_ohms('m1', width(device.gate_top), height(device.gate_top)) / 2
-        bar = device.bars['top']
-        source[name] = sheet_ohms('m2', width(bar) / 2, height(bar))
-    table.append(('strap_gate_ohm', channel_ohms('GATE', centre(places['GATE'][1]), drops, track_y, gate),
-                  'GATE pin to the gate of M1'))
+        bar = devices[name].bars['top']
+        source[name] = sheet_ohms('m2', 1.0, height(bar))
     table.append(('strap_source_ohm', channel_ohms('SOURCE', centre(places['SOURCE'][1]), drops, track_y, source),
                   'SOURCE pin to the source of M1'))
     skirt = skirts['LGA']
