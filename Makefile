@@ -10,7 +10,8 @@ tt: layout
 	( echo 'Written by make tt (signoff sim at tt, extracted core with the schematic coils and board).'; echo; \
 	  cat build/signoff/yucan.sim.$(subst $(space),+,$(BENCHES))/spec/table.md ) > runs/tt_table.md
 
-pytest:
+# the tests read the strap resistances that make layout writes
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off of the drawn core alone, then of every row on its extraction; SIGNOFF FAIL or ERROR
@@ -148,7 +149,7 @@ datasheet: layout
 	@$(call record_sim,$(RECORD_RUNS)/band_change,function --corner tt -j 1)
 	$(PYTHON) -m yucan.datasheet $(RECORD_RUNS)/datasheet --out doc --band-change $(RECORD_RUNS)/band_change/spec/function/tt
 
-# drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in cells/straps.spice
+# drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in build/layout/straps.spice
 layout:
 	$(PYTHON) layout/yucan_core.py
 

@@ -1,2 +1,2 @@
-.include ../cells/straps.spice
+.include ../build/layout/straps.spice
 .include ../cells/yucan.spice

@@ -5,7 +5,8 @@ xcoils lga gate source tank notch l1a l1b vrf vrn VSS coils
 
 * LUMPED COILS
 * outside the drawn core: an ideal L in series with R = 2*pi*2.5 GHz*L/8, so Q is 8 at 2.5 GHz. The core is
-* extracted as capacitance only, so each coil also carries the drawn straps that it feeds (cells/straps.spice).
+* extracted as capacitance only, so each coil also carries the drawn straps that it feeds
+* (build/layout/straps.spice, written by make layout).
 * coiltc is the metal's temperature coefficient from 27 C; 0 keeps that R at every temperature
 .param coiltc=0
 .subckt coils LGA GATE SOURCE TANK NOTCH L1A L1B VRF VRN VSS

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 # Lg's loss, 2*pi*2.5 GHz*8.5 nH/8 and its two drawn straps, as the coils subcircuit writes it
-STRAPS = dict(re.findall(r"^\.param (\w+)=(\S+)", (ROOT / "cells/straps.spice").read_text(), re.M))
+STRAPS = dict(re.findall(r"^\.param (\w+)=(\S+)", (ROOT / "build/layout/straps.spice").read_text(), re.M))
 LG_OHMS = 6.283 * 2.5e9 * 8.5e-9 / 8 + float(STRAPS["strap_lga_ohm"]) + float(STRAPS["strap_gate_ohm"])
 
 
@@ -52,7 +52,7 @@ def test_coil_metal_follows_only_a_repeated_parameter(tmp_path, repeated, ohms):
     after.write_text("\n".join(crossing.parameter_lines({"SIGNOFF_COILTC": "0.0039"}) if repeated else []) + "\n")
     deck = tmp_path / "coil.sp"
     lines = ["xcoils lga 0 0 0 0 0 0 0 0 0 coils", "itest 0 lga dc 1"]
-    deck.write_text(spice.deck_text("coil", [header, ROOT / "cells/straps.spice", ROOT / "cells/yucan.spice", after], lines, ["op", "print v(lga)"]))
+    deck.write_text(spice.deck_text("coil", [header, ROOT / "build/layout/straps.spice", ROOT / "cells/yucan.spice", after], lines, ["op", "print v(lga)"]))
     log = spice.run_ngspice(deck)
     volts = float(log.read_text().split("v(lga) =")[1].split()[0])
     assert volts == pytest.approx(ohms, rel=1e-6)

@@ -13,8 +13,8 @@ from yucan.errors import YucanError
 ROOT = Path(__file__).resolve().parent.parent
 
 # Levels above the drawn core, in the order that the decks include them after its netlist
-UPPER_LEVELS = ("cells/straps.spice", "cells/yucan.spice", "benches/board.spice", "benches/pins.spice",
-                "benches/dut.spice")
+STRAPS = "build/layout/straps.spice"  # written by make layout
+UPPER_LEVELS = (STRAPS, "cells/yucan.spice", "benches/board.spice", "benches/pins.spice", "benches/dut.spice")
 
 
 # SETTING
@@ -51,8 +51,9 @@ def upper_levels(stand_in):
     if not stand_in:
         return files
 
-    # A stand-in takes the place of the circuit files in cells/, and the test board stays.
-    return [Path(stand_in).resolve()] + [path for path in files if not path.is_relative_to(ROOT / "cells")]
+    # A stand-in takes the place of the circuit files in cells/ and of the straps, and the test board stays.
+    circuit = [ROOT / "cells", ROOT / STRAPS]
+    return [Path(stand_in).resolve()] + [path for path in files if not any(path.is_relative_to(c) for c in circuit)]
 
 
 def rig(setting):

@@ -27,7 +27,7 @@ layout/yucan_core.py with the PDK's device generators. Ld, L2 and the NR drain r
 (VRF, VRN and VRD: MIM banks to VSS fed from VDD through poly), so the supply impedance of the tile does not move
 the notch. The five coils are lumped models outside the core (cells/yucan.spice), an ideal L in series with
 2*pi*2.5 GHz*L/8, so their Q is 8 at 2.5 GHz, and each carries the resistance of the drawn straps that it feeds
-(cells/straps.spice, written by the layout script). The band lines BANDB and BANDT carry MIM banks to VSS, since
+(build/layout/straps.spice, written by the layout script). The band lines BANDB and BANDT carry MIM banks to VSS, since
 every band switch hangs its gate on them and a swing there couples the tank side of the notch to the notch side.
 
 ![yucan_core](doc/layout.png)
@@ -118,7 +118,7 @@ runs `make test`, as CI does.
 
 ```
 make test       # the model's compile, the tests (pytest), the drawn core's own sign-off and every row on its extraction, as CI runs them
-make layout     # build/layout/yucan_core.gds and cells/straps.spice
+make layout     # build/layout/yucan_core.gds and build/layout/straps.spice
 make model      # build/model/yucan.osdi from model/yucan.va with OpenVAF
 make ctrl       # yucan_ctrl's Icarus testbench and reset test
 make ctrl-flow  # yucan_ctrl through the stock OpenROAD flow, timed at its slow and fast corners
@@ -146,7 +146,7 @@ that are not met yet, and parts not built yet, are listed in signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, lna, notch, negres, buffer, drivers, yucan_core, yucan (coils), straps (generated) |
+| cells/ | one subcircuit a file: bias, lna, notch, negres, buffer, drivers, yucan_core, yucan (coils) |
 | benches/ | the test board, its control pin sources, the power deck and the QEN deck |
 | layout/ | the script that draws yucan_core, and its picture |
 | model/ | the Verilog-A model |
