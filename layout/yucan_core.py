@@ -685,8 +685,13 @@ def special(layout, devices, drops, taps, track_y, row_y, row_top):
         common = (min(a[0] for a, o in bodies), max(a[1] for a, o in bodies),
                   max(a[2] for a, o in bodies), min(a[3] for a, o in bodies))
         layout.paint('m2', grow(common, 0.05), net)
-        stack = layout.stack(common, 'm2', 'm5', net)
-        pads[net] += [(grow((a[0], common[1], a[2], common[3]), 0.12), o + stack) for a, o in bodies]
+        climb = common
+        stack = layout.stack(climb, 'm2', 'm5', net)
+        for area, r in bodies:
+            along = max(0.0, climb[0] - area[2], area[0] - climb[2])
+            r += stack + sheet_ohms('m2', along, height(common))
+            pads[net].append((grow((max(area[0], climb[0]), common[1], min(area[2], climb[2]), common[3]), 0.12)
+                              if along == 0 else grow(climb, 0.12), r))
 
     # M1 GATE
     # The sheet over M1's fingers climbs on islands either side of the source's drop, and m3 carries each
