@@ -206,7 +206,6 @@ WIDE = {'VDD': 3.0, 'VSS': 3.0, 'src': 3.0, 'follow': 3.0, 'outr': 2.0, 'drain1'
 NARROW = {3, 5, 6}  # channels that the vrd and branch straps cross, with narrow supply tracks
 RISERS = ['VSS', 'VDD', 'vsw', 'vtf', 'ibuf', 'vg1', 'vcas', 'bandb', 'bandt']
 TRACK_SPACE, CHANNEL_MARGIN, ROW_GAP = 0.8, 1.5, 3.0
-PLANE_HALO = 1.6  # m5 spacing kept between the planes and every other m5
 
 
 # KIT DATA
@@ -580,10 +579,9 @@ def build():
     layout = Layout(TOP)
 
     # ROWS AND CHANNELS
-    track_y, channel_y, row_y, row_top = [], [], [], []
+    track_y, row_y, row_top = [], [], []
     y = 0.0
     for index, nets in enumerate(CHANNELS):
-        channel_y.append(y)
         offsets, t = {}, y + CHANNEL_MARGIN
         for net in nets:
             size = 0.6 if index in NARROW and net in ('VDD', 'VSS') else WIDE.get(net, 0.6)
