@@ -17,7 +17,8 @@ tt: layout
 	( echo 'Written by make tt (signoff sim at tt, extracted core with the schematic coils and board).'; echo; \
 	  cat build/signoff/yucan.sim.$(subst $(space),+,$(BENCHES))/spec/table.md ) > runs/tt_table.md
 
-pytest: venv
+# the tests read the strap resistances that make layout writes
+pytest: venv layout
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off of the drawn core alone, then of every row on its extraction; SIGNOFF FAIL or ERROR
@@ -165,7 +166,7 @@ datasheet: layout
 	@$(call record_sim,$(RECORD_RUNS)/band_change,function --corner tt -j 1)
 	$(PYTHON) -m yucan.datasheet $(RECORD_RUNS)/datasheet --corners $(DATASHEET_CORNERS) --out doc --band-change $(RECORD_RUNS)/band_change
 
-# drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in cells/straps.spice
+# drawn core: build/layout/yucan_core.gds and .mag, and the strap resistances in build/layout/straps.spice
 layout:
 	$(PYTHON) layout/yucan_core.py
 
