@@ -20,11 +20,11 @@ xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 
 * Gate oxide and a varactor on the notch's VTUNE node, so the tank drifts with the notch over the corners
 * and one VTUNE centres both. A MIM tank drifted 3% from the notch at ff_cold. Most of the tank's capacitance
 * is now the drawn wiring and the devices that hang on it.
-xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 xcdg VSS TANK VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.3 as=7.3 pd=27 ps=27
 xvtk VTF TANK VTF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=9 as=9 pd=33 ps=33
 * WLAN adds 12.6%
-xcdw TANK tankstep sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcdw TANK tankstep sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xsdw tankstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3 as=3 pd=12 ps=12
 xrdw tankstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 .ends lna
