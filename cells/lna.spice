@@ -23,7 +23,8 @@ xm2 TANK VCAS drain1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=35 as=35 
 xcd TANK VSS sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 xcdg VSS TANK VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.3 as=7.3 pd=27 ps=27
 xvtk VTF TANK VTF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=9 as=9 pd=33 ps=33
-* WLAN adds 12.6%
+* WLAN step. With its switch off the step node's own 25 fF of wiring still leaves about a fifth of it on the
+* tank, so the step and xcd are sized together for both bands.
 xcdw TANK tankstep sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xsdw tankstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3 as=3 pd=12 ps=12
 xrdw tankstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30

@@ -36,7 +36,7 @@ xrlb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * NOTCH NODE CAPACITANCE
 * C2 is gate oxide in inversion, not MIM: it holds within 1% over the corners, so VTUNE trims only
-* what the other parts move
+* what the other parts move. Sized on the extraction, where the notch node carries about 1.1 pF of wiring.
 xc2 VSS NOTCH VSS VSS sky130_fd_pr__nfet_01v8 w=353.4 l=0.5 nf=62 ad=51 as=51 pd=177 ps=177
 * WLAN step in gate oxide, held in inversion by the notch node's DC, so that it holds over the corners like C2
 xc2w c2step NOTCH c2step VSS sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.1 as=5.1 pd=18 ps=18
