@@ -340,9 +340,15 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
    * - G5
      - The layout script is a schematic-driven placer and router, and two mirrors are not matched.
      - serious
-     - Not in this change: the script is rewritten next, and only the branch bias resistors and the new
-       devices were placed here.
-     - signoff/pending.
+     - layout/yucan_core.py is now a placement table (instance, kit generator, row, position, the track of
+       each terminal) with hand-listed channel tracks and written-out RF straps. It does not read the
+       schematic, and LVS holds the two together. M1 is two halves of 12 fingers of 12 um either side of a
+       one-finger replica, the buffer sink has the 4 um finger of its reference, and every mirror has a dummy
+       at each end. Every notch-loop strap is under 0.1 ohm, and the straps go to build/layout/straps.spice.
+       The notch, Cb and the tank were recentred for the wiring that the new floorplan no longer puts on
+       them (step 10 of runs/window.csv). The script is about 1000 lines, longer than the plan's short script.
+     - signoff/yucan_core.toml (DRC, LVS, the layout faults); every row on the extraction;
+       doc/notes/layout-script.md.
    * - G6
      - The model's rejection was compared only at the point to which it was fitted.
      - serious
@@ -352,9 +358,11 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
    * - G7
      - The caught circuit faults both edit the coil file, and the Cb-step fault no longer applied.
      - minor
-     - The Cb-step fault is mended and rebuilt through the layout (build = "make layout"). A test checks
-       that every fault patch applies and that a fault on a drawn cell rebuilds the layout.
-     - tests/test_fault_patches.py; the faults check of signoff/yucan.toml.
+     - The script no longer reads the schematic, so the Cb-step fault (a cell schematic edit) is now caught by
+       LVS of the drawn core. The NR tap slip patches the script and fails LVS. A third fault patches the
+       script so that the notch sheet climbs to its plane on one via stack, which stays LVS-clean and takes
+       strap_notch_ohm to 5.6 ohm, and it is aimed at rejection_wlan (build = "make layout").
+     - tests/test_fault_patches.py; the faults checks of signoff/yucan_core.toml and signoff/yucan.toml.
    * - G8
      - The records read signoff's log lines and the crossings patch the trim at run time.
      - minor
@@ -375,9 +383,9 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
    * - G10
      - Documents quote figures without their runs, and some review rows are stale.
      - minor
-     - The figures of this change name their runs. The older rows are brought up to date with the layout
-       rewrite.
-     - signoff/pending.
+     - The older rows are brought up to date, and the README and datasheet figures name their runs. The
+       records write no machine paths into runs/.
+     - README.md; doc/datasheet.md.
    * - G11
      - BANDB drives about 580 um of switch gate from a 1 um inverter, so the gate line may couple the
        branch nodes at RF.
