@@ -8,7 +8,7 @@ xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=72 ad=104 as=1
 * Ca and Cb set the largest negative conductance, not the tail current
 * Ca is gate oxide in strong inversion (gate on the notch node near VDD, channel held at VSS through poly) in
 * series with a MIM ten times larger, so it holds within about 1% over the corners where a MIM alone moves 12%
-xca cabias NOTCH cabias VSS sky130_fd_pr__nfet_01v8 w=255 l=0.5 nf=51 ad=37 as=37 pd=132 ps=132
+xca cabias NOTCH cabias VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=124 ps=124
 xcam1 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam2 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam3 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -17,10 +17,10 @@ xcam5 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam6 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrca cabias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * Cb is gate oxide in inversion, which holds within 1% over the corners where MIM moves 12%
-xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=570.4 l=0.5 nf=92 ad=83 as=83 pd=286 ps=286
+xcb VSS src VSS VSS sky130_fd_pr__nfet_01v8 w=519.8 l=0.5 nf=92 ad=75 as=75 pd=262 ps=262
 * WLAN gets the larger Cb: its zero carries the series loss of L1 and two switches. In WiMAX the step hangs on
 * the off switch and about 70 fF of drawn wiring, so about 60 fF of it stays in Cb there.
-xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=161.7 l=0.5 nf=42 ad=23 as=23 pd=89 ps=89
+xcbw cbstep src cbstep VSS sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=42 ad=30 as=30 pd=109 ps=109
 xsbw cbstep BANDB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15 as=15 pd=55 ps=55
 xrbw cbstep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
