@@ -6,9 +6,10 @@
 * its Cgs is a corner-steady part of Ca
 xnr VRD NOTCH src src sky130_fd_pr__nfet_01v8_lvt w=720 l=0.25 nf=72 ad=104 as=104 pd=370 ps=370
 * Ca and Cb set the largest negative conductance, not the tail current
+* Ca 215 um: the drawn notch loop loses less in its straps than the earlier core, so the peak came down with it
 * Ca is gate oxide in strong inversion (gate on the notch node near VDD, channel held at VSS through poly) in
 * series with a MIM ten times larger, so it holds within about 1% over the corners where a MIM alone moves 12%
-xca cabias NOTCH cabias VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=35 as=35 pd=124 ps=124
+xca cabias NOTCH cabias VSS sky130_fd_pr__nfet_01v8 w=215 l=0.5 nf=43 ad=31 as=31 pd=111 ps=111
 xcam1 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam2 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcam3 cabias src sky130_fd_pr__cap_mim_m3_1 w=30 l=30

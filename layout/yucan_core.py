@@ -127,7 +127,7 @@ ROWS = [
         ('xnotch_xc2w', nfet(5, 0.5, 7), 'bar_down:c2step body_down:VSS', None),
         ('xnotch_xc2', nfet(5.7, 0.5, 62), 'bar_down:VSS body_down:VSS', None),
         ('xnegres_xnr', nfet(10, 0.25, 72, 'nfet_01v8_lvt'), 'SPECIAL', 91.0),
-        ('xnegres_xca', nfet(5, 0.5, 48), 'bar_down:cabias body_down:VSS', 140.0),
+        ('xnegres_xca', nfet(5, 0.5, 43), 'bar_down:cabias body_down:VSS', 140.0),
     ]),
     ('lower', (0, 0), [
         ('xnotch_xc1b', mim(28, 28), 'SPECIAL', 54.0),
