@@ -34,7 +34,7 @@ Extraction is capacitance only, so the script computes each RF strap from the dr
 
 | Strap | Drawn as | Ohm |
 |---|---|---|
-| strap_notch_ohm | m5 plane, one m2 sheet across the notch row climbing to m5 over its whole length | 0.084 |
+| strap_notch_ohm | m5 plane, one m2 sheet across the notch row climbing to m5 over its whole length | 0.091 |
 | strap_tank_ohm | m5 plane; M2's drain on a via stack below its fingers | 0.140 |
 | strap_l1a_ohm, strap_l1b_ohm | switch bar on an m2 sheet with vias to an m5 pad that carries the pin label | 0.066, 0.063 |
 | strap_la_ohm, strap_c1a_ohm | switch bar to m4, m4 across the channel, via3 onto an m3 skirt of the bank's bottom plates | 0.091, 0.091 |
@@ -47,11 +47,11 @@ Extraction is capacitance only, so the script computes each RF strap from the dr
 
 Every notch-loop strap is under 0.1 ohm. The source strap is higher than before (0.44 ohm), because its drop shares the space over M1 with the gate islands.
 
-## Measured at tt
+## First extraction, before recentring
 
-Figures from `signoff sim signoff/yucan.toml trim --corner tt` and `signoff sim signoff/yucan.toml kick --corner tt --samples 0 -j 1`, on the extracted core with the schematic coils. The main column for the kick is the same command on a clone of main with its own layout.
+Figures from `signoff sim signoff/yucan.toml trim --corner tt` and `signoff sim signoff/yucan.toml kick --corner tt --samples 0 -j 1`, on the extracted core with the schematic coils, with the circuit of commit d3b26e6 on both layouts. The earlier layout's column is the same command on a clone of that commit.
 
-| Row | main (old layout) | this layout |
+| Row | Earlier layout | New layout |
 |---|---|---|
 | rejection_wlan | 20.2 dB | 15.1 dB |
 | rejection_wimax | 29.4 dB | 31.5 dB |
@@ -62,9 +62,7 @@ Figures from `signoff sim signoff/yucan.toml trim --corner tt` and `signoff sim 
 | s11_wlan, s11_wimax | | -11.7 dB, -10.8 dB |
 | VTUNE chosen (WLAN, WiMAX) | | 0.2 V, 0.3 V |
 
-The WiMAX margin and ring rows now fail at tt: with the tail 20% high somewhere on the VTUNE range the notch node's net conductance crosses zero, and the kick rings at 7.5 mV. The notch loop has less loss than before (notch and VRD straps of 0.084 and 0.093 ohm against 0.155 and 0.366), so the NR cell's top code over-cancels it.
-
-The trim also chooses VTUNE at the bottom of its range in both bands. The notch node carries 1119 fF of wiring capacitance on this extraction against 1244 fF on the old one, so the notch sits higher and the varactor runs out of capacitance before the WLAN zero is centred. The branch coupling is unchanged (wa to wb 36.3 fF, all of it the C1 switch's own fingers, la to lb none) and vsw to NOTCH fell from 13.5 fF to none.
+The WiMAX margin and ring rows failed at tt, and the trim chose VTUNE at the bottom of its range in both bands. The branch coupling is unchanged (wa to wb 36.3 fF, all of it the C1 switch's own fingers, la to lb none) and vsw to NOTCH fell from 13.5 fF to none. The notch and the NR cell were then recentred on this layout; doc/notes/layout-recentring.md gives the cause and the four recorded steps (steps 10 to 13 of runs/window.csv).
 
 ## Faults
 
@@ -74,11 +72,10 @@ The trim also chooses VTUNE at the bottom of its range in both bands. The notch 
 | cb_step_band_swapped | yucan_core | lvs: the schematic drives the Cb step from bandt, the drawn core from bandb |
 | notch_sheet_single_via | yucan | rejection_wlan: the notch row's sheet climbs to m5 on one via stack, strap_notch_ohm 5.57 ohm |
 
-Both lvs faults are caught in `signoff run signoff/yucan_core.toml`, which ends SIGNOFF PASS (power 23.3 mW on the core). The notch sheet fault was run with `signoff sim signoff/yucan.toml trim --corner tt --samples 0 -j 1` on a patched clone after `make layout`: WLAN rejection fell to 0.35 dB and WiMAX rejection to -0.29 dB.
+Both lvs faults are caught in `signoff run signoff/yucan_core.toml`, which ends SIGNOFF PASS (power 23.3 mW on the core). The notch sheet fault was run before recentring with `signoff sim signoff/yucan.toml trim --corner tt --samples 0 -j 1` on a patched clone after `make layout`: WLAN rejection fell to 0.35 dB and WiMAX rejection to -0.29 dB.
 
 ## Not done
 
-- The notch is not recentred, neither for the lower notch-node wiring capacitance nor for the lower loss of the notch loop, so the WiMAX margin fails at tt. No corner but tt has been run on this layout.
 - The script is about 1000 lines, longer than planned. The placement table and the channel lists take 160 of them.
 - The field row is wide (the VRF and VRN banks are 11 by 3 units each), so the core is about 1 mm by 1 mm.
 - Orientation is given only where it differs from the generator's own (the mirrored L1 banks and the resistors lying on their side).
