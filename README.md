@@ -7,7 +7,9 @@ it with MOS varactors, and a Colpitts-type negative-resistance cell cancels most
 negative conductance of that cell is set by its capacitors (Ca, Cb, both gate oxide, so the peak holds over the
 corners), and its tail follows absolute temperature, as the coil loss and the cell's gm per mA do. What bounds the
 cancellation is the notch node's margin at the top of VTUNE with the tail 20% above its code: the cell's negative
-conductance rises with frequency while L2's loss falls. A source follower drives the mixer.
+conductance rises with frequency while L2's loss falls. The margin is least in WiMAX at ff_cold, at code 3 with
+VTUNE at VDD (0.36 mS at 2.68 GHz, step 13 of runs/window.csv), where the cell runs at the peak that Ca and Cb
+set. A source follower drives the mixer.
 
 ```
                  Cin      Lg                                 Ld (to VRF)

@@ -8,7 +8,9 @@ in nfet_01v8_lvt, whose tail current CODE selects, cancels most of its coil loss
 conductance of that cell is set by its capacitive divider (gate oxide, so it holds over the corners), and its
 tail follows absolute temperature. The cancellation is bounded by the notch node's margin at the top of VTUNE
 with the tail 20% above its code, where the cell's negative conductance has risen with frequency and L2's loss
-has fallen. A source follower drives the mixer. The block comes with yucan_ctrl, the logic that
+has fallen. That margin is least in WiMAX at ff_cold, at code 3 with VTUNE at VDD (0.36 mS at 2.68 GHz, step
+13 of runs/window.csv), where the cell runs at the peak set by its capacitive divider. A source follower drives
+the mixer. The block comes with yucan_ctrl, the logic that
 sequences a band change, and with a Verilog-A model fitted to the transistors at each corner.
 
 We hold every figure below to the specification on the extracted core (capacitance only) with the lumped
@@ -24,7 +26,7 @@ coils (Q of 8 at 2.5 GHz) and the test board around it, unless a row says that i
 | IREF | input | 100 uA drawn out of the pin into a pfet_01v8 diode; biases the input pair and the buffer, and starts the NR tail reference |
 | VTUNE | input | notch and tank varactors through an on-chip divider and filter, 0 to VDD |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
-| CODE1, CODE0 | input | NR tail code: 1.43, 2.63, 3.22 and 4.42 mA for codes 0 to 3 at tt, 0.92 to 2.87 mA at ss_cold (`make window`) |
+| CODE1, CODE0 | input | NR tail code: 1.43, 2.63, 3.22 and 4.42 mA for codes 0 to 3 at tt, 0.92 to 2.87 mA at ss_cold (`make window`, step 13) |
 | QEN | input | 1 turns the NR tail on, 0 turns it fully off |
 | LGA, GATE, SOURCE, TANK, NOTCH, L1A, L1B, VRF, VRN | coil pins | Lg 8.5 nH (LGA to GATE), Ls 0.5 nH (SOURCE to VSS), Ld 2.5 nH (TANK to VRF), L1 9 nH (L1A to L1B), L2 1 nH (NOTCH to VRN) |
 
@@ -52,16 +54,18 @@ passed-centre S21 is at least 10 dB and at which the network is stable. Stable m
 1 to 6 GHz and a positive net conductance of the notch node at its resonance, probed as in the kick bench with
 the tail at its normal current. The candidates are checked in order of rejection, at most 16 in each band, and
 the trim fails when none of them is stable. Keeping VTUNE inside 10% to 90% leaves tuning range for drift. The
-trimmed points of the extracted core are:
+trimmed points of the extracted core, from step 13 of runs/window.csv (`make window`, the trim's search and the
+kick's margin probes at the four locked corners), are:
 
-| Corner | WLAN code, VTUNE | WiMAX code, VTUNE |
-|---|---|---|
-| tt | 3, 0.250 V | 3, 1.175 V |
-| ss_hot | 3, 1.325 V | 3, 1.525 V |
-| ff_cold | 1, 0.950 V | 2, 0.750 V |
+| Corner | WLAN code, VTUNE | WiMAX code, VTUNE | Margin at the trimmed point, tail at its code, WLAN / WiMAX (mS) |
+|---|---|---|---|
+| tt | 3, 0.700 V | 3, 1.350 V | 4.59 / 1.61 |
+| ss_hot | 3, 1.175 V | 3, 1.525 V | 4.71 / 1.83 |
+| ss_cold | 3, 1.100 V | 3, 1.525 V | 5.25 / 1.90 |
+| ff_cold | 2, 0.950 V | 3, 0.350 V | 6.65 / 1.74 |
 
-At tt the trim bench on the extracted core (`signoff sim`, one corner) finds the trimmed points stable with
-margins of 2.08 mS (WLAN) and 2.91 mS (WiMAX), so the check passed over no candidate there.
+The WiMAX trims of the ss corners sit near the top of the trim's VTUNE window, so they keep little headroom
+upward.
 
 ## Control logic
 
@@ -211,17 +215,15 @@ The curves come from one `make datasheet` run on the extracted core, and each PN
 
 ## Layout
 
-The core covers 0.45 mm^2. It has no DRC error and matches its schematic in LVS.
+layout/yucan_core.py draws the core from a placement table with the PDK's device generators (Magic's sky130
+device procedures) and explicit tracks and straps, and writes the straps' resistance to build/layout/straps.spice
+for the coils. The core covers 0.98 mm^2 (yucan_core.area_um2 of `signoff run signoff/yucan_core.toml` in the
+run of Results), most of it the MIM banks of the RF grounds in the bottom row. It has no DRC error and matches
+its schematic in LVS. Every notch-loop strap is under 0.1 ohm (notch 0.091 ohm, VRD 0.093 ohm). M1 is drawn as
+two halves around its one-finger replica, and every current mirror has equal fingers and a dummy at each end.
 
 ![yucan_core](layout.png)
 
 ## Open items
 
-- WLAN rejection misses 10 dB at every corner (6.4 dB at ff_cold, 7.4 dB at tt). On the extracted core the
-  stability window between the WLAN need at ff_cold and the margin at ss_cold closed by about 1 mS, and the
-  design keeps its margin. Eleven recorded attempts are in doc/notes/extracted-window.md. The WLAN selectivity
-  of the function bench follows it.
-- With the coils' metal temperature coefficient the notch oscillates at the cold corners, and ff at 1.7 V
-  and 85 C brings WiMAX rejection to 9.7 dB.
-- The tail settling (`make qen`) and the round-off probe (`make roundoff`) were recorded on the schematic of an
-  earlier cut and have not been run again on the extracted core.
+OPEN_ITEMS
