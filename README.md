@@ -66,52 +66,50 @@ branches switch.
 
 ## Results
 
-From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit 34d617b, on the
-extracted core (capacitance only, with the drawn straps on the lumped coils), at the four locked corners and
-five mismatch samples at tt. runs/signoff_extracted.md holds its table. Every locked row is met at every corner
-except the two-tone selectivity at ss_hot, which stands in signoff/pending.
+From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit bfb5df0, on the
+extracted core of the placement-table layout (capacitance only, with the drawn straps on the lumped coils), at
+the four locked corners and five mismatch samples at tt. runs/signoff_extracted.md holds its table. Every
+locked row and both margin rows are met at every corner. That run ended SIGNOFF FAIL only because the pending
+row of the two-tone selectivity no longer had a miss under it, and the row was then removed.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| S21 at the passed centre | at least 10 dB | 15.2 dB (WLAN), 21.0 dB (WiMAX) | ss_hot |
-| Rejection, WLAN | at least 10 dB | 13.7 dB (20.2 dB at tt, 15.4 dB at ss_cold, 30.3 dB at ff_cold) | ss_hot |
-| Rejection, WiMAX | at least 10 dB | 18.4 dB (29.4 dB at tt) | ss_hot |
-| NF at the passed centre | at most 5.5 dB | 3.3 dB (WLAN), 3.5 dB (WiMAX) | ss_hot |
-| Worst S11 over the passed band | at most -8 dB | -12.6 dB (WLAN), -10.4 dB (WiMAX) | ss_hot, ff_cold |
-| Least Rollett K, 1 to 6 GHz, every code | above 1 | 27.3 (WLAN), 4.9 (WiMAX) | ff_cold |
-| Ringing 200 ns after the kick, tail 20% above code 3 | below 1 mV | 1.7e-8 mV (WLAN), 0.0040 mV (WiMAX) | ff_cold |
-| Least notch-node margin, tail 20% high, VTUNE 0 to VDD (project row) | at least 0.3 mS | 3.18 mS (WLAN), 0.41 mS (WiMAX) | ff_cold |
-| Two-tone selectivity, band changed by yucan_ctrl | at least 10 dB | 8.5 dB at ss_hot, missed (12.2 dB at tt, 11.3 dB at ss_cold, 14.0 dB at ff_cold); WiMAX at least 12.5 dB | ss_hot |
-| Supply power at code 3 | at most 28 mW | 22.2 mW | tt |
-| Model's rejection against the transistors' | within 1.5 dB | 1.47 dB (WLAN), 0.86 dB (WiMAX) | ff_cold, tt |
-| Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -2.0 dBm (WLAN), -0.7 dBm (WiMAX) | ff_cold |
+| S21 at the passed centre | at least 10 dB | 14.8 dB (WLAN), 21.7 dB (WiMAX) | ss_hot |
+| Rejection, WLAN | at least 10 dB | 16.1 dB (20.9 dB at tt, 16.7 dB at ss_cold, 17.7 dB at ff_cold) | ss_hot |
+| Rejection, WiMAX | at least 10 dB | 23.5 dB (29.1 dB at tt) | ss_hot |
+| NF at the passed centre | at most 5.5 dB | 3.4 dB (WLAN), 3.9 dB (WiMAX) | ss_hot |
+| Worst S11 over the passed band | at most -8 dB | -10.1 dB (WLAN), -10.6 dB (WiMAX) | ss_hot |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 20.8 (WLAN), 5.8 (WiMAX) | ff_cold |
+| Ringing 200 ns after the kick, tail 20% above code 3 | below 1 mV | 5.8e-9 mV (WLAN), 0.0079 mV (WiMAX) | ff_cold |
+| Least notch-node margin, tail 20% high, VTUNE 0 to VDD (project row) | at least 0.3 mS | 2.45 mS (WLAN), 0.36 mS (WiMAX) | ff_cold |
+| Two-tone selectivity, band changed by yucan_ctrl | at least 10 dB | 12.2 dB (WLAN; 13.9 dB at tt, 12.4 dB at ss_hot, 12.7 dB at ff_cold); WiMAX at least 17.9 dB | ss_cold |
+| Supply power at code 3 | at most 28 mW | 21.3 mW | tt |
+| Model's rejection against the transistors' | within 1.5 dB | 0.78 dB (WLAN), 0.50 dB (WiMAX) | ss_cold |
+| Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -0.1 dBm (WLAN), -0.3 dBm (WiMAX) | ss_cold, ff_cold |
 | yucan_ctrl testbench and reset test | no failure | 0 failures | |
 | yucan_ctrl setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5.14 ns, 0.25 ns | |
 | yucan_ctrl routing violations | none | 0 | |
 
-Over the five mismatch samples WLAN rejection lies between 19.0 and 21.9 dB and WiMAX between 28.4 and 30.4 dB.
-The WiMAX margin at ff_cold (0.41 mS) is under the plan's 1 mS budget, and the model's WLAN error at ff_cold,
-where the notch is 30 dB deep, is 0.03 dB inside its limit. At ss_hot and ss_cold both trims sit at the top of
-the trim's VTUNE window (1.5 to 1.525 V), so they keep no headroom upward. The transient selectivity reads
-below the trimmed AC rejection, by 5 dB at ss_hot (doc/notes/band-change-transient.md).
+Over the five mismatch samples WLAN rejection lies between 19.2 and 20.9 dB and WiMAX between 28.0 and 29.1 dB.
+The WiMAX margin at ff_cold (0.36 mS) is under the plan's 1 mS budget. The WiMAX trims of ss_hot and ss_cold
+sit at 1.525 V, near the top of the trim's VTUNE window, and the WLAN trim of ff_cold takes code 2.
 
-The redesign that closed WLAN rejection is recorded step by step in runs/window.csv (`make window`): Ca as gate
-oxide in series with a MIM ten times larger, a larger pair, the branch bias resistors beside their nodes, a
-tail reference that follows absolute temperature, the WLAN notch step in gate oxide, a steeper VTUNE divider
-and MIM banks on the band lines. The drawn core alone (`signoff run signoff/yucan_core.toml`) has no DRC
-error, matches its schematic in LVS and covers 0.71 mm^2 (`yucan_core.area_um2` of that run). The QEN step
-settles to 1% in 64 to 85 ns over the corners (`make qen`, runs/qen_settling.csv), and the round-off probe
-moves WLAN rejection by 1e-7 dB (`make roundoff`, runs/roundoff.csv), both on the extracted core.
+The core is drawn by a placement table (layout/yucan_core.py, doc/notes/layout-script.md). Its first
+extraction moved the notch, because the floorplan puts less wiring on the notch node and the switched step
+nodes and the notch loop loses less in its straps. The notch, Cb and the tank were resized and Ca reduced, in
+steps 10 to 13 of runs/window.csv (doc/notes/layout-recentring.md). The drawn core alone (`signoff run
+signoff/yucan_core.toml`) has no DRC error, matches its schematic in LVS and covers 0.98 mm^2
+(`yucan_core.area_um2` of that run).
 
-The crossings (`make crossings`, runs/crossings.csv) hold WLAN and WiMAX at ff at 1.7 V and 85 C (17.1 and
-26.5 dB), at ss at 1.9 V and -40 C and with the passives against the transistors, although four of their kicks
-ran past the time limit on a loaded machine. With the coils' metal temperature coefficient WiMAX oscillates at
-ss_cold (58 mV, margin -1.6 mS) and has no stable trim at ff_cold, and WLAN falls to 6.0 dB at ss_hot; with
-0.2 nH in VSS the WiMAX S11 is -7.0 dB at tt. These stand in signoff/pending. The planted faults caught are
-the VSS slip of the NR device's body (LVS of the drawn core), the L1 decade slip (function_typical) and the
-logic's band-before-QEN slip (ctrl_bench); the Cb-step slip, the L2 decade slip and the coil returned to VRN
-are listed misses, each with its reason. The datasheet (doc/datasheet.md) holds the trim, the control timing,
-the crossings and the model; its curves are from an earlier core.
+The planted faults caught are the NR tap slip of the layout script and the Cb-step band swap (both LVS of the
+drawn core), the notch sheet on one via stack (rejection_wlan), the L1 decade slip (function_typical) and the
+logic's band-before-QEN slip (ctrl_bench). The L2 decade slip and the coil returned to VRN are listed misses,
+each with its reason.
+
+The records in runs/ other than runs/window.csv and runs/signoff_extracted.md come from earlier cores:
+runs/crossings.csv, runs/mismatch.csv, runs/qen_settling.csv, runs/roundoff.csv and the datasheet's curves.
+signoff/pending lists them, and the crossings that missed on the earlier core (the coils' metal temperature
+coefficient, 0.2 nH in VSS) stand there too.
 
 ## Commands
 

@@ -43,7 +43,7 @@ through 100 ohm.
 | Reference current | 100 uA (80 uA was run as a crossing) |
 | Source | 50 ohm |
 | Load | 50 ohm in parallel with 0.5 pF |
-| Power at code 3 | 22.0 mW at tt |
+| Power at code 3 | 21.3 mW at tt (Results) |
 
 ## Trim
 
@@ -104,36 +104,37 @@ The logic goes through the PDK's stock OpenROAD flow for sky130hd (flow/ctrl/) w
 | Flow figure (one run of the ctrl_flow bench) | Value |
 |---|---|
 | Worst setup slack, slow and fast corners | 5.14 ns |
-| Worst hold slack, slow and fast corners | 0.26 ns |
+| Worst hold slack, slow and fast corners, the lower of the timing script and the flow's own figure | 0.25 ns |
 | Detailed-routing violations | 0 |
 | Testbench failures, reset test included | 0 (20,000 random cycles with a fixed seed, and directed cases) |
 
 ## Results
 
 The figures come from one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of
-commit 3c23b74, on the extracted core. Each band is at its trimmed point. The figures are WLAN / WiMAX.
+commit bfb5df0, on the extracted core of the placement-table layout (runs/signoff_extracted.md). Each band is
+at its trimmed point. The figures are WLAN / WiMAX.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at the passed centre (dB) | at least 10 | 15.6 / 18.8 | 14.8 / 19.9 | 15.1 / 20.6 | 18.8 / 19.5 |
-| Rejection (dB) | at least 10 | 7.4 / 20.4 | 7.9 / 19.7 | 9.8 / 22.3 | 6.4 / 18.0 |
-| NF at the passed centre (dB) | at most 5.5 | 2.5 / 3.3 | 3.1 / 3.7 | 2.1 / 2.7 | 1.8 / 2.3 |
-| Worst S11 over the passed band (dB) | at most -8 | -13.9 / -14.1 | -12.4 / -13.6 | -13.0 / -14.6 | -17.4 / -14.9 |
-| Least Rollett K, 1 to 6 GHz, every code | above 1 | 46 / 18.7 | 70 / 23.3 | 67 / 16.0 | 31 / 17.8 |
-| Ringing 200 ns after the kick (mV) | below 1 | 6.9e-9 / 1.4e-9 | 1.3e-9 / 1.7e-9 | 0.19 / 1.4e-8 | 8.8e-7 / 1.9e-8 |
-| Least notch-node margin, tail 20% high (mS) | | 0.97 / 2.21 | 1.38 / 2.21 | 0.12 / 1.37 | 0.72 / 2.44 |
-| Two-tone selectivity through a band change (dB) | at least 10 | 7.3 / 18.7 | 7.5 / 17.5 | 8.4 / 18.8 | 6.2 / 17.2 |
-| Supply power at code 3 (mW) | at most 28 | 22.0 | | | |
+| S21 at the passed centre (dB) | at least 10 | 16.8 / 23.8 | 14.8 / 21.7 | 16.9 / 22.8 | 21.1 / 26.5 |
+| Rejection (dB) | at least 10 | 20.9 / 29.1 | 16.1 / 23.5 | 16.7 / 25.3 | 17.7 / 27.4 |
+| NF at the passed centre (dB) | at most 5.5 | 2.7 / 3.2 | 3.4 / 3.9 | 2.2 / 2.6 | 1.8 / 2.1 |
+| Worst S11 over the passed band (dB) | at most -8 | -11.9 / -10.9 | -10.1 / -10.6 | -11.3 / -11.5 | -13.5 / -10.9 |
+| Least Rollett K, 1 to 6 GHz, every code | above 1 | 35.5 / 7.32 | 57 / 16.4 | 49.6 / 14 | 20.8 / 5.81 |
+| Ringing 200 ns after the kick (mV) | below 1 | 1.4e-09 / 5.7e-05 | 1.5e-09 / 2.4e-08 | 2e-09 / 2.5e-08 | 5.8e-09 / 0.0079 |
+| Least notch-node margin, tail 20% high (mS) | at least 0.3 (project row) | 2.81 / 0.62 | 3.09 / 1.05 | 3.03 / 1.05 | 2.45 / 0.36 |
+| Two-tone selectivity through a band change (dB) | at least 10 | 13.9 / 22.9 | 12.4 / 17.9 | 12.2 / 18.3 | 12.7 / 22.0 |
+| Model's rejection against the transistors' (dB) | at most 1.5 | 0.46 / 0.43 | 0.47 / 0.33 | 0.78 / 0.50 | 0.54 / 0.42 |
+| Model's IIP3, tones 1 MHz apart (dBm) | stretch, at least -10 | 1.0 / 1.0 | 1.8 / 0.2 | -0.1 / 0.3 | 1.6 / -0.3 |
+| Supply power at code 3 (mW) | at most 28 | 21.3 | | | |
 
-Over five fixed-seed mismatch samples at tt, rejection lies between 7.37 and 7.45 dB (WLAN) and 20.36 and
-20.42 dB (WiMAX), and ringing stays below 2.2e-8 mV. Over 30 samples (`make mismatch`, runs/mismatch.csv)
-the ranges are 7.32 to 7.46 dB and 20.23 to 20.51 dB, with ringing below 4e-8 mV. WLAN rejection and the WLAN selectivity miss the
-specification at every corner (see Open items). The selectivity in this table was measured in WLAN before
-the band change and in WiMAX 110 ns after the tail returns, with VTF still settling, which puts the WiMAX
-figure about 1 dB below its settled value at tt. The bench now starts the band-change run with VTUNE at the
-WiMAX value, and gave 19.68 dB at tt and 20.68 dB at ss_cold that way (Band-change transient, VTUNE settling).
+Over five fixed-seed mismatch samples at tt, rejection lies between 19.2 and 20.9 dB (WLAN) and 28.0 and
+29.1 dB (WiMAX), and ringing stays below 5e-5 mV. The 30-sample record (`make mismatch`, runs/mismatch.csv)
+is from an earlier core and has not been run again. The selectivity is measured in WLAN before the band change
+and in WiMAX after VTF has settled (doc/notes/band-change-transient.md).
 
-The crossings come from `make crossings` on the extracted core of commit 217ecf8 (runs/crossings.csv). The
+The crossings come from `make crossings` on the extracted core of commit 217ecf8 (runs/crossings.csv), an
+earlier core than that of Results, and have not been run on the placement-table layout. The
 figures are WLAN / WiMAX, with the trim and the kick repeated at each case. Four kicks ran past signoff's
 30-minute limit on a loaded machine and have no figures.
 
@@ -169,15 +170,7 @@ in DC, the follower's gain against its input level and into two loads), and comp
 transistors'. The trimmed point is one of the fit's own points, so the model is also compared where it was
 not fitted, with VTUNE 100 mV either side of the trim at the trimmed code and at the code below it (code 1
 where the trim took code 0). A point that falls on the fit's VTUNE grid is left out. The row holds the worst
-of the compared points. At tt on the extracted core (model bench, `signoff sim` at one corner) the worst is
-0.21 dB in WLAN (code 3, 0.15 V) and 0.31 dB in WiMAX (code 3, 1.275 V), against 0.20 and 0.29 dB at the
-trimmed points. The table below comes from the earlier comparison at the trimmed point alone.
-
-| Figure (model bench, same run as Results) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Model's rejection, WLAN / WiMAX (dB) | 7.63 / 20.09 | 8.08 / 19.48 | 10.23 / 22.10 | 6.58 / 17.69 |
-| Difference from the transistors' (dB, at most 1.5) | 0.20 / 0.29 | 0.18 / 0.23 | 0.40 / 0.23 | 0.16 / 0.34 |
-| IIP3 on the model, tones 1 MHz apart (dBm, stretch at least -10) | 1.4 / 2.3 | 4.9 / 0.4 | 0.5 / 2.9 | -2.3 / -2.1 |
+of the compared points, and the Results table gives it at each corner.
 
 `make linearity` sweeps the fitted model at tt, ss_hot and ff_cold over VTUNE at each band's trimmed code
 (runs/linearity.csv). The table gives the range over VTUNE. The 1 dB point is where the gain of one tone at
@@ -199,7 +192,7 @@ the branch's L/R at 25 ps at least, and the bench runs at every corner. `make li
 
 ## Curves
 
-The curves come from one `make datasheet` run on the extracted core, and each PNG names its run.
+The curves come from one `make datasheet` run on the extracted core of commit 3c23b74, an earlier core, and each PNG names its run.
 
 ![S21](datasheet_s21.png)
 
@@ -226,4 +219,11 @@ two halves around its one-finger replica, and every current mirror has equal fin
 
 ## Open items
 
-OPEN_ITEMS
+- The WiMAX margin at ff_cold is 0.36 mS, above the project's 0.3 mS row but under the plan's 1 mS budget.
+- The crossings, the 30-sample mismatch record, the QEN settling and round-off records, the linearity sweep and
+  the curves below come from earlier cores and have not been run on the placement-table layout. On the earlier
+  core, with the coils' metal temperature coefficient, WiMAX oscillated at ss_cold and had no stable trim at
+  ff_cold, and 0.2 nH in VSS gave a WiMAX S11 of -7.0 dB at tt.
+- Two planted faults are listed misses: the L2 decade slip (the trim's stability guard cannot decide a margin
+  with no notch-node resonance) and the coil returned to VRN (the model fit stops with an error).
+- A whole CI run takes about 33 minutes against the 30-minute aim, most of it the kick bench.
