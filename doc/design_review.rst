@@ -196,10 +196,10 @@ with estimated wire loads unless they say that they come from the extracted core
    * - E4
      - Extraction of capacitance alone drops the strap resistance that the notch is balanced on.
      - serious
-     - The layout script computes each RF strap's resistance from its layers, prints it and writes
-       cells/straps.spice, and each coil carries the straps that it feeds. The notch-loop straps are under
-       0.1 ohm. The C1 branch (0.17 ohm in all, beside a 3.3 ohm switch) and the NR drain strap (0.28 ohm)
-       feed no coil and are not added.
+     - The layout script computes each RF strap's resistance from its rectangles, prints it and writes
+       build/layout/straps.spice, and each coil carries the straps that it feeds. The notch-loop straps are
+       under 0.1 ohm. The C1 branch (0.18 ohm in all, beside a 3.3 ohm switch) and the NR drain strap
+       (0.093 ohm) feed no coil and are not added.
      - layout/yucan_core.py; cells/yucan.spice.
    * - E5
      - The NR drain returned to VDD, where its RF current fed back through Cgd and the supply inductance.
@@ -346,7 +346,8 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
        one-finger replica, the buffer sink has the 4 um finger of its reference, and every mirror has a dummy
        at each end. Every notch-loop strap is under 0.1 ohm, and the straps go to build/layout/straps.spice.
        The notch, Cb and the tank were recentred for the wiring that the new floorplan no longer puts on
-       them (step 10 of runs/window.csv). The script is about 1000 lines, longer than the plan's short script.
+       them, and Ca reduced for the lower strap loss (steps 10 to 13 of runs/window.csv,
+       doc/notes/layout-recentring.md). The script is about 1000 lines, longer than the plan's short script.
      - signoff/yucan_core.toml (DRC, LVS, the layout faults); every row on the extraction;
        doc/notes/layout-script.md.
    * - G6
