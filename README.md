@@ -70,7 +70,9 @@ From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clo
 extracted core of the placement-table layout (capacitance only, with the drawn straps on the lumped coils), at
 the four locked corners and five mismatch samples at tt. runs/signoff_extracted.md holds its table. Every
 locked row and both margin rows are met at every corner. That run ended SIGNOFF FAIL only because the pending
-row of the two-tone selectivity no longer had a miss under it, and the row was then removed.
+row of the two-tone selectivity no longer had a miss under it, and the row was then removed. The run of the
+next commit, 9a8c32e, gave the same rows and ended SIGNOFF OPEN (the two listed fault misses) in 1754 s
+(runs/ci_wall_time.txt).
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|

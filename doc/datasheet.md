@@ -226,4 +226,5 @@ two halves around its one-finger replica, and every current mirror has equal fin
   ff_cold, and 0.2 nH in VSS gave a WiMAX S11 of -7.0 dB at tt.
 - Two planted faults are listed misses: the L2 decade slip (the trim's stability guard cannot decide a margin
   with no notch-node resonance) and the coil returned to VRN (the model fit stops with an error).
-- A whole CI run takes about 33 minutes against the 30-minute aim, most of it the kick bench.
+- A whole CI run took 1754 s and 1969 s on two runs of this core, against the 30-minute aim, most of it the kick
+  bench.
