@@ -71,7 +71,8 @@ extracted core of the placement-table layout (capacitance only, with the drawn s
 the four locked corners and five mismatch samples at tt. runs/signoff_extracted.md holds its table. Every
 locked row and both margin rows are met at every corner. That run ended SIGNOFF FAIL only because the pending
 row of the two-tone selectivity no longer had a miss under it, and the row was then removed. The run of the
-next commit, 9a8c32e, gave the same rows and ended SIGNOFF OPEN (the two listed fault misses) in 1754 s
+next commit, 9a8c32e, gave the same rows (but for the model's WiMAX IIP3 at ff_cold, -0.319 against -0.316 dBm)
+and ended SIGNOFF OPEN (the two listed fault misses) in 1754 s
 (runs/ci_wall_time.txt).
 
 | Figure | Specification | Worst | Where |
