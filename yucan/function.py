@@ -74,7 +74,7 @@ def logic_lines(vvp, choices, vdd, first, second, vtune):
         f".model request adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
         "alogic [clock reset_d band_d code1_d code0_d qen_d] [band_q code1_q code0_q qen_q] control",
         # ngspice lower-cases a .model line, so the logic is named from the run folder, where ngspice starts
-        f'.model control d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
+        f'.model control d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1e-12',
         "apins [band_q code1_q code0_q qen_q] [bandpin code1pin code0pin qenpin] pin",
         f".model pin dac_bridge out_low=0 out_high={high} out_undef={vdd / 2:.6g} t_rise={EDGE_S:.6g} t_fall={EDGE_S:.6g}",
         f"vtunepin vtunepin 0 dc {vtune:.6g}",
