@@ -9,7 +9,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucan.toml
 BENCHES := trim kick power function
 
-.PHONY: tt test pytest signoff model venv ctrl ctrl-flow negres linearity crossings mismatch qen startup roundoff window layout layout-png
+.PHONY: tt test pytest signoff model venv ctrl ctrl-flow negres linearity compression crossings mismatch qen startup roundoff window layout layout-png
 
 # typical-corner benches and their table
 tt: layout
@@ -119,6 +119,14 @@ LINEARITY_CORNERS := tt,ss_hot,ff_cold
 linearity: layout
 	@$(call record_sim,$(RECORD_RUNS)/linearity,linearity --corner $(LINEARITY_CORNERS) -j 3)
 	$(PYTHON) -m yucan.records linearity $(RECORD_RUNS)/linearity --corners $(LINEARITY_CORNERS) --record runs/linearity.csv
+
+# The 1 dB point of one tone at each band's passed centre, on the extracted core and on the model fitted at the same
+# corner; each corner takes about 15 minutes of transistor transients
+COMPRESSION_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+compression: layout
+	@$(call record_sim,$(RECORD_RUNS)/compression,compression --corner $(COMPRESSION_CORNERS) -j 4)
+	$(PYTHON) -m yucan.records compression $(RECORD_RUNS)/compression --corners $(COMPRESSION_CORNERS) --record runs/compression.csv
 
 # NR tail settling after QEN rises; one run a case, so that a failed case leaves the others their own figures.csv
 QEN_CASES := tt ss_hot ss_cold ff_cold ss_1v9_m40c

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from yucan import figures, negres, records, roundoff
+from yucan import compression, figures, negres, records, roundoff
 from yucan.errors import YucanError
 from yucan.search import Choice
 
@@ -225,6 +225,25 @@ def test_roundoff_record_holds_both_corners_and_a_failed_one(tmp_path):
     assert float(rows[3]["rejection_db"]) == pytest.approx(-0.2)
     assert rows[4]["corner"] == "ff_cold" and rows[4]["status"] == "failed: no output"
     assert rows[5]["corner"] == "ss_hot" and rows[5]["status"] == "failed: no run of roundoff at ss_hot"
+
+
+def test_compression_record_keeps_failed_bands_and_corners(tmp_path):
+    out = write_case(tmp_path, "compression", "compression --corner tt,ff_cold,ss_hot")
+    folder = write_run(out, "compression", "tt", [("p1db_transistors_wlan_dbm", -27.7)], "failed: 1 of 2 bands did not run")
+    compression.write_table(folder / compression.TABLE, [
+        {"band": "wlan", "code": 3, "vtune_v": 0.7, "status": "ran", "transistors_gain_db": 16.8, "transistors_p1db_dbm": -27.7,
+         "transistors_departure": "compression", "model_gain_db": 16.1, "model_p1db_dbm": 0.4, "model_departure": "compression",
+         "difference_db": 28.1, "model_iip3_dbm": 1.0},
+        {"band": "wimax", "code": 3, "vtune_v": 1.35, "status": "failed: timestep too small"}])
+    write_run(out, "compression", "ff_cold", [], "failed: the trim found no stable point")
+    record = tmp_path / "compression.csv"
+    assert records.compression_record(out, ["tt", "ff_cold", "ss_hot"], record) == 3
+    lines, rows = read_record(record)
+    assert records.SOURCES["extracted"] in lines[0] and "Verilog-A model" in lines[0]
+    assert float(rows[0]["difference_db"]) == pytest.approx(28.1) and rows[0]["transistors_departure"] == "compression"
+    assert rows[1]["band"] == "wimax" and rows[1]["status"] == "failed: timestep too small"
+    assert rows[2]["corner"] == "ff_cold" and rows[2]["status"] == "failed: the trim found no stable point"
+    assert rows[3]["corner"] == "ss_hot" and rows[3]["status"].startswith("failed: no run of compression at ss_hot")
 
 
 def test_negres_record_and_figure(tmp_path):

@@ -108,3 +108,32 @@ def test_kick_cases_hold_the_weakest_the_top_code_and_the_trimmed_point():
 
     assert chosen == [("wlan", 3, 1.2, kick.HIGH_TAIL), ("wlan", 2, 1.8, kick.HIGH_TAIL), ("wlan", 1, 1.2, 1.0),
                       ("wimax", 3, 0.9, kick.HIGH_TAIL), ("wimax", 3, 0.9, 1.0)]
+
+
+# PHASORS
+
+@pytest.mark.parametrize("amplitude, phase", [(0.3, 0.7), (0.02, -2.1)])
+def test_phasor_of_a_tone_on_an_offset_over_broken_cycles(amplitude, phase):
+    # 30 ns holds 73.5 cycles of 2.45 GHz; a neighbouring tone 30 dB down moves the reading by little
+    time = 30e-9 + STEP * np.arange(round(30e-9 / STEP))
+    values = 0.9 + amplitude * np.cos(2 * np.pi * 2.45e9 * time + phase)
+    found = waveform.tone_phasor(time, values, 2.45e9)
+    assert abs(found) == pytest.approx(amplitude, rel=1e-9) and np.angle(found) == pytest.approx(phase, abs=1e-9)
+    values += amplitude * 0.03 * np.sin(2 * np.pi * 2.6e9 * time)
+    assert abs(waveform.tone_phasor(time, values, 2.45e9)) == pytest.approx(amplitude, rel=2e-3)
+
+
+def test_phasor_of_a_sine_lags_its_cosine():
+    time = STEP * np.arange(2000)
+    assert waveform.tone_phasor(time, np.sin(2 * np.pi * 2.6e9 * time), 2.6e9) == pytest.approx(-1j, abs=1e-9)
+
+
+def test_phasor_needs_a_cycle_and_clean_data():
+    time = STEP * np.arange(50)
+    with pytest.raises(YucanError):
+        waveform.tone_phasor(time, np.sin(2 * np.pi * 2.45e9 * time), 2.45e9)
+    time = STEP * np.arange(2000)
+    values = np.sin(2 * np.pi * 2.45e9 * time)
+    values[7] = np.nan
+    with pytest.raises(YucanError):
+        waveform.tone_phasor(time, values, 2.45e9)

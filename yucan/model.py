@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yucan import board, fit, spice, trim, waveform
+from yucan import board, fit, spice, tones, trim, waveform
 from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, CODES, other
 from yucan.errors import YucanError
 
@@ -64,6 +64,10 @@ TONE_STEP_S = 12.5e-12
 
 # Intermodulation 40 dB down needs tighter tolerances than the default
 PRECISE = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
+
+# A tone into the model starts 100 ps into the run. From t = 0 the model's transient stopped at its first step at
+# some amplitudes (time step too small at 50 fs, WLAN at -53 dBm at tt), whatever the tolerances.
+TONE_DELAY_S = 100e-12
 
 
 # TRANSISTOR BENCHES
@@ -294,8 +298,8 @@ def model_lines(cmix, vdd, tones=None):
 def tone_lines(band):
     volts = math.sqrt(8 * board_ohms() * 1e-3 * 10 ** (TONE_DBM / 10))
     low, high = tone_pair(band)
-    return (f"vport1 rfsrc tonemid dc 0 sin(0 {volts:.6g} {low:.9g})\n"
-            f"vtone2 tonemid 0 dc 0 sin(0 {volts:.6g} {high:.9g})")
+    return (f"vport1 rfsrc tonemid dc 0 sin(0 {volts:.6g} {low:.9g} {TONE_DELAY_S:.6g})\n"
+            f"vtone2 tonemid 0 dc 0 sin(0 {volts:.6g} {high:.9g} {TONE_DELAY_S:.6g})")
 
 
 def tone_pair(band):
@@ -338,6 +342,21 @@ def two_tone(setting, osdi, band, code, vtune, cmix, name):
     run_plain(setting, name, lines, commands, [output])
     time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
     return two_tone_iip3(time, rfout, band)
+
+
+def one_tone(setting, osdi, band, code, vtune, cmix, stem):
+    """The model's powers and gains of one tone at the passed band's centre, up to 1 dB of compression."""
+    lines = model_lines(cmix, setting.vdd, f"vport1 rfsrc 0 dc 0 sin(0 0 {CENTRE_HZ[band]:.9g})") + [PRECISE]
+
+    def measure(dbm):
+        name = f"{stem}_{dbm:+.0f}dbm"
+        commands = [f"pre_osdi {osdi}", "save rfout"] + board.pin_commands(band, code, vtune, setting.vdd)
+        commands += tones.commands("vport1", band, dbm, f"{name}.txt", TONE_DELAY_S)
+        run_plain(setting, name, lines, commands, [f"{name}.txt"])
+        time, (rfout,) = spice.read_wrdata(setting.folder / f"{name}.txt", 1, complex_values=False)
+        return tones.gain_db(time, rfout, band, dbm)
+
+    return tones.sweep(measure)
 
 
 def two_tone_iip3(time, rfout, band):

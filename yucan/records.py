@@ -8,7 +8,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
-from yucan import figures, linearity, negres, roundoff
+from yucan import compression, figures, linearity, negres, roundoff
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
@@ -485,6 +485,37 @@ def linearity_record(folder, corners, record):
     return failed
 
 
+def compression_record(folder, corners, record):
+    case = read_case(folder)
+    tables, runs = corner_tables(case.folder, "compression", corners, compression.TABLE, compression.COLUMNS)
+    columns = ["corner"] + compression.COLUMNS
+    table, failed = [], 0
+    for corner, (rows, reason) in tables.items():
+        if not rows:
+            table.append({"corner": corner, "status": reason})
+            failed += 1
+            continue
+        failed += sum(row["status"] != "ran" for row in rows)
+        table += [{"corner": corner} | row for row in rows]
+
+    comments = [generator_line("compression", case.command, "the transistors " + source(runs)
+                               + ", and the Verilog-A model fitted to them at the same corner"),
+                "# One row for each band at its trimmed code and VTUNE; status is ran, or failed with the reason. One tone at",
+                "# the passed band's centre, each power a transient of its own (60 ns at 5 ps, the tone by least squares over",
+                "# 30 to 60 ns), -60 dBm and then -50 dBm upward in 2 dB steps. gain_db is the transducer gain at -60 dBm;",
+                "# p1db_dbm is the available power where the gain has moved 1 dB from it, and departure says whether it fell",
+                "# (compression) or rose (expansion) there. difference_db is the model's 1 dB point less the transistors'.",
+                "# model_iip3_dbm is the model bench's own IIP3 at the same point."]
+    write_csv(record, comments, columns, table)
+    for row in table:
+        if not row["status"].startswith("ran"):
+            print(f"{row['corner']:8s} {plain(row['status'])}")
+        else:
+            print(f"{row['corner']:8s} {row['band']:6s} 1 dB point {float(row['transistors_p1db_dbm']):7.2f} dBm on transistors, "
+                  f"{float(row['model_p1db_dbm']):7.2f} dBm on the model ({float(row['difference_db']):+.2f} dB)")
+    return failed
+
+
 # NR CELL
 
 def negres_record(folder, corners, records, figure):
@@ -581,7 +612,7 @@ def main(arguments=None):
     command.add_argument("folder")
     command.add_argument("--samples", type=int, required=True)
     command.add_argument("--record", required=True)
-    for name in ("roundoff", "linearity"):
+    for name in ("roundoff", "linearity", "compression"):
         command = commands.add_parser(name)
         command.add_argument("folder")
         command.add_argument("--corners", required=True, help="the corners of the run, with commas between them")
@@ -602,6 +633,7 @@ def main(arguments=None):
             "mismatch": lambda: mismatch(given.folder, given.samples, given.record),
             "roundoff": lambda: roundoff_record(given.folder, corners, given.record),
             "linearity": lambda: linearity_record(given.folder, corners, given.record),
+            "compression": lambda: compression_record(given.folder, corners, given.record),
             "negres": lambda: negres_record(given.folder, corners, given.records, given.figure),
         }[given.target]()
     except YucanError as error:

@@ -33,3 +33,17 @@ def tone_amplitude(time, values, hz):
         raise YucanError(f"the record holds {cycles:.4f} cycles of {hz:g} Hz, not a whole number")
     phasor = np.exp(-2j * np.pi * hz * time)
     return float(2 * abs(np.sum(values * phasor)) / len(values))
+
+
+def tone_phasor(time, values, hz):
+    """Complex amplitude P of one tone, v = Re(P exp(j w t)) + offset, by least squares over the record.
+
+    The record need not hold whole cycles, so a window can start and end where the bench settles and stops.
+    """
+    time, values = _checked(time, values)
+    if not hz > 0 or (time[-1] - time[0]) * hz < 1:
+        raise YucanError(f"a record of {time[-1] - time[0]:g} s holds less than one cycle of {hz:g} Hz")
+    angle = 2 * np.pi * hz * time
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(time)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(cosine, -sine)
