@@ -7,6 +7,7 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
     input vtune, band, code1, code0;
     electrical rfin, rfout, vtune, band, code1, code0;
     electrical match, block, gate, source, sourcecoil, tank, tankcoil, series1, series2, notch, notchcoil, follow;
+    electrical swing;
 
     // PIN THRESHOLD
     parameter real vlogic = 0.9;                        // half the supply
@@ -61,13 +62,26 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
     parameter real dc2_wlan = 0, dc2_wimax = 0;
     parameter real dc3_wlan = 0, dc3_wimax = 0;
 
+    // NOTCH NODE UNDER LARGE SIGNAL
+    // With a swing of amplitude A the NR cell's tail holds its mean current, so its negative conductance falls, and
+    // the capacitance of the cell and the varactors moves: G + gs1 A^2 + gs2 A^4 and C + cs1 A^2 + cs2 A^4, fitted
+    // at the trimmed code. A^2 is twice the node's mean-square voltage over tswing, held at amax^2 above the
+    // largest amplitude of the fit.
+    parameter real gs1_wlan = 0, gs1_wimax = 0;         // S/V^2
+    parameter real gs2_wlan = 0, gs2_wimax = 0;         // S/V^4
+    parameter real cs1_wlan = 0, cs1_wimax = 0;         // F/V^2
+    parameter real cs2_wlan = 0, cs2_wimax = 0;         // F/V^4
+    parameter real amax_wlan = 0, amax_wimax = 0;       // V
+    parameter real tswing = 2n;                         // long against half an RF cycle, short against 1 us
+
     // SOURCE FOLLOWER
     parameter real ab_wlan = 0.8, ab_wimax = 0.8;
     parameter real b3_wlan = 0, b3_wimax = 0;           // 1/V^2
     parameter real rout_wlan = 20, rout_wimax = 20;
 
-    real wimax, code, v, vgs, vt;
+    real wimax, code, v, vgs, vt, square;
     real rin, lin, cin, cgs, ls, rs, gm, a2, c3, gt, ct, lt, rt, rb, lb, cb, cn, l2, r2, gn, ab, b3, rout;
+    real gs1, gs2, cs1, cs2, amax;
 
     analog begin
         wimax = V(band) > vlogic;
@@ -99,6 +113,11 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
         ab = wimax ? ab_wimax : ab_wlan;
         b3 = wimax ? b3_wimax : b3_wlan;
         rout = wimax ? rout_wimax : rout_wlan;
+        gs1 = wimax ? gs1_wimax : gs1_wlan;
+        gs2 = wimax ? gs2_wimax : gs2_wlan;
+        cs1 = wimax ? cs1_wimax : cs1_wlan;
+        cs2 = wimax ? cs2_wimax : cs2_wlan;
+        amax = wimax ? amax_wimax : amax_wlan;
 
         // CODE SELECTION
         if (code > 2.5) begin
@@ -115,6 +134,13 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
             cn = cn + (wimax ? dc0_wimax : dc0_wlan);
         end
         gn = gn + v * (wimax ? gv1_wimax + v * gv2_wimax : gv1_wlan + v * gv2_wlan);
+
+        // SWING AMPLITUDE
+        I(swing) <+ V(swing) - 2 * V(notch) * V(notch);
+        I(swing) <+ ddt(tswing * V(swing));
+        square = min(max(V(swing), 0), amax * amax);
+        gn = gn + square * (gs1 + square * gs2);
+        cn = cn + square * (cs1 + square * cs2);
 
         // INPUT MATCH
         I(rfin, match) <+ V(rfin, match) / rin;

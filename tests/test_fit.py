@@ -100,10 +100,36 @@ def test_degeneration_and_gate_capacitance():
         fit.shunt_capacitance(HZ, 1 / (1j * OMEGA * 1e-9))
 
 
-def test_transconductance_from_the_ratio():
-    assert fit.gain_magnitude(40e-3 * np.exp(-0.1j * OMEGA / OMEGA[0])) == pytest.approx(40e-3, rel=1e-9)
+def test_input_drain_of_a_degenerated_pair():
+    # with no gate capacitance, no gate bias current and a resistive degeneration, the drain is gm / (1 + gm rs)
+    # for 1 V of emf, whatever the series path
+    for gm, rs in ((40e-3, 10.0), (10e-3, 40.0)):
+        drain = fit.input_drain(OMEGA, gm, 8.0, 7e-9, 3e-12, 1e-30, 0.0, rs, 1e30, 50.0)
+        assert np.abs(drain) == pytest.approx(gm / (1 + gm * rs), rel=1e-9)
+
+
+def stage(omega, gm):
+    return fit.input_drain(omega, gm, 8.0, 7e-9, 3e-12, 0.6e-12, 0.5e-9, 0.3, 25e3, 50.0)
+
+
+def test_transconductance_gives_the_drain_current():
+    assert fit.transconductance(OMEGA, stage(OMEGA, 40e-3), stage) == pytest.approx(40e-3, rel=1e-6)
+
+    # a drain current 10% up at some points and 10% down at as many others is the mean in dB
+    scatter = np.where(np.arange(10) % 2, 1.1, 1 / 1.1)
+    assert fit.transconductance(OMEGA[:10], stage(OMEGA[:10], 25e-3) * scatter, stage) == pytest.approx(25e-3, rel=1e-6)
+    assert fit.transconductance(OMEGA, 2 * stage(OMEGA, 25e-3), stage) > 1.5 * 25e-3
+
+
+def test_transconductance_out_of_reach_or_garbled_fails():
     with pytest.raises(YucanError):
-        fit.gain_magnitude(np.zeros(3))
+        fit.transconductance(OMEGA, 1e3 * stage(OMEGA, 40e-3), stage)
+    with pytest.raises(YucanError):
+        fit.transconductance(OMEGA, np.zeros(len(OMEGA)), stage)
+    drain = stage(OMEGA, 40e-3)
+    drain[2] = np.nan
+    with pytest.raises(YucanError):
+        fit.transconductance(OMEGA, drain, stage)
 
 
 def test_polynomial_ratios_keep_their_signs():
@@ -140,6 +166,33 @@ def test_polynomial_from_the_constant_up():
         fit.polynomial(x[:3], x[:3], 3)
 
 
+# LARGE SIGNAL
+
+@pytest.mark.parametrize("gs1, gs2, cs1, cs2", [(40e-3, 7e-3, 4.8e-12, -28e-12), (-7e-3, 40e-3, -28e-12, 4.8e-12)])
+def test_swing_law_recovers_each_term(gs1, gs2, cs1, cs2):
+    omega = 2 * np.pi * 2.45e9
+    amplitudes = np.array([0.004, 0.05, 0.1, 0.14, 0.19, 0.26])
+    square = amplitudes ** 2
+    admittances = (1.07e-3 - 2.9e-3j) + (gs1 + 1j * omega * cs1) * square + (gs2 + 1j * omega * cs2) * square ** 2
+    found = fit.swing_law(amplitudes, admittances, omega)
+    assert found == pytest.approx({"gs1": gs1, "gs2": gs2, "cs1": cs1, "cs2": cs2}, rel=1e-6)
+
+
+def test_swing_law_needs_four_distinct_amplitudes_and_clean_data():
+    omega = 2 * np.pi * 2.6e9
+    amplitudes = np.array([0.01, 0.05, 0.1, 0.2])
+    admittances = 1e-3 + 0.04 * amplitudes ** 2
+    assert fit.swing_law(amplitudes, admittances, omega)["gs1"] == pytest.approx(0.04, rel=1e-6)
+    with pytest.raises(YucanError):
+        fit.swing_law(amplitudes[:3], admittances[:3], omega)
+    with pytest.raises(YucanError):
+        fit.swing_law(np.array([0.01, 0.05, 0.05, 0.2]), admittances, omega)
+    with pytest.raises(YucanError):
+        fit.swing_law(amplitudes, np.append(admittances[:3], np.nan), omega)
+    with pytest.raises(YucanError):
+        fit.swing_law(amplitudes, admittances, 0.0)
+
+
 # TWO TONES
 
 def test_iip3_from_tone_amplitudes():
@@ -149,17 +202,19 @@ def test_iip3_from_tone_amplitudes():
         fit.iip3_dbm(-30, 1.0, 0.0)
 
 
-def test_two_tone_iip3_of_a_cubic():
-    # y = x - k x^3 on an emf of two -30 dBm tones: the intercept is at amplitude sqrt(4 / (3 k)) of the emf
+@pytest.mark.parametrize("dbm", [-30.0, -45.0])
+def test_two_tone_iip3_of_a_cubic(dbm):
+    # y = x - k x^3 on an emf of two tones: the intercept is at amplitude sqrt(4 / (3 k)) of the emf, whatever
+    # the tones' level
     k = 5.0
     step = model.TONE_STEP_S
     time = np.arange(round(model.TONE_WINDOW_S / step)) * step + model.TONE_SETTLE_S
-    volts = math.sqrt(8 * 50 * 1e-3 * 10 ** (model.TONE_DBM / 10))
+    volts = math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
     low, high = model.tone_pair("wlan")
     x = volts * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
     expected = 10 * math.log10((4 / (3 * k)) / (8 * 50) / 1e-3)
-    assert model.two_tone_iip3(time, x - k * x ** 3, "wlan") == pytest.approx(expected, abs=0.1)
-    assert model.two_tone_iip3(time, x - 2 * k * x ** 3, "wlan") == pytest.approx(expected - 3.01, abs=0.1)
+    assert model.two_tone_iip3(time, x - k * x ** 3, "wlan", dbm) == pytest.approx(expected, abs=0.1)
+    assert model.two_tone_iip3(time, x - 2 * k * x ** 3, "wlan", dbm) == pytest.approx(expected - 3.01, abs=0.1)
 
 
 def test_two_tone_iip3_without_distortion_fails():
@@ -168,4 +223,4 @@ def test_two_tone_iip3_without_distortion_fails():
     low, high = model.tone_pair("wimax")
     x = np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time)
     with pytest.raises(YucanError):
-        model.two_tone_iip3(time, 0 * x, "wimax")
+        model.two_tone_iip3(time, 0 * x, "wimax", -30.0)

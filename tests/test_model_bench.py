@@ -46,6 +46,12 @@ def test_model_bench_recovers_a_network_of_its_own_form(tmp_path, run_bench):
         steps = [parameters[f"gn{code}_{band}"] - parameters[f"gn{code + 1}_{band}"] for code in range(3)]
         assert steps == pytest.approx([1e-3] * 3, rel=0.05)
 
+    # its cube of 40 mS/V^2 is 30 mS/V^2 of conductance against the square of the amplitude, with no capacitance
+    for band in BANDS:
+        assert parameters[f"gs1_{band}"] == pytest.approx(30e-3, rel=0.05)
+        assert abs(parameters[f"cs1_{band}"]) < 0.1e-12 and 0.1 < parameters[f"amax_{band}"] < 1
+        assert figures[f"iip3_{band}_dbm"] < figures[f"p1db_{band}_dbm"] + 15
+
 
 def test_model_bench_fails_on_a_broken_circuit(run_bench):
     done = run_bench("yucan.model", "broken_yucan.spice")
@@ -94,3 +100,51 @@ def test_series_branch_keeps_its_reactance_when_its_inductance_is_held():
     assert model.held_branch(30.0, 12e-9, 4e-12) == (30.0, 12e-9, 4e-12)
     rb, lb, _ = model.held_branch(-2.0, 1e-9, 4e-12)
     assert rb == model.BRANCH_LEAST_OHMS and lb == 1e-9
+
+
+# NOTCH NODE UNDER LARGE SIGNAL
+
+def test_swing_admittances_take_the_branch_current_from_the_tank():
+    # for each drive level, notch and tank waveforms of a node whose shunt admittance is known
+    hz, branch = 2.45e9, 1.2e-3 - 6.1e-3j
+    shunts = [1.07e-3 - 2.94e-3j, 1.9e-3 - 1.7e-3j]
+    amperes = [1e-4, 1.5e-3]
+    ratio = 1.4 * np.exp(0.3j)
+    time = model.SWING_START_S + model.SWING_STEP_S * np.arange(3001)
+    rows = []
+    for current, shunt in zip(amperes, shunts):
+        node = -1j * current / (shunt - branch * (ratio - 1))
+        wave = np.exp(2j * np.pi * hz * time)
+        rows.append((time, 1.8 + (node * wave).real, 0.9 + (ratio * node * wave).real))
+    found = model.swing_admittances(*(np.array(column) for column in zip(*rows)), hz, amperes, branch)
+    expected = [abs(-1j * current / (shunt - branch * (ratio - 1))) for current, shunt in zip(amperes, shunts)]
+    assert found[0] == pytest.approx(expected, rel=1e-9) and found[1] == pytest.approx(shunts, rel=1e-9)
+
+
+def test_swing_levels_follow_the_node_impedance():
+    impedance = {"wlan": 90.0, "wimax": 640.0}
+    records, choices = {}, {}
+    for band in BANDS:
+        choices[band] = Choice(3, 0.7, 20.0, 16.0, True)
+        notch = np.zeros((len(model.BLOCK_VECTORS), model.BLOCK_POINTS), dtype=complex)
+        notch[3] = impedance[band]
+        records[(band, 3, 0.7)] = {"notch": notch}
+    levels = model.swing_levels(records, choices)
+    for band in BANDS:
+        hz, amperes = levels[band]
+        assert hz == pytest.approx(2.45e9 if band == "wlan" else 2.6e9)
+        assert amperes == pytest.approx([target / impedance[band] for target in model.SWING_TARGETS_V])
+
+
+def test_swing_record_of_the_wrong_length_fails(tmp_path):
+    points = round((model.SWING_STOP_S - model.SWING_START_S) / model.SWING_STEP_S) + 1
+    time = model.SWING_START_S + model.SWING_STEP_S * np.arange(points)
+    lines = [f"{t:.9e} {0.1:.6e} {t:.9e} {0.2:.6e}" for t in time]
+    (tmp_path / "swing.txt").write_text("\n".join(lines * 2) + "\n")
+    shaped = model.read_swing(tmp_path / "swing.txt", 2)
+    assert shaped[0].shape == (2, points) and shaped[2][1, 5] == pytest.approx(0.2)
+    with pytest.raises(YucanError):
+        model.read_swing(tmp_path / "swing.txt", 3)
+    (tmp_path / "late.txt").write_text("\n".join(f"{t + 1e-9:.9e} 0.1 {t + 1e-9:.9e} 0.2" for t in time) + "\n")
+    with pytest.raises(YucanError):
+        model.read_swing(tmp_path / "late.txt", 1)

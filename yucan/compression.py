@@ -8,7 +8,8 @@ from yucan.errors import YucanError
 
 TABLE = "compression.csv"
 COLUMNS = ["band", "code", "vtune_v", "status", "transistors_gain_db", "transistors_p1db_dbm", "transistors_departure",
-           "model_gain_db", "model_p1db_dbm", "model_departure", "difference_db", "model_iip3_dbm"]
+           "model_gain_db", "model_p1db_dbm", "model_departure", "difference_db", "model_iip3_dbm",
+           "model_tone_dbm"]
 
 
 def transistors(setting, band, code, vtune):
@@ -32,14 +33,14 @@ def band_row(setting, osdi, band, choice, cmix):
     try:
         powers, gains = transistors(setting, band, choice.code, choice.vtune)
         found, found_kind = tones.p1db_dbm(powers, gains)
-        model_powers, model_gains = model.one_tone(setting, osdi, band, choice.code, choice.vtune, cmix, f"model_{band}")
-        modelled, modelled_kind = tones.p1db_dbm(model_powers, model_gains)
-        iip3 = model.two_tone(setting, osdi, band, choice.code, choice.vtune, cmix, f"model_tones_{band}")
+        gain, modelled, modelled_kind, iip3, level = model.large_signal(setting, osdi, band, choice.code, choice.vtune, cmix,
+                                                                        f"model_{band}")
     except YucanError as error:
         return row | {"status": f"failed: {error}"[:300]}
     return row | {"status": "ran", "transistors_gain_db": gains[0], "transistors_p1db_dbm": found,
-                  "transistors_departure": found_kind, "model_gain_db": model_gains[0], "model_p1db_dbm": modelled,
-                  "model_departure": modelled_kind, "difference_db": modelled - found, "model_iip3_dbm": iip3}
+                  "transistors_departure": found_kind, "model_gain_db": gain, "model_p1db_dbm": modelled,
+                  "model_departure": modelled_kind, "difference_db": modelled - found, "model_iip3_dbm": iip3,
+                  "model_tone_dbm": level}
 
 
 def write_table(path, rows):

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from yucan.errors import YucanError
@@ -157,11 +159,38 @@ def shunt_capacitance(frequency, admittance_values):
     return capacitance
 
 
-def gain_magnitude(ratio):
-    ratio = finite("ratio", np.asarray(ratio, dtype=complex))
-    if len(ratio) == 0 or np.any(ratio == 0):
-        raise YucanError("no transfer to fit")
-    return float(np.mean(np.abs(ratio)))
+def input_drain(omega, gm, rin, lin, cin, cgs, ls, rs, rbias, source_ohms):
+    """Drain current for 1 V of source emf through the model's input stage: the source and the gate path in series
+    to the gate, rbias from the gate, Cgs to the source and the degeneration from there, with gm of vgs."""
+    path = source_ohms + rin + 1j * omega * lin + 1 / (1j * omega * cin)
+    degeneration = rs + 1j * omega * ls
+    ygs = 1j * omega * cgs
+    vgs = 1 / (path * ((1 + degeneration * (ygs + gm)) * (1 / path + 1 / rbias) + ygs))
+    return gm * vgs
+
+
+def transconductance(omega, drain, stage):
+    """gm for which the input stage gives the drain current's magnitude, in the mean of dB over the points given.
+
+    stage(omega, gm) is the stage's drain current for 1 V of emf, which rises with gm. On transistors the tuned load
+    feeds back into the input through Cgd, so drain over the pair's own vgs scatters by about 10% over the band and
+    does not give the gain from RFIN.
+    """
+    omega = np.asarray(omega, dtype=float)
+    drain = finite("drain current", np.asarray(drain, dtype=complex), len(omega))
+    if len(omega) == 0 or np.any(drain == 0):
+        raise YucanError("no drain current to fit")
+
+    def excess(gm):
+        return float(np.mean(20 * np.log10(np.abs(stage(omega, gm)) / np.abs(drain))))
+
+    low, high = 1e-5, 10.0
+    if excess(low) > 0 or excess(high) < 0:
+        raise YucanError("no transconductance from 10 uS to 10 S gives the drain current")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return math.sqrt(low * high)
 
 
 def polynomial_ratios(x, y):
@@ -227,6 +256,24 @@ def polynomial(x, y, degree):
     if len(x) <= degree:
         raise YucanError(f"a polynomial of degree {degree} needs more than {degree} points")
     return [float(value) for value in np.polyfit(x, y, degree)[::-1]]
+
+
+# LARGE SIGNAL
+
+def swing_law(amplitudes, admittances, omega):
+    """gs1, gs2, cs1 and cs2 of Y(A) = Y0 + (gs1 + j w cs1) A^2 + (gs2 + j w cs2) A^4, by least squares over the
+    amplitudes of one node's swing, with Y0 the law's own small-signal end."""
+    amplitudes = finite("amplitudes", np.asarray(amplitudes, dtype=float))
+    admittances = finite("admittances", np.asarray(admittances, dtype=complex), len(amplitudes))
+    if len(amplitudes) < 4 or np.any(amplitudes <= 0) or len(np.unique(amplitudes)) != len(amplitudes):
+        raise YucanError("a swing law needs four or more distinct positive amplitudes")
+    if not omega > 0:
+        raise YucanError("a swing law needs its angular frequency")
+    square = amplitudes ** 2
+    basis = np.column_stack([np.ones_like(square), square, square ** 2]).astype(complex)
+    (_, first, second), *_ = np.linalg.lstsq(basis, admittances, rcond=None)
+    return {"gs1": float(first.real), "gs2": float(second.real), "cs1": float(first.imag / omega),
+            "cs2": float(second.imag / omega)}
 
 
 # TWO TONES

@@ -2,12 +2,12 @@ import csv
 import os
 import sys
 
-from yucan import figures, model, tones, trim
+from yucan import figures, model, trim
 from yucan.bands import BANDS
 from yucan.errors import YucanError
 
 TABLE = "linearity.csv"
-COLUMNS = ["band", "code", "vtune_v", "status", "gain_db", "p1db_dbm", "departure", "iip3_dbm"]
+COLUMNS = ["band", "code", "vtune_v", "status", "gain_db", "p1db_dbm", "departure", "iip3_dbm", "tone_dbm"]
 
 GRID_SHARES = tuple(share / 10 for share in range(1, 10))
 
@@ -17,12 +17,11 @@ def point_row(setting, osdi, band, code, vtune, cmix):
     row = {"band": band, "code": code, "vtune_v": vtune}
     stem = f"{band}_{round(1000 * vtune)}mv"
     try:
-        powers, gains = model.one_tone(setting, osdi, band, code, vtune, cmix, f"compression_{stem}")
-        point, departure = tones.p1db_dbm(powers, gains)
-        iip3 = model.two_tone(setting, osdi, band, code, vtune, cmix, f"tones_{stem}")
+        gain, point, departure, iip3, level = model.large_signal(setting, osdi, band, code, vtune, cmix, stem)
     except YucanError as error:
         return row | {"status": f"failed: {error}"[:300]}
-    return row | {"status": "ran", "gain_db": gains[0], "p1db_dbm": point, "departure": departure, "iip3_dbm": iip3}
+    return row | {"status": "ran", "gain_db": gain, "p1db_dbm": point, "departure": departure, "iip3_dbm": iip3,
+                  "tone_dbm": level}
 
 
 def main():

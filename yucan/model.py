@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from yucan import board, fit, spice, tones, trim, waveform
-from yucan.bands import BAND_PIN, BANDS, CENTRE_HZ, CODES, other
+from yucan.bands import BANDS, CENTRE_HZ, CODES, PASSBAND_HZ, other
 from yucan.errors import YucanError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,23 @@ RIG = [
     "inotch 0 notch dc 0 ac 0",
     "igate 0 gate dc 0",
 ]
+
+# The notch node's swing: a tone of current into it at the passed band's centre, at the trimmed point, at levels
+# that give these amplitudes at its small-signal impedance. Each is a transient of its own, read by least squares
+# over 30 to 60 ns. 10 ps steps: the trapezoidal rule moves the node's admittance by the same amount at every level,
+# and the law takes the change from its own small-signal end.
+SWING_TARGETS_V = (0.005, 0.05, 0.1, 0.15, 0.2, 0.3)
+SWING_STEP_S = 10e-12
+SWING_START_S = 30e-9
+SWING_STOP_S = 60e-9
+SWING_RIG = [line if not line.startswith("inotch ") else "inotch 0 notch dc 0 ac 0 sin(0 0 1e9)" for line in RIG]
+
+# The model's gate bias resistor (rbias of model/yucan.va), which the fit does not set
+GATE_BIAS_OHMS = 25e3
+
+# IIP3 from two tones, each this far below the model's own 1 dB point of one tone, where intermodulation still
+# rises 3 dB for 1 dB
+IIP3_BELOW_P1DB_DB = 20.0
 
 # Block benches over the band, on a VTUNE grid inside the trim's window at the trimmed code, and every code at
 # the trimmed VTUNE
@@ -54,9 +71,8 @@ BRANCH_LEAST_OHMS = 0.01
 # at ss_hot and ss_cold); a few pH gave a time constant under a picosecond, which stopped it as well.
 BRANCH_LEAST_SECONDS = 25e-12
 
-# Two tones 1 MHz apart about the passed band's centre, each at -30 dBm available from 50 ohm. Every tone and
-# product is a multiple of 0.5 MHz, so a 2 us window holds whole cycles of each.
-TONE_DBM = -30.0
+# Two tones 1 MHz apart about the passed band's centre, each at the same available power from 50 ohm. Every tone
+# and product is a multiple of 0.5 MHz, so a 2 us window holds whole cycles of each.
 TONE_SPACING_HZ = 1e6
 TONE_SETTLE_S = 200e-9
 TONE_WINDOW_S = 2e-6
@@ -137,6 +153,55 @@ def bias_commands(choices, vdd):
     return ["set appendwrite"] + commands
 
 
+def swing_levels(records, choices):
+    """{band: (hz, [amperes])}: the drive levels of each band, from the notch node's small-signal impedance."""
+    levels = {}
+    for band in BANDS:
+        choice = choices[band]
+        index = int(np.argmin(np.abs(BLOCK_HZ - CENTRE_HZ[band])))
+        impedance = abs(records[(band, choice.code, choice.vtune)]["notch"][3][index])
+        if not impedance > 0:
+            raise YucanError(f"{band}: the notch node has no impedance at {BLOCK_HZ[index]:g} Hz")
+        levels[band] = (float(BLOCK_HZ[index]), [target / impedance for target in SWING_TARGETS_V])
+    return levels
+
+
+def swing_commands(choices, levels, vdd):
+    commands = ["save notch tank", "set appendwrite"]
+    for band in BANDS:
+        hz, amperes = levels[band]
+        commands += board.pin_commands(band, choices[band].code, choices[band].vtune, vdd)
+        for current in amperes:
+            commands += [f"alter @inotch[sin] = [ 0 {current:.6g} {hz:.9g} ]",
+                         f"tran {SWING_STEP_S:.6g} {SWING_STOP_S:.6g} {SWING_START_S:.6g} {SWING_STEP_S:.6g}",
+                         "linearize v(notch) v(tank)", f"wrdata swing_{band}.txt v(notch) v(tank)", "destroy all"]
+    return commands
+
+
+def swing_admittances(time, notch, tank, hz, amperes, branch):
+    """Amplitudes of the notch node and its shunt admittance at each level: the drive and the branch current
+    from the tank, over the node's voltage. inotch's I sin(w t) is the phasor -j I."""
+    amplitudes, admittances = [], []
+    for index, current in enumerate(amperes):
+        node = waveform.tone_phasor(time[index], notch[index], hz)
+        other = waveform.tone_phasor(time[index], tank[index], hz)
+        amplitudes.append(abs(node))
+        admittances.append((-1j * current + branch * (other - node)) / node)
+    return np.array(amplitudes), np.array(admittances)
+
+
+def read_swing(path, count):
+    """time, notch and tank of each of count transients that wrdata appended to one file."""
+    time, (notch, tank) = spice.read_wrdata(path, 2, complex_values=False)
+    points = round((SWING_STOP_S - SWING_START_S) / SWING_STEP_S) + 1
+    if len(time) != count * points:
+        raise YucanError(f"{path}: {len(time)} rows where {count * points} were expected")
+    shaped = [values.reshape(count, points) for values in (time, notch, tank)]
+    if np.any(np.abs(shaped[0][:, 0] - SWING_START_S) > SWING_STEP_S / 2):
+        raise YucanError(f"{path}: a transient does not start at {SWING_START_S:g} s")
+    return shaped
+
+
 def read_blocks(path, points):
     frequency, values = spice.read_wrdata(path, len(BLOCK_VECTORS))
     expected = len(points) * len(DRIVES) * BLOCK_POINTS
@@ -187,8 +252,17 @@ def fit_band(band, choice, records, gate, shifts, second_load, cmix):
     vgs = rf[4] - rf[5]
     rin, lin, cin = fit.series_rlc(BLOCK_HZ, (rfin - rf[4]) / gate_in)
     rs, ls = fit.series_rl(BLOCK_HZ, rf[5] / (drain + gate_in))
-    parameters |= {"rin": rin, "lin": lin, "cin": cin, "rs": rs, "ls": ls,
-                   "cgs": fit.shunt_capacitance(BLOCK_HZ, gate_in / vgs), "gm": fit.gain_magnitude(drain / vgs)}
+    cgs = fit.shunt_capacitance(BLOCK_HZ, gate_in / vgs)
+    parameters |= {"rin": rin, "lin": lin, "cin": cin, "rs": rs, "ls": ls, "cgs": cgs}
+
+    # gm from the drain current for each volt of source emf over the passed band, through the model's own input stage
+    low, high = PASSBAND_HZ[band]
+    passed = (BLOCK_HZ >= low - 1) & (BLOCK_HZ <= high + 1)
+
+    def stage(omega, gm):
+        return fit.input_drain(omega, gm, rin, lin, cin, cgs, ls, rs, GATE_BIAS_OHMS, board_ohms())
+
+    parameters["gm"] = fit.transconductance(omega[passed], drain[passed], stage)
     sweep_vgs = gate[0] - gate[1]
     parameters["a2"], parameters["c3"] = fit.polynomial_ratios(sweep_vgs - np.interp(0.0, gate[3], sweep_vgs), gate[2])
 
@@ -295,8 +369,8 @@ def model_lines(cmix, vdd, tones=None):
     ]
 
 
-def tone_lines(band):
-    volts = math.sqrt(8 * board_ohms() * 1e-3 * 10 ** (TONE_DBM / 10))
+def tone_lines(band, dbm):
+    volts = tones.emf_volts(dbm)
     low, high = tone_pair(band)
     return (f"vport1 rfsrc tonemid dc 0 sin(0 {volts:.6g} {low:.9g} {TONE_DELAY_S:.6g})\n"
             f"vtone2 tonemid 0 dc 0 sin(0 {volts:.6g} {high:.9g} {TONE_DELAY_S:.6g})")
@@ -331,17 +405,17 @@ def compare(setting, osdi, choices, cmix):
     return [(*point, found, modelled) for point, found, modelled in zip(points, transistors, model)]
 
 
-def two_tone(setting, osdi, band, code, vtune, cmix, name):
-    """IIP3 of the model from one two-tone run at the passed band's centre."""
+def two_tone(setting, osdi, band, code, vtune, cmix, name, dbm):
+    """IIP3 of the model from one run of two tones of dbm each at the passed band's centre."""
     output = f"{name}.txt"
     stop = TONE_SETTLE_S + TONE_WINDOW_S
     commands = [f"pre_osdi {osdi}", "save rfout"] + board.pin_commands(band, code, vtune, setting.vdd)
     commands += [f"tran {TONE_STEP_S:.6g} {stop:.6g} {TONE_SETTLE_S:.6g} {TONE_STEP_S:.6g}",
                  "linearize v(rfout)", f"wrdata {output} v(rfout)", "destroy all"]
-    lines = model_lines(cmix, setting.vdd, tone_lines(band)) + [PRECISE]
+    lines = model_lines(cmix, setting.vdd, tone_lines(band, dbm)) + [PRECISE]
     run_plain(setting, name, lines, commands, [output])
     time, (rfout,) = spice.read_wrdata(setting.folder / output, 1, complex_values=False)
-    return two_tone_iip3(time, rfout, band)
+    return two_tone_iip3(time, rfout, band, dbm)
 
 
 def one_tone(setting, osdi, band, code, vtune, cmix, stem):
@@ -359,12 +433,20 @@ def one_tone(setting, osdi, band, code, vtune, cmix, stem):
     return tones.sweep(measure)
 
 
-def two_tone_iip3(time, rfout, band):
+def large_signal(setting, osdi, band, code, vtune, cmix, stem):
+    """The model's small-signal gain, 1 dB point of one tone and its kind, IIP3, and the two tones' level."""
+    powers, gains = one_tone(setting, osdi, band, code, vtune, cmix, f"{stem}_one")
+    point, kind = tones.p1db_dbm(powers, gains)
+    level = round(point - IIP3_BELOW_P1DB_DB)
+    return gains[0], point, kind, two_tone(setting, osdi, band, code, vtune, cmix, f"{stem}_two", level), level
+
+
+def two_tone_iip3(time, rfout, band, dbm):
     keep = time < time[0] + TONE_WINDOW_S - TONE_STEP_S / 2
     low, high = tone_pair(band)
     fundamental = min(waveform.tone_amplitude(time[keep], rfout[keep], hz) for hz in (low, high))
     intermod = max(waveform.tone_amplitude(time[keep], rfout[keep], hz) for hz in (2 * low - high, 2 * high - low))
-    return fit.iip3_dbm(TONE_DBM, fundamental, intermod)
+    return fit.iip3_dbm(dbm, fundamental, intermod)
 
 
 def run_plain(setting, name, lines, commands, outputs):
@@ -394,6 +476,19 @@ def characterise(setting, cmix):
         gate, shifts, second_load = read_bias(setting.folder, band)
         found, spreads[band] = fit_band(band, choices[band], band_records, gate, shifts, second_load, cmix)
         parameters |= found
+
+    # Notch node under large signal, once the small-signal fit has stood
+    levels = swing_levels(records, choices)
+    trim.run_session(rig, "swing", SWING_RIG + [board.FAST_SOLVER], swing_commands(choices, levels, setting.vdd),
+                     [f"swing_{band}.txt" for band in BANDS])
+    for band in BANDS:
+        hz, amperes = levels[band]
+        branch = node_admittances(records[(band, choices[band].code, choices[band].vtune)])[1]
+        time, notch, tank = read_swing(setting.folder / f"swing_{band}.txt", len(amperes))
+        amplitudes, admittances = swing_admittances(time, notch, tank, hz, amperes,
+                                                    branch[int(np.argmin(np.abs(BLOCK_HZ - hz)))])
+        law = fit.swing_law(amplitudes, admittances, 2 * np.pi * hz) | {"amax": float(np.max(amplitudes))}
+        parameters |= {f"{name}_{band}": value for name, value in law.items()}
     (setting.folder / "model_card.spice").write_text(card_text(parameters, setting.vdd) + "\n")
     (setting.folder / "parameters.csv").write_text(
         "name,value\n" + "".join(f"{name},{value:.9g}\n" for name, value in sorted(parameters.items())))
@@ -407,9 +502,10 @@ def main():
         choices, spreads, osdi = characterise(setting, cmix)
         rows = compare(setting, osdi, choices, cmix)
         worst = worst_errors(rows)
-        iip3 = {band: two_tone(setting, osdi, band, choices[band].code, choices[band].vtune, cmix, f"model_tones_{band}")
-                for band in BANDS}
-        if not all(math.isfinite(value) for value in [*(row[3] for row in rows), *(row[4] for row in rows), *iip3.values()]):
+        large = {band: large_signal(setting, osdi, band, choices[band].code, choices[band].vtune, cmix, f"model_{band}")
+                 for band in BANDS}
+        shown = [value for band in BANDS for value in (large[band][1], large[band][3])]
+        if not all(math.isfinite(value) for value in [*(row[3] for row in rows), *(row[4] for row in rows), *shown]):
             raise YucanError("a model figure is not a finite number")
     except (YucanError, KeyError, ValueError) as error:
         print(f"yucan.model failed: {error}", file=sys.stderr)
@@ -428,7 +524,13 @@ def main():
         trimmed = next(row for row in rows if row[:3] == (band, choices[band].code, choices[band].vtune))
         print(f"model_rejection_{band}_db = {trimmed[4]:.6g}")
     for band in BANDS:
-        print(f"iip3_{band}_dbm = {iip3[band]:.6g}")
+        gain, point, kind, iip3, level = large[band]
+        print(f"{band}: gain {gain:.2f} dB at {tones.SMALL_DBM:g} dBm, 1 dB {kind} at {point:.2f} dBm; two tones of "
+              f"{level:g} dBm each give IIP3 {iip3:.2f} dBm")
+    for band in BANDS:
+        print(f"p1db_{band}_dbm = {large[band][1]:.6g}")
+    for band in BANDS:
+        print(f"iip3_{band}_dbm = {large[band][3]:.6g}")
     return 0
 
 
