@@ -69,8 +69,10 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
     // largest amplitude of the fit.
     parameter real gs1_wlan = 0, gs1_wimax = 0;         // S/V^2
     parameter real gs2_wlan = 0, gs2_wimax = 0;         // S/V^4
+    parameter real gs3_wlan = 0, gs3_wimax = 0;         // S/V^6
     parameter real cs1_wlan = 0, cs1_wimax = 0;         // F/V^2
     parameter real cs2_wlan = 0, cs2_wimax = 0;         // F/V^4
+    parameter real cs3_wlan = 0, cs3_wimax = 0;         // F/V^6
     parameter real amax_wlan = 0, amax_wimax = 0;       // V
     parameter real tswing = 2n;                         // long against half an RF cycle, short against 1 us
 
@@ -81,7 +83,7 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
 
     real wimax, code, v, vgs, vt, square;
     real rin, lin, cin, cgs, ls, rs, gm, a2, c3, gt, ct, lt, rt, rb, lb, cb, cn, l2, r2, gn, ab, b3, rout;
-    real gs1, gs2, cs1, cs2, amax;
+    real gs1, gs2, gs3, cs1, cs2, cs3, amax;
 
     analog begin
         wimax = V(band) > vlogic;
@@ -115,8 +117,10 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
         rout = wimax ? rout_wimax : rout_wlan;
         gs1 = wimax ? gs1_wimax : gs1_wlan;
         gs2 = wimax ? gs2_wimax : gs2_wlan;
+        gs3 = wimax ? gs3_wimax : gs3_wlan;
         cs1 = wimax ? cs1_wimax : cs1_wlan;
         cs2 = wimax ? cs2_wimax : cs2_wlan;
+        cs3 = wimax ? cs3_wimax : cs3_wlan;
         amax = wimax ? amax_wimax : amax_wlan;
 
         // CODE SELECTION
@@ -139,8 +143,8 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
         I(swing) <+ V(swing) - 2 * V(notch) * V(notch);
         I(swing) <+ ddt(tswing * V(swing));
         square = min(max(V(swing), 0), amax * amax);
-        gn = gn + square * (gs1 + square * gs2);
-        cn = cn + square * (cs1 + square * cs2);
+        gn = gn + square * (gs1 + square * (gs2 + square * gs3));
+        cn = cn + square * (cs1 + square * (cs2 + square * cs3));
 
         // INPUT MATCH
         I(rfin, match) <+ V(rfin, match) / rin;

@@ -168,27 +168,29 @@ def test_polynomial_from_the_constant_up():
 
 # LARGE SIGNAL
 
-@pytest.mark.parametrize("gs1, gs2, cs1, cs2", [(40e-3, 7e-3, 4.8e-12, -28e-12), (-7e-3, 40e-3, -28e-12, 4.8e-12)])
-def test_swing_law_recovers_each_term(gs1, gs2, cs1, cs2):
+@pytest.mark.parametrize("gs, cs", [((40e-3, 7e-3, 90e-3), (4.8e-12, -28e-12, 60e-12)),
+                                    ((-7e-3, 90e-3, 40e-3), (-28e-12, 60e-12, 4.8e-12))])
+def test_swing_law_recovers_each_term(gs, cs):
     omega = 2 * np.pi * 2.45e9
-    amplitudes = np.array([0.004, 0.05, 0.1, 0.14, 0.19, 0.26])
-    square = amplitudes ** 2
-    admittances = (1.07e-3 - 2.9e-3j) + (gs1 + 1j * omega * cs1) * square + (gs2 + 1j * omega * cs2) * square ** 2
-    found = fit.swing_law(amplitudes, admittances, omega)
-    assert found == pytest.approx({"gs1": gs1, "gs2": gs2, "cs1": cs1, "cs2": cs2}, rel=1e-6)
+    amplitudes = np.array([0.004, 0.05, 0.1, 0.2, 0.28, 0.4])
+    admittances = (1.07e-3 - 2.9e-3j) + sum((g + 1j * omega * c) * amplitudes ** (2 * power)
+                                            for power, (g, c) in enumerate(zip(gs, cs), 1))
+    expected = {f"{kind}{power}": value for kind, values in (("gs", gs), ("cs", cs))
+                for power, value in enumerate(values, 1)}
+    assert fit.swing_law(amplitudes, admittances, omega) == pytest.approx(expected, rel=1e-6)
 
 
-def test_swing_law_needs_four_distinct_amplitudes_and_clean_data():
+def test_swing_law_needs_five_distinct_amplitudes_and_clean_data():
     omega = 2 * np.pi * 2.6e9
-    amplitudes = np.array([0.01, 0.05, 0.1, 0.2])
+    amplitudes = np.array([0.01, 0.05, 0.1, 0.2, 0.3])
     admittances = 1e-3 + 0.04 * amplitudes ** 2
     assert fit.swing_law(amplitudes, admittances, omega)["gs1"] == pytest.approx(0.04, rel=1e-6)
     with pytest.raises(YucanError):
-        fit.swing_law(amplitudes[:3], admittances[:3], omega)
+        fit.swing_law(amplitudes[:4], admittances[:4], omega)
     with pytest.raises(YucanError):
-        fit.swing_law(np.array([0.01, 0.05, 0.05, 0.2]), admittances, omega)
+        fit.swing_law(np.array([0.01, 0.05, 0.05, 0.2, 0.3]), admittances, omega)
     with pytest.raises(YucanError):
-        fit.swing_law(amplitudes, np.append(admittances[:3], np.nan), omega)
+        fit.swing_law(amplitudes, np.append(admittances[:4], np.nan), omega)
     with pytest.raises(YucanError):
         fit.swing_law(amplitudes, admittances, 0.0)
 

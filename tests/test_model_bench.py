@@ -135,6 +135,14 @@ def test_swing_levels_follow_the_node_impedance():
         assert hz == pytest.approx(2.45e9 if band == "wlan" else 2.6e9)
         assert amperes == pytest.approx([target / impedance[band] for target in model.SWING_TARGETS_V])
 
+    # the top levels take the impedance of the last level, which compression has lowered
+    top = model.top_levels(levels, {"wlan": [0.005, 0.05, 0.1, 0.19], "wimax": [0.005, 0.05, 0.09, 0.125]})
+    for band, reached in (("wlan", 0.19), ("wimax", 0.125)):
+        last = levels[band][1][-1]
+        assert top[band][1] == pytest.approx([target * last / reached for target in model.SWING_TOP_V])
+    with pytest.raises(YucanError):
+        model.top_levels(levels, {"wlan": [0.005, 0.0], "wimax": [0.005, 0.1]})
+
 
 def test_swing_record_of_the_wrong_length_fails(tmp_path):
     points = round((model.SWING_STOP_S - model.SWING_START_S) / model.SWING_STEP_S) + 1

@@ -260,20 +260,25 @@ def polynomial(x, y, degree):
 
 # LARGE SIGNAL
 
+SWING_TERMS = 3
+
+
 def swing_law(amplitudes, admittances, omega):
-    """gs1, gs2, cs1 and cs2 of Y(A) = Y0 + (gs1 + j w cs1) A^2 + (gs2 + j w cs2) A^4, by least squares over the
+    """gs1 to gs3 and cs1 to cs3 of Y(A) = Y0 + sum over n of (gsn + j w csn) A^(2n), by least squares over the
     amplitudes of one node's swing, with Y0 the law's own small-signal end."""
     amplitudes = finite("amplitudes", np.asarray(amplitudes, dtype=float))
     admittances = finite("admittances", np.asarray(admittances, dtype=complex), len(amplitudes))
-    if len(amplitudes) < 4 or np.any(amplitudes <= 0) or len(np.unique(amplitudes)) != len(amplitudes):
-        raise YucanError("a swing law needs four or more distinct positive amplitudes")
+    if len(amplitudes) < 5 or np.any(amplitudes <= 0) or len(np.unique(amplitudes)) != len(amplitudes):
+        raise YucanError("a swing law needs five or more distinct positive amplitudes")
     if not omega > 0:
         raise YucanError("a swing law needs its angular frequency")
     square = amplitudes ** 2
-    basis = np.column_stack([np.ones_like(square), square, square ** 2]).astype(complex)
-    (_, first, second), *_ = np.linalg.lstsq(basis, admittances, rcond=None)
-    return {"gs1": float(first.real), "gs2": float(second.real), "cs1": float(first.imag / omega),
-            "cs2": float(second.imag / omega)}
+    basis = np.column_stack([square ** power for power in range(SWING_TERMS + 1)]).astype(complex)
+    terms, *_ = np.linalg.lstsq(basis, admittances, rcond=None)
+    law = {}
+    for power, term in enumerate(terms[1:], 1):
+        law |= {f"gs{power}": float(term.real), f"cs{power}": float(term.imag / omega)}
+    return law
 
 
 # TWO TONES

@@ -27,10 +27,13 @@ RIG = [
 ]
 
 # The notch node's swing: a tone of current into it at the passed band's centre, at the trimmed point, at levels
-# that give these amplitudes at its small-signal impedance. Each is a transient of its own, read by least squares
-# over 30 to 60 ns. 10 ps steps: the trapezoidal rule moves the node's admittance by the same amount at every level,
-# and the law takes the change from its own small-signal end.
-SWING_TARGETS_V = (0.005, 0.05, 0.1, 0.15, 0.2, 0.3)
+# that give the first amplitudes at its small-signal impedance, then the top ones at the impedance that the last
+# of those found. The Q-enhanced WiMAX node compresses so far that levels by its small-signal impedance alone stop
+# near 0.16 V. Each level is a transient of its own, read by least squares over 30 to 60 ns. 10 ps steps: the
+# trapezoidal rule moves the node's admittance by the same amount at every level, and the law takes the change
+# from its own small-signal end.
+SWING_TARGETS_V = (0.005, 0.05, 0.1, 0.2)
+SWING_TOP_V = (0.3, 0.45)
 SWING_STEP_S = 10e-12
 SWING_START_S = 30e-9
 SWING_STOP_S = 60e-9
@@ -166,7 +169,19 @@ def swing_levels(records, choices):
     return levels
 
 
-def swing_commands(choices, levels, vdd):
+def top_levels(levels, reached):
+    """{band: (hz, [amperes])} of the top amplitudes, at the impedance of each band's last level; reached holds
+    each band's amplitudes at its levels."""
+    top = {}
+    for band, (hz, amperes) in levels.items():
+        amplitude = reached[band][-1]
+        if not amplitude > 0:
+            raise YucanError(f"{band}: the notch node did not swing at {amperes[-1]:g} A")
+        top[band] = (hz, [target * amperes[-1] / amplitude for target in SWING_TOP_V])
+    return top
+
+
+def swing_commands(choices, levels, vdd, stem):
     commands = ["save notch tank", "set appendwrite"]
     for band in BANDS:
         hz, amperes = levels[band]
@@ -174,7 +189,7 @@ def swing_commands(choices, levels, vdd):
         for current in amperes:
             commands += [f"alter @inotch[sin] = [ 0 {current:.6g} {hz:.9g} ]",
                          f"tran {SWING_STEP_S:.6g} {SWING_STOP_S:.6g} {SWING_START_S:.6g} {SWING_STEP_S:.6g}",
-                         "linearize v(notch) v(tank)", f"wrdata swing_{band}.txt v(notch) v(tank)", "destroy all"]
+                         "linearize v(notch) v(tank)", f"wrdata {stem}_{band}.txt v(notch) v(tank)", "destroy all"]
     return commands
 
 
@@ -188,6 +203,19 @@ def swing_admittances(time, notch, tank, hz, amperes, branch):
         amplitudes.append(abs(node))
         admittances.append((-1j * current + branch * (other - node)) / node)
     return np.array(amplitudes), np.array(admittances)
+
+
+def swing_session(rig, choices, levels, records, stem):
+    """{band: (amplitudes, admittances)} of the notch node at each level, from one session of transients."""
+    trim.run_session(rig, stem, SWING_RIG + [board.FAST_SOLVER], swing_commands(choices, levels, rig.vdd, stem),
+                     [f"{stem}_{band}.txt" for band in BANDS])
+    found = {}
+    for band in BANDS:
+        hz, amperes = levels[band]
+        branch = node_admittances(records[(band, choices[band].code, choices[band].vtune)])[1]
+        time, notch, tank = read_swing(rig.folder / f"{stem}_{band}.txt", len(amperes))
+        found[band] = swing_admittances(time, notch, tank, hz, amperes, branch[int(np.argmin(np.abs(BLOCK_HZ - hz)))])
+    return found
 
 
 def read_swing(path, count):
@@ -479,15 +507,13 @@ def characterise(setting, cmix):
 
     # Notch node under large signal, once the small-signal fit has stood
     levels = swing_levels(records, choices)
-    trim.run_session(rig, "swing", SWING_RIG + [board.FAST_SOLVER], swing_commands(choices, levels, setting.vdd),
-                     [f"swing_{band}.txt" for band in BANDS])
+    first = swing_session(rig, choices, levels, records, "swing")
+    top = top_levels(levels, {band: amplitudes for band, (amplitudes, _) in first.items()})
+    second = swing_session(rig, choices, top, records, "swing_top")
     for band in BANDS:
-        hz, amperes = levels[band]
-        branch = node_admittances(records[(band, choices[band].code, choices[band].vtune)])[1]
-        time, notch, tank = read_swing(setting.folder / f"swing_{band}.txt", len(amperes))
-        amplitudes, admittances = swing_admittances(time, notch, tank, hz, amperes,
-                                                    branch[int(np.argmin(np.abs(BLOCK_HZ - hz)))])
-        law = fit.swing_law(amplitudes, admittances, 2 * np.pi * hz) | {"amax": float(np.max(amplitudes))}
+        amplitudes = np.concatenate([first[band][0], second[band][0]])
+        admittances = np.concatenate([first[band][1], second[band][1]])
+        law = fit.swing_law(amplitudes, admittances, 2 * np.pi * levels[band][0]) | {"amax": float(np.max(amplitudes))}
         parameters |= {f"{name}_{band}": value for name, value in law.items()}
     (setting.folder / "model_card.spice").write_text(card_text(parameters, setting.vdd) + "\n")
     (setting.folder / "parameters.csv").write_text(
