@@ -78,7 +78,7 @@ module yucan(rfin, rfout, vtune, band, code1, code0);
 
     // SOURCE FOLLOWER
     parameter real ab_wlan = 0.8, ab_wimax = 0.8;
-    parameter real b3_wlan = 0, b3_wimax = 0;           // 1/V^2
+    parameter real b3_wlan = 0, b3_wimax = 0;           // 1/V^2, from its gain at RF against the tank's swing
     parameter real rout_wlan = 20, rout_wimax = 20;
 
     real wimax, code, v, vgs, vt, square;

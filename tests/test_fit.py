@@ -144,12 +144,6 @@ def test_polynomial_ratios_need_both_sides():
         fit.polynomial_ratios(x, 2 * x)
 
 
-def test_gain_curvature():
-    offsets = np.array([-0.2, -0.1, 0, 0.1, 0.2])
-    assert fit.gain_curvature(offsets, 0.8 * (1 + 3 * 0.5 * offsets ** 2)) == pytest.approx(0.5, rel=1e-9)
-    assert fit.gain_curvature(offsets, 0.8 * (1 - 3 * 0.25 * offsets ** 2)) == pytest.approx(-0.25, rel=1e-9)
-
-
 def test_follower_needs_two_loads_and_recovers_gain_and_resistance():
     loads = [1 / 50 + 1j * OMEGA * 0.5e-12, 1 / 100 + 1j * OMEGA * 0.5e-12]
     runs = [(0.8 / (1 + 20 * load), load) for load in loads]
@@ -193,6 +187,23 @@ def test_swing_law_needs_five_distinct_amplitudes_and_clean_data():
         fit.swing_law(amplitudes, np.append(admittances[:4], np.nan), omega)
     with pytest.raises(YucanError):
         fit.swing_law(amplitudes, admittances, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(-0.4, -1.2), (0.375, 0.0)])
+def test_gain_law_against_the_input_amplitude(first, second):
+    amplitudes = np.array([0.002, 0.05, 0.1, 0.2, 0.3, 0.45])
+    gains = 0.44 * (1 + first * amplitudes ** 2 + second * amplitudes ** 4)
+    assert fit.gain_law(amplitudes, gains) == pytest.approx({"fs1": first, "fs2": second}, abs=1e-9)
+
+
+def test_gain_law_needs_four_amplitudes_and_a_gain():
+    amplitudes = np.array([0.002, 0.05, 0.1, 0.2])
+    with pytest.raises(YucanError):
+        fit.gain_law(amplitudes[:3], np.full(3, 0.44))
+    with pytest.raises(YucanError):
+        fit.gain_law(amplitudes, np.zeros(4))
+    with pytest.raises(YucanError):
+        fit.gain_law(amplitudes, np.array([0.44, 0.44, np.nan, 0.43]))
 
 
 # TWO TONES

@@ -121,6 +121,16 @@ def test_swing_admittances_take_the_branch_current_from_the_tank():
     assert found[0] == pytest.approx(expected, rel=1e-9) and found[1] == pytest.approx(shunts, rel=1e-9)
 
 
+def test_follower_gain_of_each_level():
+    hz = 2.6e9
+    time = model.SWING_START_S + model.SWING_STEP_S * np.arange(3001)
+    wave = np.cos(2 * np.pi * hz * time)
+    tank = np.array([0.9 + 0.1 * wave, 0.9 + 0.4 * wave])
+    rfout = np.array([0.044 * np.cos(2 * np.pi * hz * time - 0.3), 0.16 * np.cos(2 * np.pi * hz * time - 0.35)])
+    amplitudes, gains = model.follower_gains(np.array([time, time]), tank, rfout, hz)
+    assert amplitudes == pytest.approx([0.1, 0.4], rel=1e-9) and gains == pytest.approx([0.44, 0.4], rel=1e-9)
+
+
 def test_swing_levels_follow_the_node_impedance():
     impedance = {"wlan": 90.0, "wimax": 640.0}
     records, choices = {}, {}
@@ -147,12 +157,13 @@ def test_swing_levels_follow_the_node_impedance():
 def test_swing_record_of_the_wrong_length_fails(tmp_path):
     points = round((model.SWING_STOP_S - model.SWING_START_S) / model.SWING_STEP_S) + 1
     time = model.SWING_START_S + model.SWING_STEP_S * np.arange(points)
-    lines = [f"{t:.9e} {0.1:.6e} {t:.9e} {0.2:.6e}" for t in time]
+    lines = [f"{t:.9e} {0.1:.6e} {t:.9e} {0.2:.6e} {t:.9e} {0.3:.6e}" for t in time]
     (tmp_path / "swing.txt").write_text("\n".join(lines * 2) + "\n")
     shaped = model.read_swing(tmp_path / "swing.txt", 2)
-    assert shaped[0].shape == (2, points) and shaped[2][1, 5] == pytest.approx(0.2)
+    assert shaped[0].shape == (2, points) and shaped[2][1, 5] == pytest.approx(0.2) and shaped[3][0, 7] == pytest.approx(0.3)
     with pytest.raises(YucanError):
         model.read_swing(tmp_path / "swing.txt", 3)
-    (tmp_path / "late.txt").write_text("\n".join(f"{t + 1e-9:.9e} 0.1 {t + 1e-9:.9e} 0.2" for t in time) + "\n")
+    (tmp_path / "late.txt").write_text("\n".join(f"{t + 1e-9:.9e} 0.1 {t + 1e-9:.9e} 0.2 {t + 1e-9:.9e} 0.3" for t in time)
+                                       + "\n")
     with pytest.raises(YucanError):
         model.read_swing(tmp_path / "late.txt", 1)

@@ -205,18 +205,6 @@ def polynomial_ratios(x, y):
     return float(a2 / a1), float(a3 / a1)
 
 
-def gain_curvature(offsets, gains):
-    """b3 of v = a (x + b3 x^3) from the small-signal gain against a DC offset, a (1 + 3 b3 x^2)."""
-    offsets = finite("offsets", np.asarray(offsets, dtype=float))
-    gains = finite("gains", np.asarray(gains, dtype=float), len(offsets))
-    if len(offsets) < 3 or offsets.min() >= 0 or offsets.max() <= 0:
-        raise YucanError("a gain curvature needs at least three offsets on both sides of the bias")
-    c2, _, c0 = np.polyfit(offsets, gains, 2)
-    if c0 == 0:
-        raise YucanError("no gain at the bias")
-    return float(c2 / (3 * c0))
-
-
 # OUTPUT
 
 def follower(frequency, runs):
@@ -279,6 +267,20 @@ def swing_law(amplitudes, admittances, omega):
     for power, term in enumerate(terms[1:], 1):
         law |= {f"gs{power}": float(term.real), f"cs{power}": float(term.imag / omega)}
     return law
+
+
+def gain_law(amplitudes, gains):
+    """fs1 and fs2 of a gain a (1 + fs1 A^2 + fs2 A^4) against the amplitude at its input, by least squares."""
+    amplitudes = finite("amplitudes", np.asarray(amplitudes, dtype=float))
+    gains = finite("gains", np.asarray(gains, dtype=float), len(amplitudes))
+    if len(amplitudes) < 4 or np.any(amplitudes <= 0) or len(np.unique(amplitudes)) != len(amplitudes):
+        raise YucanError("a gain law needs four or more distinct positive amplitudes")
+    square = amplitudes ** 2
+    (small, first, second), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(square), square, square ** 2]), gains,
+                                                 rcond=None)
+    if not small > 0:
+        raise YucanError("a gain law needs a gain at small amplitude")
+    return {"fs1": float(first / small), "fs2": float(second / small)}
 
 
 # TWO TONES

@@ -13,14 +13,13 @@ from yucan.errors import YucanError
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "yucan.va"
 
-# The core and its coils are placed here by hand, so that the benches can drive the tank and notch nodes, shift
-# the tank's DC level under the follower and read the input pair's source current.
+# The core and its coils are placed here by hand, so that the benches can drive the tank and notch nodes and read
+# the input pair's source current.
 RIG = [
     "vport1 rfsrc 0 dc 0 ac 1",
     "xcore rfin rfout vdd vss iref vtune band code1 code0 qen lga gate source tank notch l1a l1b vrf vrn yucan_core",
-    "xcoils lga gate sourcecoil tankcoil notch l1a l1b vrf vrn vss coils",
+    "xcoils lga gate sourcecoil tank notch l1a l1b vrf vrn vss coils",
     "vsense source sourcecoil dc 0",
-    "vshift tank tankcoil dc 0",
     "itank 0 tank dc 0 ac 0",
     "inotch 0 notch dc 0 ac 0",
     "igate 0 gate dc 0",
@@ -55,8 +54,6 @@ GRID_SHARES = (0.1, 0.3, 0.5, 0.7, 0.9)
 DRIVES = ("rf", "tank", "notch")
 BLOCK_VECTORS = ("rfin", "rfout", "tank", "notch", "gate", "source")
 GATE_SWEEP_UA = (-6, 6, 1)
-SHIFTS_V = (-0.2, -0.1, 0.0, 0.1, 0.2)
-SHIFT_HZ = 2.525e9
 SECOND_LOAD_OHMS = 100.0
 
 # The model's rejection is also compared away from the points of its fit: VTUNE this far either side of the
@@ -141,17 +138,14 @@ def block_commands(points, vdd):
 
 
 def bias_commands(choices, vdd):
-    """DC sweep of the input pair's gate, and the follower's gain against the tank's DC level, at each trim."""
+    """DC sweep of the input pair's gate, and the follower into a second load, at each trim."""
     low, high, step = GATE_SWEEP_UA
     commands = []
     for band in BANDS:
         choice = choices[band]
         commands += board.pin_commands(band, choice.code, choice.vtune, vdd)
         commands += [f"dc igate {low}u {high}u {step}u", f"wrdata gate_{band}.txt v(gate) v(source) i(vsense)", "destroy all"]
-        for shift in SHIFTS_V:
-            commands += [f"alter vshift dc={shift:.6g}", f"ac lin 1 {SHIFT_HZ:.6g} {SHIFT_HZ:.6g}",
-                         f"wrdata shift_{band}.txt v(tank) v(rfout)", "destroy all"]
-        commands += ["alter vshift dc=0", f"alter rload r={SECOND_LOAD_OHMS:g}", BLOCK_SWEEP,
+        commands += [f"alter rload r={SECOND_LOAD_OHMS:g}", BLOCK_SWEEP,
                      f"wrdata load_{band}.txt v(tank) v(rfout)", "destroy all", f"alter rload r={board_ohms():g}"]
     return ["set appendwrite"] + commands
 
@@ -182,14 +176,15 @@ def top_levels(levels, reached):
 
 
 def swing_commands(choices, levels, vdd, stem):
-    commands = ["save notch tank", "set appendwrite"]
+    commands = ["save notch tank rfout", "set appendwrite"]
     for band in BANDS:
         hz, amperes = levels[band]
         commands += board.pin_commands(band, choices[band].code, choices[band].vtune, vdd)
         for current in amperes:
             commands += [f"alter @inotch[sin] = [ 0 {current:.6g} {hz:.9g} ]",
                          f"tran {SWING_STEP_S:.6g} {SWING_STOP_S:.6g} {SWING_START_S:.6g} {SWING_STEP_S:.6g}",
-                         "linearize v(notch) v(tank)", f"wrdata {stem}_{band}.txt v(notch) v(tank)", "destroy all"]
+                         "linearize v(notch) v(tank) v(rfout)", f"wrdata {stem}_{band}.txt v(notch) v(tank) v(rfout)",
+                         "destroy all"]
     return commands
 
 
@@ -205,26 +200,38 @@ def swing_admittances(time, notch, tank, hz, amperes, branch):
     return np.array(amplitudes), np.array(admittances)
 
 
+def follower_gains(time, tank, rfout, hz):
+    """Amplitudes of the tank at each level, and the follower's gain from the tank to RFOUT there."""
+    amplitudes, gains = [], []
+    for index in range(len(time)):
+        drive = waveform.tone_phasor(time[index], tank[index], hz)
+        amplitudes.append(abs(drive))
+        gains.append(abs(waveform.tone_phasor(time[index], rfout[index], hz) / drive))
+    return np.array(amplitudes), np.array(gains)
+
+
 def swing_session(rig, choices, levels, records, stem):
-    """{band: (amplitudes, admittances)} of the notch node at each level, from one session of transients."""
+    """{band: (notch amplitudes, admittances, tank amplitudes, follower gains)} at each level, from one session of
+    transients."""
     trim.run_session(rig, stem, SWING_RIG + [board.FAST_SOLVER], swing_commands(choices, levels, rig.vdd, stem),
                      [f"{stem}_{band}.txt" for band in BANDS])
     found = {}
     for band in BANDS:
         hz, amperes = levels[band]
         branch = node_admittances(records[(band, choices[band].code, choices[band].vtune)])[1]
-        time, notch, tank = read_swing(rig.folder / f"{stem}_{band}.txt", len(amperes))
-        found[band] = swing_admittances(time, notch, tank, hz, amperes, branch[int(np.argmin(np.abs(BLOCK_HZ - hz)))])
+        time, notch, tank, rfout = read_swing(rig.folder / f"{stem}_{band}.txt", len(amperes))
+        found[band] = (*swing_admittances(time, notch, tank, hz, amperes, branch[int(np.argmin(np.abs(BLOCK_HZ - hz)))]),
+                       *follower_gains(time, tank, rfout, hz))
     return found
 
 
 def read_swing(path, count):
-    """time, notch and tank of each of count transients that wrdata appended to one file."""
-    time, (notch, tank) = spice.read_wrdata(path, 2, complex_values=False)
+    """time, notch, tank and rfout of each of count transients that wrdata appended to one file."""
+    time, (notch, tank, rfout) = spice.read_wrdata(path, 3, complex_values=False)
     points = round((SWING_STOP_S - SWING_START_S) / SWING_STEP_S) + 1
     if len(time) != count * points:
         raise YucanError(f"{path}: {len(time)} rows where {count * points} were expected")
-    shaped = [values.reshape(count, points) for values in (time, notch, tank)]
+    shaped = [values.reshape(count, points) for values in (time, notch, tank, rfout)]
     if np.any(np.abs(shaped[0][:, 0] - SWING_START_S) > SWING_STEP_S / 2):
         raise YucanError(f"{path}: a transient does not start at {SWING_START_S:g} s")
     return shaped
@@ -264,7 +271,7 @@ def node_admittances(record):
     return fit.pi_network(y)
 
 
-def fit_band(band, choice, records, gate, shifts, second_load, cmix):
+def fit_band(band, choice, records, gate, second_load, cmix):
     """Model parameters of one band, from the block benches at its trimmed point."""
     trimmed = (band, choice.code, choice.vtune)
     rf = records[trimmed]["rf"]
@@ -327,7 +334,7 @@ def fit_band(band, choice, records, gate, shifts, second_load, cmix):
     loads = [(rfout / tank_rf, 1 / board_ohms() + 1j * omega * cmix),
              (second_load[1] / second_load[0], 1 / SECOND_LOAD_OHMS + 1j * omega * cmix)]
     ab, rout = fit.follower(BLOCK_HZ, loads)
-    parameters |= {"ab": ab, "rout": rout, "b3": fit.gain_curvature(SHIFTS_V, np.abs(shifts[1] / shifts[0]))}
+    parameters |= {"ab": ab, "rout": rout}
 
     # Is the input stage unilateral? The notch's own response to the RF drive should follow from the Norton current
     predicted = -drain * notch_of_tank(tank_shunt, branch, notch_shunt)
@@ -352,13 +359,10 @@ def read_bias(folder, band):
         raise YucanError(f"gate_{band}.txt: {len(sweep)} points of the gate sweep")
     # i(vsense) is the current out of the pair's source, so its sign is kept as the drain current's
     gate = [gate_values[0], gate_values[1], gate_values[2], sweep]
-    _, shift_values = spice.read_wrdata(folder / f"shift_{band}.txt", 2)
-    if shift_values.shape[1] != len(SHIFTS_V):
-        raise YucanError(f"shift_{band}.txt: {shift_values.shape[1]} points where {len(SHIFTS_V)} were expected")
     frequency, load_values = spice.read_wrdata(folder / f"load_{band}.txt", 2)
     if len(frequency) != BLOCK_POINTS or not np.allclose(frequency, BLOCK_HZ, rtol=1e-9, atol=0):
         raise YucanError(f"load_{band}.txt: the rows are not at the block frequencies")
-    return gate, shift_values, load_values
+    return gate, load_values
 
 
 # MODEL RUNS
@@ -495,26 +499,29 @@ def characterise(setting, cmix):
     points = [point for band in BANDS for point in block_points(choices[band], band, setting.vdd)]
     trim.run_session(rig, "blocks", RIG + [board.FAST_SOLVER], block_commands(points, setting.vdd), ["blocks.txt"])
     trim.run_session(rig, "bias", RIG + [board.FAST_SOLVER], bias_commands(choices, setting.vdd),
-                     [f"{stem}_{band}.txt" for stem in ("gate", "shift", "load") for band in BANDS])
+                     [f"{stem}_{band}.txt" for stem in ("gate", "load") for band in BANDS])
     records = read_blocks(setting.folder / "blocks.txt", points)
 
     parameters, spreads = {}, {}
     for band in BANDS:
         band_records = {point: record for point, record in records.items() if point[0] == band}
-        gate, shifts, second_load = read_bias(setting.folder, band)
-        found, spreads[band] = fit_band(band, choices[band], band_records, gate, shifts, second_load, cmix)
+        gate, second_load = read_bias(setting.folder, band)
+        found, spreads[band] = fit_band(band, choices[band], band_records, gate, second_load, cmix)
         parameters |= found
 
     # Notch node under large signal, once the small-signal fit has stood
     levels = swing_levels(records, choices)
     first = swing_session(rig, choices, levels, records, "swing")
-    top = top_levels(levels, {band: amplitudes for band, (amplitudes, _) in first.items()})
+    top = top_levels(levels, {band: found[0] for band, found in first.items()})
     second = swing_session(rig, choices, top, records, "swing_top")
     for band in BANDS:
-        amplitudes = np.concatenate([first[band][0], second[band][0]])
-        admittances = np.concatenate([first[band][1], second[band][1]])
+        amplitudes, admittances, tank, gains = (np.concatenate([one, two]) for one, two in zip(first[band], second[band]))
         law = fit.swing_law(amplitudes, admittances, 2 * np.pi * levels[band][0]) | {"amax": float(np.max(amplitudes))}
         parameters |= {f"{name}_{band}": value for name, value in law.items()}
+
+        # The follower's cube: its gain at RF falls as 1 + 3/4 b3 At^2 with the tank's swing At, because its sink
+        # holds the mean current. The A^4 term of the law takes the curvature above about 0.3 V.
+        parameters[f"b3_{band}"] = 4 / 3 * fit.gain_law(tank, gains)["fs1"]
     (setting.folder / "model_card.spice").write_text(card_text(parameters, setting.vdd) + "\n")
     (setting.folder / "parameters.csv").write_text(
         "name,value\n" + "".join(f"{name},{value:.9g}\n" for name, value in sorted(parameters.items())))

@@ -471,10 +471,11 @@ def linearity_record(folder, corners, record):
     comments = [generator_line("linearity", case.command, "on the Verilog-A model fitted at each corner to block benches "
                                + source(runs)),
                 "# One row for each band and VTUNE at the band's trimmed code; status is ran, or failed with the reason.",
-                "# gain_db is the transducer gain at -40 dBm;",
-                "# p1db_dbm is the available input power where it has moved by 1 dB (one tone at the band centre, 1 dB",
-                "# steps), and departure says whether it fell (compression) or rose (expansion) there; iip3_dbm is from",
-                "# two -30 dBm tones 1 MHz apart about the band centre."]
+                "# One tone at the band centre as in make compression: gain_db is the transducer gain at -60 dBm, p1db_dbm",
+                "# the available power where it has moved 1 dB (-50 dBm upward in 2 dB steps), and departure says whether",
+                "# it fell (compression) or rose (expansion) there. iip3_dbm is from two tones 1 MHz apart about the band",
+                "# centre, each at tone_dbm, 20 dB under the 1 dB point. The model's large-signal law of the notch node is",
+                "# fitted at the trimmed VTUNE and used at every VTUNE."]
     write_csv(record, comments, columns, table)
     for row in table:
         if not row["status"].startswith("ran"):
@@ -505,7 +506,8 @@ def compression_record(folder, corners, record):
                 "# 30 to 60 ns), -60 dBm and then -50 dBm upward in 2 dB steps. gain_db is the transducer gain at -60 dBm;",
                 "# p1db_dbm is the available power where the gain has moved 1 dB from it, and departure says whether it fell",
                 "# (compression) or rose (expansion) there. difference_db is the model's 1 dB point less the transistors'.",
-                "# model_iip3_dbm is the model bench's own IIP3 at the same point."]
+                "# model_iip3_dbm is the model bench's own IIP3 at the same point, from two tones 1 MHz apart of",
+                "# model_tone_dbm each, 20 dB under the model's 1 dB point."]
     write_csv(record, comments, columns, table)
     for row in table:
         if not row["status"].startswith("ran"):
