@@ -405,3 +405,24 @@ kick's margin probes at the four locked corners) and ``signoff sim`` of single b
      - minor
      - A test on a waveform whose larger swing is below the mean, and on the same waveform flipped.
      - tests/test_waveform.py.
+
+Fourth review: the large signal
+-------------------------------
+
+The built design was read as a tile team would use it, with held-out one-tone and two-tone runs on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H2
+     - The model's 1 dB point sat 22 to 37 dB above the extracted core's.
+     - serious
+     - A notch-node swing law fitted at each corner, and gm from the drain current per volt of emf.
+     - ``make compression`` (runs/compression.csv); doc/notes/model-compression.md.

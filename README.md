@@ -68,11 +68,12 @@ branches switch.
 
 From one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of commit bfb5df0, on the
 extracted core of the placement-table layout (capacitance only, with the drawn straps on the lumped coils), at
-the four locked corners and five mismatch samples at tt. runs/signoff_extracted.md holds its table. Every
-locked row and both margin rows are met at every corner. That run ended SIGNOFF FAIL only because the pending
-row of the two-tone selectivity no longer had a miss under it, and the row was then removed. The run of the
-next commit, 9a8c32e, gave the same rows (but for the model's WiMAX IIP3 at ff_cold, -0.319 against -0.316 dBm)
-and ended SIGNOFF OPEN (the two listed fault misses) in 1754 s
+the four locked corners and five mismatch samples at tt. runs/signoff_extracted.md holds its table. In that run
+every locked row and both margin rows were met at every corner. The two rows of `make compression`
+(runs/compression.csv) come from the same layout and the model as it now stands, whose IIP3 misses the stretch
+rows that the model of that commit met. That run ended SIGNOFF FAIL only because the pending row of the two-tone
+selectivity no longer had a miss under it, and the row was then removed. The run of the next commit, 9a8c32e,
+gave the same rows and ended SIGNOFF OPEN (the two listed fault misses) in 1754 s
 (runs/ci_wall_time.txt).
 
 | Figure | Specification | Worst | Where |
@@ -88,7 +89,8 @@ and ended SIGNOFF OPEN (the two listed fault misses) in 1754 s
 | Two-tone selectivity, band changed by yucan_ctrl | at least 10 dB | 12.2 dB (WLAN; 13.9 dB at tt, 12.4 dB at ss_hot, 12.7 dB at ff_cold); WiMAX at least 17.9 dB | ss_cold |
 | Supply power at code 3 | at most 28 mW | 21.3 mW | tt |
 | Model's rejection against the transistors' | within 1.5 dB | 0.78 dB (WLAN), 0.50 dB (WiMAX) | ss_cold |
-| Model's IIP3, tones 1 MHz apart (stretch) | at least -10 dBm | -0.1 dBm (WLAN), -0.3 dBm (WiMAX) | ss_cold, ff_cold |
+| Model's IIP3, tones 1 MHz apart (stretch; `make compression`, model) | at least -10 dBm | missed: -22.9 dBm (WLAN), -40.5 dBm (WiMAX) | ff_cold |
+| 1 dB point of one tone, model against extracted core (`make compression`) | none | model 0.89 dB late (WLAN), 0.65 dB late (WiMAX) | ss_cold, tt |
 | yucan_ctrl testbench and reset test | no failure | 0 failures | |
 | yucan_ctrl setup and hold slack, slow and fast corners, 5% derate | at least 0 | 5.14 ns, 0.25 ns | |
 | yucan_ctrl routing violations | none | 0 | |
@@ -133,8 +135,9 @@ make ctrl-flow  # yucan_ctrl through the stock OpenROAD flow, timed at its slow 
 
 Records that CI does not run come from records/yucan_records.toml, each into runs/ with its failures:
 `make crossings` (runs/crossings.csv; `make -j3 crossings` runs three cases side by side), `make mismatch`
-(30 samples, runs/mismatch.csv), `make linearity` (P1dB and IIP3 against VTUNE on the model,
-runs/linearity.csv), `make datasheet` (the curves of doc/datasheet.md), `make negres` (G_neg against tail
+(30 samples, runs/mismatch.csv), `make compression` (the 1 dB point of one tone on the extracted core and on the
+model at the trimmed point, and the model's IIP3, runs/compression.csv), `make linearity` (P1dB and IIP3 against
+VTUNE on the model, runs/linearity.csv), `make datasheet` (the curves of doc/datasheet.md), `make negres` (G_neg against tail
 current, runs/negres_*.csv, doc/negres.png), `make qen` (runs/qen_settling.csv) and `make roundoff`
 (runs/roundoff.csv). `make layout-png` redraws doc/layout.png with $PYTHON_EXE.
 
@@ -168,7 +171,7 @@ that are not met yet, and parts not built yet, are listed in signoff/pending.
 | rtl/ | yucan_ctrl and its one-vector wrapper for d_cosim |
 | flow/ | yucan_ctrl's configuration of the stock OpenROAD flow |
 | records/ | the configuration of the records that CI does not run |
-| yucan/ | measurements and command benches: trim, kick (with the stability margin), function, model and its fit, linearity, curves, ctrl_bench, ctrl_flow, negres, roundoff, window, and the records' own figures.csv (figures) |
+| yucan/ | measurements and command benches: trim, kick (with the stability margin), function, model and its fit, one-tone sweeps (tones), compression, linearity, curves, ctrl_bench, ctrl_flow, negres, roundoff, window, and the records' own figures.csv (figures) |
 | tests/ | pytest tests, their inputs (tests/cases), the logic's testbench (tests/ctrl) and planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -111,8 +111,9 @@ The logic goes through the PDK's stock OpenROAD flow for sky130hd (flow/ctrl/) w
 ## Results
 
 The figures come from one whole `signoff run signoff/yucan.toml` in `bash .ci/run` on a fresh clone of
-commit bfb5df0, on the extracted core of the placement-table layout (runs/signoff_extracted.md). Each band is
-at its trimmed point. The figures are WLAN / WiMAX.
+commit bfb5df0, on the extracted core of the placement-table layout (runs/signoff_extracted.md), but for the
+three rows of `make compression` (runs/compression.csv), which come from the model of the Model section and the
+same layout. Each band is at its trimmed point. The figures are WLAN / WiMAX.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -125,7 +126,9 @@ at its trimmed point. The figures are WLAN / WiMAX.
 | Least notch-node margin, tail 20% high (mS) | at least 0.3 (project row) | 2.81 / 0.62 | 3.09 / 1.05 | 3.03 / 1.05 | 2.45 / 0.36 |
 | Two-tone selectivity through a band change (dB) | at least 10 | 13.9 / 22.9 | 12.4 / 17.9 | 12.2 / 18.3 | 12.7 / 22.0 |
 | Model's rejection against the transistors' (dB) | at most 1.5 | 0.46 / 0.43 | 0.47 / 0.33 | 0.78 / 0.50 | 0.54 / 0.42 |
-| Model's IIP3, tones 1 MHz apart (dBm) | stretch, at least -10 | 1.0 / 1.0 | 1.8 / 0.2 | -0.1 / 0.3 | 1.6 / -0.3 |
+| Model's IIP3, tones 1 MHz apart (dBm), `make compression` | stretch, at least -10: missed | -17.6 / -39.1 | -15.4 / -35.1 | -20.1 / -40.2 | -22.9 / -40.5 |
+| 1 dB point of one tone, extracted core (dBm), `make compression` | none | -26.8 / -43.2 | -24.9 / -42.8 | -29.6 / -44.3 | -31.8 / -46.0 |
+| 1 dB point of one tone, model (dBm), `make compression` | none | -26.8 / -42.6 | -24.2 / -42.4 | -28.7 / -44.0 | -31.6 / -46.0 |
 | Supply power at code 3 (mW) | at most 28 | 21.3 | | | |
 
 Over five fixed-seed mismatch samples at tt, rejection lies between 19.2 and 20.9 dB (WLAN) and 28.0 and
@@ -164,31 +167,61 @@ the input pair and the buffer. These cases stand in signoff/pending.
 The Verilog-A model (model/yucan.va) holds the input match (the gate path, Cgs and the degeneration Ls), a
 drain current gm (v + a2 v^2 + a3 v^3) of the gate-source voltage, the load tank with its capacitance against
 VTUNE, the notch's series branch and node with their capacitance against VTUNE, the node's net conductance
-against CODE in each band, and the follower. The model bench fits it at each corner to block benches on the
-extracted core at the trimmed point (the tank and notch nodes driven with current, the input pair's gate swept
-in DC, the follower's gain against its input level and into two loads), and compares its rejection with the
-transistors'. The trimmed point is one of the fit's own points, so the model is also compared where it was
-not fitted, with VTUNE 100 mV either side of the trim at the trimmed code and at the code below it (code 1
-where the trim took code 0). A point that falls on the fit's VTUNE grid is left out. The row holds the worst
-of the compared points, and the Results table gives it at each corner.
+against CODE in each band, the node's large-signal law, and the follower ab (v + b3 v^3). The model bench
+fits it at each corner to block benches on the extracted core at the trimmed point:
+
+- AC current into the tank and the notch node, for the tank, the series branch and the notch node.
+- A DC sweep of the input pair's gate, for a2 and a3. gm is set so that the model's own input stage gives the
+  transistors' drain current for each volt of source emf over the passed band.
+- The follower into two loads, for ab and its output resistance.
+- A tone of current into the notch node at the passed band's centre, at six levels up to 0.23 to 0.25 V of
+  swing in WiMAX and 0.36 to 0.38 V in WLAN (the fits of `make compression`), for the node's admittance
+  against its amplitude and the follower's gain against the tank's amplitude (b3).
+
+Under a swing of amplitude A the NR cell's tail holds its mean current, so the cell's negative conductance
+falls and the capacitance of the cell and the varactors rises. The model adds (gs1 + j w cs1) A^2 + (gs2 + j w
+cs2) A^4 + (gs3 + j w cs3) A^6 to the notch node, with A^2 taken as twice the node's mean-square voltage over
+2 ns. Above the largest amplitude of the fit the law holds its value. It is fitted at the trimmed code and
+VTUNE at the passed centre, and is used at every code, VTUNE and frequency.
+
+The bench compares the model's rejection with the transistors'. The trimmed point is one of the fit's own
+points, so the model is also compared where it was not fitted, with VTUNE 100 mV either side of the trim at
+the trimmed code and at the code below it (code 1 where the trim took code 0). A point that falls on the fit's
+VTUNE grid is left out. The row holds the worst of the compared points, and the Results table gives it at each
+corner.
+
+We define the 1 dB point as the available power of one tone at the passed centre where the gain has moved 1 dB
+from its value at -60 dBm. Each power is a transient of its own, 60 ns at 5 ps, read by least squares over 30
+to 60 ns, from -50 dBm upward in 2 dB steps. `make compression` runs it on the extracted core and on the model
+at the trimmed point (runs/compression.csv). The model's IIP3 comes from two tones 1 MHz apart, each 20 dB
+under the model's own 1 dB point.
+
+| Corner | 1 dB point, WLAN, extracted core / model (dBm) | 1 dB point, WiMAX, extracted core / model (dBm) | Model's IIP3, WLAN / WiMAX (dBm) |
+|---|---|---|---|
+| tt | -26.8 / -26.8 | -43.2 / -42.6 | -17.6 / -39.1 |
+| ss_hot | -24.9 / -24.2 | -42.8 / -42.4 | -15.4 / -35.1 |
+| ss_cold | -29.6 / -28.7 | -44.3 / -44.0 | -20.1 / -40.2 |
+| ff_cold | -31.8 / -31.6 | -46.0 / -46.0 | -22.9 / -40.5 |
+
+The model's 1 dB point lies 0.01 to 0.89 dB above the extracted core's, most at ss_cold in WLAN. Its small-signal
+gain at -60 dBm is within 0.25 dB of the transistors'. The transistors' IIP3 was not run (two tones 1 MHz apart
+need about 1 us of transient at 5 ps a run), so the model's IIP3 is compared with the transistors only through
+the 1 dB point. The IIP3 misses the stretch row of -10 dBm in both bands at every corner. In WiMAX the passband
+rides on the Q-enhanced pole, so the block compresses 14 to 18 dB earlier than in WLAN.
 
 `make linearity` sweeps the fitted model at tt, ss_hot and ff_cold over VTUNE at each band's trimmed code
-(runs/linearity.csv). The table gives the range over VTUNE. The 1 dB point is where the gain of one tone at
-the band centre has moved 1 dB from its value at -40 dBm. At tt and ss_hot it falls there (compression),
-while at ff_cold the input pair's expansive cube raises it by 1 dB first (expansion), and the sweep stops
-there.
+(runs/linearity.csv), with the same definitions. The table gives the range over VTUNE, which the transistors
+were not run over.
 
 | Corner | 1 dB point, WLAN (dBm) | 1 dB point, WiMAX (dBm) | IIP3, WLAN (dBm) | IIP3, WiMAX (dBm) |
 |---|---|---|---|---|
-| tt | -0.7 to +0.7, compression | -2.8 to +1.5, compression | 1.4 to 1.8 | 1.9 to 2.5 |
-| ss_hot | -3.6 to -1.7, compression | -9.1 to -4.6, compression | 4.8 to 5.0 | 0.5 to 4.2 |
-| ff_cold | -9.5 to -8.9, expansion | -9.8 to -8.3, expansion | -2.3 to -2.2 | -2.3 to -2.1 |
+| tt | -26.8 to -24.9 | -44.0 to -35.1 | -17.6 to -16.2 | -38.6 to -27.3 |
+| ss_hot | -24.2 to -23.8 | -42.5 to -26.3 | -15.6 to -14.9 | -35.2 to -19.1 |
+| ff_cold | -31.8 to -27.6 | -46.0 to -36.2 | -22.9 to -19.5 | -41.6 to -31.5 |
 
-Seven points did not run, and each stands in the record with its reason. At ss_hot six of the nine WiMAX
-points and at tt one stopped with a time step too small in the model's transient, some of them at -40 dBm.
-The record is from the model of commit 3c23b74. The same failure stopped the model bench at ss_hot and
-ss_cold on the redesigned core, where the fit had left the WiMAX branch with no inductance; the fit now holds
-the branch's L/R at 25 ps at least, and the bench runs at every corner. `make linearity` has not been run again.
+Every point compresses, except at the top of VTUNE in WiMAX (1.62 V at tt, 1.33 to 1.71 V at ff_cold), where
+the model's gain first rises by 1 dB. There the capacitance that the swing adds pulls the Q-enhanced pole onto
+the band centre.
 
 ## Curves
 
@@ -220,8 +253,13 @@ two halves around its one-finger replica, and every current mirror has equal fin
 ## Open items
 
 - The WiMAX margin at ff_cold is 0.36 mS, above the project's 0.3 mS row but under the plan's 1 mS budget.
-- The crossings, the 30-sample mismatch record, the QEN settling and round-off records, the linearity sweep and
-  the curves below come from earlier cores and have not been run on the placement-table layout. On the earlier
+- The model's IIP3 misses the stretch row of -10 dBm in both bands at every corner (-15.4 dBm at best in WLAN,
+  -35.1 dBm in WiMAX), as the extracted core's own 1 dB points (-24.9 dBm at best in WLAN, -42.8 dBm in WiMAX)
+  lead one to expect. The gain steps by current splitting are not built.
+- The model's large-signal law is taken at the trimmed code and VTUNE at the passed centre. Rejection under a
+  blocker at the rejected centre is compared with the transistors neither on the model nor in CI.
+- The crossings, the 30-sample mismatch record, the QEN settling and round-off records and the curves come
+  from earlier cores and have not been run on the placement-table layout. On the earlier
   core, with the coils' metal temperature coefficient, WiMAX oscillated at ss_cold and had no stable trim at
   ff_cold, and 0.2 nH in VSS gave a WiMAX S11 of -7.0 dB at tt.
 - Two planted faults are listed misses: the L2 decade slip (the trim's stability guard cannot decide a margin
