@@ -426,3 +426,8 @@ extracted core.
      - serious
      - A notch-node swing law fitted at each corner, and gm from the drain current per volt of emf.
      - ``make compression`` (runs/compression.csv); doc/notes/model-compression.md.
+   * - H3
+     - The two-tone rows named no tone level, the band sequence ignored RST_N, and the QEN settling figures came from earlier cuts.
+     - minor
+     - Tone level and reset behaviour stated; the settling figure's core named.
+     - README and datasheet.

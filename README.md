@@ -45,12 +45,13 @@ every band switch hangs its gate on them and a swing there couples the tank side
 | VTUNE | input | notch and tank varactors through an on-chip divider, 0 to VDD; the trim keeps it inside 10% to 90% |
 | BAND | input | 0 = WLAN (passes 2.4 to 2.5 GHz, rejects 2.6 GHz), 1 = WiMAX (passes 2.5 to 2.7 GHz, rejects 2.45 GHz) |
 | CODE1, CODE0 | input | NR tail of 14 + 14 CODE0 + 20 CODE1 units of the tail reference (100 uA at 27 C, rising as absolute temperature): 1.43, 2.63, 3.22 and 4.42 mA for codes 0 to 3 at tt and 0.92 to 2.87 mA at ss_cold (`make window` on the extracted core, supply current less its QEN = 0 value) |
-| QEN | input | 1 turns the NR tail on (settled to 1% in 20 to 26 ns over the corners, `make qen` on the schematic of an earlier cut), 0 turns it fully off |
+| QEN | input | 1 turns the NR tail on, 0 turns it fully off |
 
 BAND, CODE1, CODE0 and QEN come from yucan_ctrl (rtl/yucan_ctrl.sv), which registers them on a 100 MHz clock
 from the tile's requests. On a band request it drops QEN and holds the code at 0 for eight cycles, flips
 BAND, waits eight more cycles and then restores QEN and the code, so the notch is never Q-enhanced while its
-branches switch.
+branches switch on a band request. RST_N sets WLAN, code 0 and the tail off at once, with no wait, and QEN
+follows its request from the first edge after the release.
 
 | yucan_ctrl port | Direction | Width | Function |
 |---|---|---|---|
@@ -86,7 +87,7 @@ gave the same rows and ended SIGNOFF OPEN (the two listed fault misses) in 1754 
 | Least Rollett K, 1 to 6 GHz, every code | above 1 | 20.8 (WLAN), 5.8 (WiMAX) | ff_cold |
 | Ringing 200 ns after the kick, tail 20% above code 3 | below 1 mV | 5.8e-9 mV (WLAN), 0.0079 mV (WiMAX) | ff_cold |
 | Least notch-node margin, tail 20% high, VTUNE 0 to VDD (project row) | at least 0.3 mS | 2.45 mS (WLAN), 0.36 mS (WiMAX) | ff_cold |
-| Two-tone selectivity, band changed by yucan_ctrl | at least 10 dB | 12.2 dB (WLAN; 13.9 dB at tt, 12.4 dB at ss_hot, 12.7 dB at ff_cold); WiMAX at least 17.9 dB | ss_cold |
+| Two-tone selectivity, band changed by yucan_ctrl, two tones of -42 dBm each | at least 10 dB | 12.2 dB (WLAN; 13.9 dB at tt, 12.4 dB at ss_hot, 12.7 dB at ff_cold); WiMAX at least 17.9 dB | ss_cold |
 | Supply power at code 3 | at most 28 mW | 21.3 mW | tt |
 | Model's rejection against the transistors' | within 1.5 dB | 0.78 dB (WLAN), 0.50 dB (WiMAX) | ss_cold |
 | Model's IIP3, tones 1 MHz apart (stretch; `make compression`, model) | at least -10 dBm | missed: -22.9 dBm (WLAN), -40.5 dBm (WiMAX) | ff_cold |

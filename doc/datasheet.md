@@ -72,8 +72,9 @@ upward.
 yucan_ctrl registers BAND, CODE and QEN on CLK from request inputs. A code or QEN request with no change of
 band is applied on the next edge. On a band request it drops QEN and holds CODE at 0, waits eight cycles,
 flips BAND, waits eight more cycles and then restores QEN and the code, so the notch is never Q-enhanced
-while its branches switch. A band request that arrives during a change starts a new change at the end of the
-current one, with the tail still off. RST_N puts WLAN, code 0 and the tail off.
+while its branches switch on a band request. A band request that arrives during a change starts a new change
+at the end of the current one, with the tail still off. RST_N sets WLAN, code 0 and the tail off at once, with
+no wait, and QEN follows its request from the first edge after the release.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -91,7 +92,7 @@ current one, with the tail still off. RST_N puts WLAN, code 0 and the tail off.
 | Clock | 100 MHz (10 ns) |
 | Tail off before the flip | 8 cycles, 80 ns |
 | Tail off after the flip | 8 cycles, 80 ns |
-| Tail settling after QEN rises | 64 to 85 ns to 1% over the corners (`make qen`, extracted core, runs/qen_settling.csv) |
+| Tail settling after QEN rises | 64 to 85 ns to 1% over the corners (`make qen`, runs/qen_settling.csv, on the earlier extracted core of commit 34d617b) |
 | Request inputs and reset release | arrive 0.2 to 2.0 ns after the clock edge, from registers on the same clock |
 
 Eight cycles cover the slowest measured tail settling on each side of the flip. VTF, the varactors' node,
@@ -124,12 +125,14 @@ same layout. Each band is at its trimmed point. The figures are WLAN / WiMAX.
 | Least Rollett K, 1 to 6 GHz, every code | above 1 | 35.5 / 7.32 | 57 / 16.4 | 49.6 / 14 | 20.8 / 5.81 |
 | Ringing 200 ns after the kick (mV) | below 1 | 1.4e-09 / 5.7e-05 | 1.5e-09 / 2.4e-08 | 2e-09 / 2.5e-08 | 5.8e-09 / 0.0079 |
 | Least notch-node margin, tail 20% high (mS) | at least 0.3 (project row) | 2.81 / 0.62 | 3.09 / 1.05 | 3.03 / 1.05 | 2.45 / 0.36 |
-| Two-tone selectivity through a band change (dB) | at least 10 | 13.9 / 22.9 | 12.4 / 17.9 | 12.2 / 18.3 | 12.7 / 22.0 |
+| Two-tone selectivity through a band change, two tones of -42 dBm each (dB) | at least 10 | 13.9 / 22.9 | 12.4 / 17.9 | 12.2 / 18.3 | 12.7 / 22.0 |
 | Model's rejection against the transistors' (dB) | at most 1.5 | 0.46 / 0.43 | 0.47 / 0.33 | 0.78 / 0.50 | 0.54 / 0.42 |
 | Model's IIP3, tones 1 MHz apart (dBm), `make compression` | stretch, at least -10: missed | -17.6 / -39.1 | -15.4 / -35.1 | -20.1 / -40.2 | -22.9 / -40.5 |
 | 1 dB point of one tone, extracted core (dBm), `make compression` | none | -26.8 / -43.2 | -24.9 / -42.8 | -29.6 / -44.3 | -31.8 / -46.0 |
 | 1 dB point of one tone, model (dBm), `make compression` | none | -26.8 / -42.6 | -24.2 / -42.4 | -28.7 / -44.0 | -31.6 / -46.0 |
 | Supply power at code 3 (mW) | at most 28 | 21.3 | | | |
+
+Rejection is a small-signal figure, and it falls as the tones approach the 1 dB points of the Model section.
 
 Over five fixed-seed mismatch samples at tt, rejection lies between 19.2 and 20.9 dB (WLAN) and 28.0 and
 29.1 dB (WiMAX), and ringing stays below 5e-5 mV. The 30-sample record (`make mismatch`, runs/mismatch.csv)
